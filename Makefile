@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile  layouts, netlists, tests and sign-off of vernal-tick
+# ==============================================================================
+
+PYTHON ?= python3
+VENV   := build/venv
+PY     := $(VENV)/bin/python
+CELLS  := osc_a_stage long_buffer
+
+.PHONY: all layouts netlists netlist signoff test venv clean
+
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+layouts: venv
+	$(PY) -m vernal_tick.build --root build $(CELLS)
+
+# netlists for sign-off's rebuilt check; 'make netlist' refreshes the committed ones
+netlists:
+	bash xschem/netlist.sh build/netlist
+
+netlist:
+	bash xschem/netlist.sh netlist
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+signoff: layouts netlists
+	signoff run signoff/wake_osc.toml
+
+test: venv
+	$(PY) -m pytest -q
+	$(MAKE) all
+
+clean:
+	rm -rf build

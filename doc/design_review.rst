@@ -1,0 +1,245 @@
+..
+   ===========================================================================
+   design_review.rst  plan findings of wake_osc and their tests
+   ===========================================================================
+
+=======================
+wake_osc design review
+=======================
+
+``wake_osc`` is a five-stage ring of starved inverters (Osc A) with a
+long-device output buffer. It runs straight from a 1.0 V to 1.8 V cell and
+idles at picowatts, so every leakage path and every model limit counts. The
+plan was examined against the locked specification before any design work,
+with ngspice runs of the exploratory schematic deck and variants of it (ideal
+stage loads, gmin 1e-18). No run was made on a layout. The fixes are carried
+in the architecture, and no requirement was eased.
+
+1. Findings on the plan
+=======================
+
+The first step of the work builds the stage cell ``osc_a_stage``, the buffer
+cell ``long_buffer``, the device size checks of ``tests/test_devices.py`` and
+the primitive tests of ``tests/test_primitives.py``.
+Every other check named below is added by a later part of the work, as the
+last column states.
+
+The table below lists each finding with its failing case, its severity, the
+fix, and the test or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The start-up figure as first written reads -0.001 to 0.022 periods at
+       all 21 points, because OUT follows VDD during the ramp while the
+       buffer input sits low. A ring stuck at DC for ten periods would pass.
+     - high
+     - Start-up is timed from the first 90 % rise of OUT that follows a
+       moment after the ramp at which OUT was below 10 % of VDD.
+     - To be added with the ``wake_osc`` block and its tran bench. A test
+       feeds the start-up measurement a waveform that starts four periods
+       late, which must read above 3, and the startup row is judged on the
+       extracted block.
+   * - R2
+     - At 1.8 V the ring nodes reach only 0.36 V to 0.77 V, while the buffer
+       trips at 0.65 V to 0.75 V. At fs, 0 C, 1.8 V an extra 10 fF to 20 fF
+       on the buffer input node (or a fifth MIM load there) keeps OUT low,
+       and no frequency is printed.
+     - high
+     - The buffer input node carries no MIM and is the lightest node of the
+       ring. The other four nodes carry at least 1.5 times the buffer gate
+       capacitance. The buffer trip point must lie 150 mV or more from both
+       the lowest and the highest level of its input node at every point.
+     - To be added by the sizing model, which reports the swing margin at
+       every grid point, and by the ``wake_osc`` block, whose vol, voh and
+       freq_range rows are judged at 1.8 V on the extracted layout.
+   * - R3
+     - The typical frequency cannot be centred near 100 Hz. The starved
+       device's own drain capacitance (about 0.6 fF per um) grows with its
+       leakage. Widths of 40, 330 and 1000 um give 12.2, 42 and 53 Hz at tt,
+       27 C, 1.2 V without junction areas, and 11, 29 and 33 Hz with them.
+     - high
+     - The centre is about 35 Hz, set by the stage capacitance and the buffer
+       gate area, with junction areas in the sizing model. Margins are
+       restated from the extracted figures.
+     - To be added by the sizing model, as a grid checked against a
+       schematic transient, and by the ``wake_osc`` block through freq_tt
+       on the extracted layout.
+   * - R4
+     - The planning table left out the slowest and fastest points. Over the
+       20 corner points the deck runs from 0.81 Hz (fs, 0 C, 1.0 V) to
+       172 Hz (sf, 60 C, 1.8 V), a spread of about 210 times rather than 44.
+     - high
+     - The planning table and the margins are restated from all 20 points.
+     - To be added by the sizing model, as a grid over the five corners,
+       1.0 V to 1.8 V and 0 C to 60 C, and by the ``wake_osc`` block through
+       freq_range on the extracted layout.
+   * - R5
+     - The model-range rule allowed sizes that stop ngspice. A
+       ``pfet_01v8`` of W 0.52 um to 0.55 um and L 8 um to 16 um is fatal at
+       ff (Pclm negative), which would void every ff run. The fault of
+       ``nfet_01v8`` 0.42/20 um at ss was also confirmed.
+     - medium
+     - Every device size is run through an ngspice operating point at all
+       five corners and at 0 C and 60 C, and a size that ngspice refuses is
+       refused. Long devices are series columns of shorter ones.
+     - ``tests/test_devices.py`` runs the operating-point check at all five
+       corners and at 0 C and 60 C. It refuses ``nfet_01v8`` 0.42/20 um at
+       ss and ``pfet_01v8`` 0.55/10 um at ff. ``tests/test_primitives.py``
+       shows that a cell with the refused NMOS draws nothing.
+   * - R6
+     - The buffer-length fault was not caught while the columns were kept.
+       Each device of a column of two or four cut to 0.15 um gave 0.48 nW to
+       0.87 nW at tt, under the 1 nW limit of power_tt.
+     - medium
+     - The patch replaces each buffer column by one 0.15 um device, and the
+       expected figure is recorded before the catch is claimed. Single
+       devices gave 2.0 nW.
+     - To be added with the planted faults, as ``buffer_short_length``
+       against spec:power_tt.
+   * - R7
+     - Tying the starving gate of one stage to VDD moves tt only to 15 Hz to
+       17 Hz, inside freq_tt.
+     - medium
+     - The patch changes the starved-stack primitive, so that every stage is
+       tied. That gave 621 kHz.
+     - To be added with the planted faults, as ``starve_gate_vdd`` against
+       spec:freq_tt.
+   * - R8
+     - A short across one starving device gives 14.0 Hz and 0.30 nW at tt,
+       inside both freq_tt and power_tt.
+     - low
+     - None in the design. LVS catches the short, and its frequency entry
+       stays as a listed miss with its measured figure.
+     - To be added with the planted faults, as ``short_starving_device``
+       against lvs, with its frequency entry listed in ``signoff/pending``.
+   * - R9
+     - The CI budget did not add up. The locked table implies about 54 bench
+       runs (20 corner points, 1 typical point, 30 mismatch samples and
+       3 fault runs), which take 40 minutes on 2 cores at 90 s each, before
+       DRC, LVS and extraction of four layout fault copies.
+     - medium
+     - Each run must stay under 60 s on the extracted netlist, about
+       27 minutes in all. The first extracted run at fs, 0 C, 1.0 V is timed
+       before the period count is fixed.
+     - To be added with the ``wake_osc`` block and its tran bench, as the
+       timing of that first extracted run and of the whole CI run, which must
+       finish within 60 minutes.
+   * - R10
+     - The plan quoted a stage gain of -2.6 at sf, 0 C, 1.0 V from a run at
+       the default gmin of ngspice. With gmin 1e-18 the gain is -38 to -115
+       with a 1 um switching PMOS, and -0.05 at tt with a 0.15 um one.
+     - low
+     - The hazard table is corrected. The DC-lock rule stays (switching
+       PMOS of 0.5 um or longer), and ``osc_a_stage`` uses a 1 um switching
+       PMOS.
+     - ``gmin=1e-18`` is set in the [spice] options of the sign-off
+       configuration. The stage gain at every grid point and the gmin test
+       (frequency within 5 % between gmin 1e-18 and 1e-20) are to be added
+       by the sizing model.
+
+2. Later cases
+==============
+
+Two further cases were raised on a later reading of the plan. The first was
+run on the schematic, and the second was checked against the help of the
+sign-off command.
+
+Case 1 was run on the exploratory deck at schematic level, with ideal 100 fF
+stage loads, a 10 fF load on OUT and gmin 1e-18. The buffer trip point comes
+from a DC sweep of the buffer alone, and the input span is the change of the
+buffer input over the 10 % to 90 % rise of OUT. The figures of these runs are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - tt, 27 C, 1.2 V
+     - fs, 0 C, 1.0 V
+   * - Frequency
+     - 12.2 Hz
+     - 0.81 Hz
+   * - OUT rise time, 10 % to 90 %
+     - 0.22 ms
+     - 2.77 ms
+   * - OUT fall time, 90 % to 10 %
+     - 0.044 ms
+     - 0.63 ms
+   * - Buffer trip point
+     - 0.434 V
+     - 0.388 V
+   * - Buffer input slope at the trip point, falling
+     - 18.8 mV/ms
+     - 1.49 mV/ms
+   * - Buffer input span over the OUT rise
+     - 5.4 mV
+     - 4.8 mV
+   * - OUT slope at mid-rail, rising
+     - 6.5 V/ms
+     - 0.39 V/ms
+   * - OUT rise time, 10 mV step down on VDD at mid-rail
+     - 0.26 ms
+     - 3.57 ms
+   * - OUT rise time, 10 mV step up on VDD at mid-rail
+     - 0.20 ms
+     - 2.37 ms
+
+At fs, 0 C, 1.0 V a 10 mV change of VDD moves the buffer trip point by 4.5 mV, which
+is nearly the whole input span of the OUT edge. The step down at mid-rail cut
+the OUT slope from 0.39 V/ms to 0.012 V/ms and kept OUT between 0.500 V and
+0.503 V for 0.1 ms. OUT fell back by no more than 0.014 mV in any of these
+runs.
+
+The outcome of each case is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 53
+
+   * - Case
+     - Claim
+     - Outcome
+     - Reason and action
+   * - 1
+     - OUT has millisecond edges and no hysteresis, so it may not clock a
+       standard-cell counter reliably. A 10 mV supply dip moves the buffer
+       trip by a few mV and could reverse OUT mid-edge, a flop clocked near
+       mid-rail can count twice, and its short devices draw crowbar current
+       throughout the edge. A current-limited regenerative stage with
+       hysteresis after the long inverter is suggested, with its own bench
+       that clocks a ``sky130_fd_sc_hd`` toggle flop from OUT under supply
+       dips.
+     - still open
+     - The schematic-level runs of the exploratory deck at tt, 27 C, 1.2 V
+       and at fs, 0 C, 1.0 V with a 10 fF load on OUT bear out the slow
+       edge. OUT rises in 2.77 ms at fs, 0 C, 1.0 V, and a 10 mV step on
+       VDD at mid-rail stalls it there and stretches the rise to 3.57 ms.
+       No reversal of OUT was seen, and no flop was simulated. The buffer
+       of this step is the plain long inverter ``long_buffer``. The
+       regenerative stage belongs to the Schmitt-trigger buffer, and the
+       flop bench to the timer tile of the next release. The buffer that
+       drives the counter must meet this rule at every corner of the vol
+       row. Its OUT edge, 10 % to 90 % into the clock pin of a
+       ``sky130_fd_sc_hd`` flop, must lie within the max_transition that
+       the cell library gives that pin, and the flop must count once per
+       OUT period with a 10 mV step on VDD applied at the mid-rail crossing
+       of OUT. The case stays on the pending row of the ``wake_osc`` block
+       until that bench passes.
+   * - 2
+     - The locked freq_spread row (samples = 30, no ``corners`` key) runs at
+       all five corners, which makes 150 samples and breaks the CI budget.
+     - wrong
+     - The help of the sign-off command (``signoff help spec``) reads
+       "samples = 30: mismatch with fixed seeds, at the typical corner or
+       its corners." The freq_spread row names no corners and sets
+       ``at = {vdd = 1.2, temp = 27}``, so it runs 30 samples at tt, 27 C,
+       1.2 V. That is the count that the CI budget holds.

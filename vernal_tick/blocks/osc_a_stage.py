@@ -1,0 +1,22 @@
+# ==============================================================================
+# osc_a_stage.py  starved inverter stage of Osc A
+# ==============================================================================
+
+from vernal_tick.primitives import inverter_cell
+from vernal_tick.primitives.inverter_cell import Size
+
+NAME = "osc_a_stage"
+
+# ------------------------------------------------------------------------------
+# Sizes (um, width per finger)
+# ------------------------------------------------------------------------------
+
+HEADER    = Size(w=2.0,  l=0.15)
+PULL_UP   = Size(w=0.42, l=1.0)
+STARVE    = Size(w=10.0, l=0.5, nf=4)
+PULL_DOWN = Size(w=0.42, l=0.15)
+
+
+def layout(cache="build/footprints"):
+    return inverter_cell.layout(NAME, PULL_UP, PULL_DOWN, header=HEADER, starve=STARVE,
+                                starved_at="output", cache=cache)

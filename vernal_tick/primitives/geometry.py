@@ -1,0 +1,143 @@
+# ==============================================================================
+# geometry.py  rectangles, layouts and their Magic Tcl
+# ==============================================================================
+
+import dataclasses
+
+# Magic's sky130A grid with magscale 1 2: one internal unit is 5 nm
+UNIT_UM = 0.005
+
+
+CONTACTS = {"viali", "via1", "via2", "via3", "psubdiffcont", "nsubdiffcont", "polycont", "mimcapcontact"}
+
+
+def units(um):
+    value = round(um / UNIT_UM)
+    if abs(value * UNIT_UM - um) > 1e-6:
+        raise ValueError(f"{um} um is off the 5 nm grid")
+    return value
+
+
+@dataclasses.dataclass(frozen=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        if self.x1 < self.x0 or self.y1 < self.y0:
+            raise ValueError(f"inverted rectangle {self}")
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def xc(self):
+        return (self.x0 + self.x1) // 2
+
+    @property
+    def yc(self):
+        return (self.y0 + self.y1) // 2
+
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def touches(self, other):
+        return not (self.x1 < other.x0 or other.x1 < self.x0 or self.y1 < other.y0 or other.y1 < self.y0)
+
+    def union(self, other):
+        return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+
+def bounds(rects):
+    rects = list(rects)
+    if not rects:
+        raise ValueError("no rectangles")
+    box = rects[0]
+    for rect in rects[1:]:
+        box = box.union(rect)
+    return box
+
+
+def centred(xc, yc, width, height):
+    return Rect(xc - width // 2, yc - height // 2, xc - width // 2 + width, yc - height // 2 + height)
+
+
+@dataclasses.dataclass
+class Placed:
+    """A generator device with the lower left of its bounding box at (x, y)."""
+    name: str
+    generator: str
+    parameters: dict
+    box: Rect
+    x: int
+    y: int
+
+
+@dataclasses.dataclass
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    port: int
+
+
+class Layout:
+    def __init__(self, name):
+        self.name = name
+        self.shapes = []
+        self.devices = []
+        self.labels = []
+
+    def paint(self, layer, rect):
+        self.shapes.append((layer, rect))
+
+    def place(self, placed):
+        self.devices.append(placed)
+
+    def label(self, text, layer, rect):
+        self.labels.append(Label(text, layer, rect, len(self.labels) + 1))
+
+    def extent(self):
+        rects = [rect for _, rect in self.shapes]
+        rects += [Rect(d.x, d.y, d.x + d.box.width, d.y + d.box.height) for d in self.devices]
+        return bounds(rects)
+
+    # --------------------------------------------------------------------------
+    # Magic Tcl
+    # --------------------------------------------------------------------------
+
+    def tcl(self, gds):
+        lines = [f"# written by vernal_tick.primitives.geometry for {self.name}",
+                 "drc off", "snap internal", f"load {self.name} -silent"]
+
+        for device in self.devices:
+            values = " ".join(f"{key} {value}" for key, value in device.parameters.items())
+            lines += [f"box values {device.x} {device.y} {device.x} {device.y}",
+                      f"magic::gencell sky130::{device.generator} {device.name} {values}"]
+
+        # wires first: a contact painted early could be cut by a later wire
+        for layer, rect in sorted(self.shapes, key=lambda shape: shape[0] in CONTACTS):
+            lines += [f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}", f"paint {layer}"]
+
+        for label in self.labels:
+            rect = label.rect
+            lines += [f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}",
+                      f"label {label.text} FreeSans 0.2um 0 0 0 c {label.layer}",
+                      f"port make {label.port}",
+                      "port use signal" if label.text not in ("VDD", "VSS") else
+                      f"port use {'power' if label.text == 'VDD' else 'ground'}",
+                      "port class inout"]
+
+        lines += ["select top cell", "writeall force", f"gds write {gds}", "puts VT_SCRIPT_DONE"]
+        return "\n".join(lines)

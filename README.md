@@ -1,0 +1,50 @@
+# vernal-tick
+
+vernal-tick is a Python library of SKY130 layout primitives for leakage-limited, always-on circuits, and the blocks built from them. The first block, `wake_osc`, is the wake-up oscillator of a battery-fed sensor node: a five-stage ring of starved inverters (Osc A) followed by a buffer with long devices, running straight from a 1.0 V to 1.8 V cell and idling at picowatts.
+
+## 1. Use
+
+Two commands set up and run everything on a fresh machine, from the repository root.
+
+| Command | Result |
+|---------|--------|
+| `make` | makes the Python environment in `build/venv`, builds every layout and netlist from source, then runs `signoff run signoff/wake_osc.toml` |
+| `make test` | the pytest suite, then `make` |
+
+The sign-off command `signoff` is a tool that the project needs on the machine, beside Magic, Netgen, KLayout, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of what is unmet or not built yet. `.ci/run` runs `make test` and prints that list.
+
+The library depends on numpy, scipy and spicelib from PyPI. CACE is served too, and its datasheet work comes with the block's bench.
+
+## 2. Cells
+
+Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xschem/netlist.sh` into `netlist/`, and a layout drawn by the Python primitives through Magic's sky130 device generators. `make netlist` rewrites the committed netlists, and sign-off compares them with fresh ones on every run. The cells below are built now.
+
+| Cell | Devices (W/L in um) |
+|------|---------------------|
+| `osc_a_stage` | always-on PMOS header 2/0.15, switching PMOS 0.42/1, starved NMOS 40/0.5 in four fingers at the output, switching NMOS 0.42/0.15 |
+| `long_buffer` | PMOS 0.42/10, NMOS column of two 0.42/10, each column with a dummy at each end |
+
+Every cell has the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well.
+
+## 3. Primitives
+
+The primitives in `vernal_tick/primitives/` describe devices and draw them. A size is refused with `SizeError`, and nothing is drawn, when it is under the kit minimum (W 0.42 um, L 0.15 um), off the 5 nm grid, of a model other than `nfet_01v8` and `pfet_01v8`, or refused by ngspice at an operating point at any of tt, ss, ff, sf and fs at 0 C or 60 C. These operating points are cached under `build/model_range/`.
+
+| Module | Contents |
+|--------|----------|
+| `starved_stack.py` | a device with its gate tied off, and the always-on header |
+| `device_column.py` | a long device as a series column with a dummy at each end |
+| `inverter_cell.py` | an inverter with optional header and a starved NMOS at the output (Osc A) or at VSS (Osc B) |
+| `guard_rings.py` | p-tap and n-tap rings |
+| `rows.py` | device rows inside their rings, routed in metal2 channels with metal3 risers |
+
+## 4. Layout
+
+| Folder | Contents |
+|--------|----------|
+| `vernal_tick/` | primitives, cells, size checks, Magic runs |
+| `xschem/` | schematics, symbols and the netlist script |
+| `netlist/` | netlists written from the schematics |
+| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `tests/` | pytest suite, with own inputs in `cases/` and files from elsewhere in `fixtures/` |
+| `doc/` | design review table |
