@@ -367,7 +367,7 @@ def _simulate(model, w_nm, l_nm, nf, folder, library, executable, record_id, lab
     refused = _first_refusal(runs)
     if refused is not None:
         if not refused.cacheable:
-            raise SizeError(f"{label}: ngspice refuses the size at {refused.corner} "
+            raise SizeError(f"{label}: ngspice gave no result at {refused.corner} "
                             f"{refused.temperature} C ({refused.reason})")
         return dict(record_id, status="refused", corner=refused.corner,
                     temperature=refused.temperature, reason=refused.reason)
@@ -380,5 +380,5 @@ def _simulate(model, w_nm, l_nm, nf, folder, library, executable, record_id, lab
 
 def validate(model: str, w: float, l: float, nf: int = 1,
              cache: pathlib.Path | None = None) -> None:
-    check_size(model, w, l, nf)
+    """Size rules, then the model range (check_model_range applies both)."""
     check_model_range(model, w, l, nf, cache)

@@ -13,7 +13,7 @@ Two commands set up and run everything on a fresh machine, from the repository r
 
 The sign-off command `signoff` is a tool that the project needs on the machine, beside Magic, Netgen, KLayout, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of what is unmet or not built yet. `.ci/run` runs `make test` and prints that list.
 
-The library depends on numpy, scipy and spicelib from PyPI. CACE is served too, and its datasheet work comes with the block's bench.
+The package asks PyPI only for what it imports: pytest for the tests, so far. numpy and scipy come in with the sizing model, the first code that imports them. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
 
 ## 2. Cells
 
