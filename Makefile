@@ -7,7 +7,7 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 CELLS  := osc_a_stage long_buffer
 
-.PHONY: all layouts netlists netlist signoff test venv clean
+.PHONY: all layouts netlists netlist sizing signoff test venv clean
 
 all: signoff
 
@@ -36,6 +36,14 @@ netlists:
 
 netlist:
 	bash xschem/netlist.sh netlist
+
+# ------------------------------------------------------------------------------
+# Sizing model
+# ------------------------------------------------------------------------------
+
+# grid of the centred sizes, written into the datasheet section of doc/sizing.rst
+sizing: venv
+	$(PY) -m vernal_tick.sizing --out build/sizing --doc doc/sizing_grid.rst
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -171,7 +171,7 @@ def read_operating_point(text: str, temperature: float) -> float:
 # runs
 # ==============================================================================
 
-def _library():
+def model_library():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SetupError("PDK_ROOT is not set, so the SKY130 models cannot be found")
@@ -183,7 +183,7 @@ def _library():
     return library
 
 
-def _ngspice():
+def ngspice_executable():
     executable = shutil.which(NGSPICE)
     if executable is None:
         raise SetupError(f"{NGSPICE} is not on PATH")
@@ -332,8 +332,8 @@ def check_model_range(model: str, w: float, l: float, nf: int = 1,
                       cache: pathlib.Path | None = None) -> None:
     check_size(model, w, l, nf)
     label = _label(model, w, l, nf)
-    library = _library()
-    executable = _ngspice()
+    library = model_library()
+    executable = ngspice_executable()
 
     w_nm, l_nm = _grid_nm(w), _grid_nm(l)
     folder = pathlib.Path(DEFAULT_CACHE if cache is None else cache)

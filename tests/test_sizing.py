@@ -1,0 +1,372 @@
+# ==============================================================================
+# test_sizing.py  sizing model, its readings and its cross-checks
+# ==============================================================================
+
+import dataclasses
+import pathlib
+
+import numpy as np
+import pytest
+
+from vernal_tick import devices
+from vernal_tick.primitives.inverter_cell import Size
+from vernal_tick.sizing import decks, design as sizes, grid, model, reading, runs, transient
+from vernal_tick.sizing.decks import Point
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TYPICAL = grid.TYPICAL
+
+
+# ==============================================================================
+# synthetic tables
+# ==============================================================================
+
+def _sweep_text(vectors, vdd, step, columns):
+    voltage = np.linspace(0, vdd, int(round(vdd / step)) + 1)
+    lines = [" v-sweep " + " ".join(vectors)]
+    for index, v in enumerate(voltage):
+        lines.append(" ".join(f"{value:.8e}" for value in [v] + [column(v) for column in columns]))
+    return "\n".join(lines) + "\n", voltage
+
+
+def _ideal_point(vdd=1.2, trip=0.6, discharge=100e-12, node_f=100e-15, pull_up=1e-6):
+    """A ring of equal nodes: constant discharge and capacitance, a sharp stage trip."""
+    sharp = lambda v: vdd if v < trip else 0.0
+    tables = {
+        "transfer": [sharp, lambda v: 0.0],
+        "pull_up": [lambda v: pull_up if v < trip else 0.0],
+        "ring_node": [lambda v: -discharge, lambda v: 0.0],
+        "buffer_node": [lambda v: -discharge, lambda v: 0.0],
+        "buffer": [lambda v: vdd if v < vdd / 2 else 0.0, lambda v: 0.0],
+    }
+    sweeps = {}
+    for file, _, step, vectors in decks.SWEEPS:
+        text, voltage = _sweep_text(vectors, vdd, step, tables[file])
+        rows = np.loadtxt(text.splitlines()[1:])
+        sweeps[file] = reading.Sweep(rows[:, 0], {name: rows[:, k + 1] for k, name in enumerate(vectors)})
+    levels = np.array(Point("tt", 27, vdd).levels())
+    flat = np.full(levels.size, node_f)
+    capacitance = {"level": levels, "ring": flat, "buffer_node": flat, "out": np.full(levels.size, 1e-18),
+                   "buffer_gate": np.full(levels.size, 10e-15), "mim": np.full(levels.size, 20e-15)}
+    return reading.PointData(vdd, sweeps, capacitance)
+
+
+def _write_run(folder, point, skip=None, cap_lines=None, extra=""):
+    """A run folder as ngspice leaves it, built from sine-free synthetic tables."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for file, _, step, vectors in decks.SWEEPS:
+        if file == skip:
+            continue
+        columns = [lambda v: 1e-12 * (1 + v)] * len(vectors)
+        text, _ = _sweep_text(vectors, point.vdd, step, columns)
+        (folder / f"{file}.txt").write_text(text)
+    levels = point.levels() if cap_lines is None else point.levels()[:cap_lines]
+    caps = "\n".join(f"cap {level:g} 2e-13 1.5e-13 1e-15 1e-14 2e-14" for level in levels)
+    (folder / "ngspice.out").write_text(f"Circuit: sizing\n{caps}\n{extra}{decks.END_MARKER}\n")
+    (folder / "ngspice.err").write_text("")
+
+
+# ==============================================================================
+# model logic
+# ==============================================================================
+
+def test_fall_time_by_hand():
+    # t = C dV / I = 100 fF * 0.5 V / 100 pA = 0.5 ms
+    voltage = np.linspace(0, 1.2, 241)
+    node = model.Node(voltage, np.full(241, 100e-15), np.full(241, 100e-12), np.zeros(241))
+    assert node.time(0.7) - node.time(1.2) == pytest.approx(0.5e-3, rel=1e-6)
+    assert node.level_after(1.2, 0.25e-3) == pytest.approx(0.95, abs=1e-6)
+
+
+def test_period_and_power_by_hand():
+    # Five falls of 0.6 V at 1 V/ms, so 3 ms; each node swings 1.2 V on 100 fF
+    data = _ideal_point()
+    prediction = model.predict(data, wiring_f=0.0)
+    assert prediction.period == pytest.approx(3.0e-3, rel=0.02)
+    switching = 5 * 100e-15 * 1.2 * 1.2 / prediction.period * 1e9
+    assert prediction.power["ring_nw"] == pytest.approx(switching, rel=0.02)
+    assert prediction.trip == pytest.approx(0.6, abs=0.002)
+    assert prediction.flags == []
+
+
+def test_wiring_slows_the_ring():
+    slow = model.predict(_ideal_point(), wiring_f=100e-15)
+    assert slow.period == pytest.approx(6.0e-3, rel=0.02)
+
+
+def test_node_that_never_falls_is_stuck():
+    data = _ideal_point(discharge=-1e-12)
+    prediction = model.predict(data, wiring_f=0.0)
+    assert "stuck" in prediction.flags
+    assert prediction.frequency is None
+
+
+def test_stage_trip_and_gain():
+    vin = np.linspace(0, 1.2, 1201)
+    vout = 1.2 / (1 + np.exp((vin - 0.6) / 0.01))
+    trip, gain = model.stage_trip(vin, vout)
+    assert trip == pytest.approx(0.6, abs=1e-4)
+    assert gain == pytest.approx(-30.0, rel=0.01)
+
+
+def test_transfer_without_crossing_fails():
+    vin = np.linspace(0, 1.2, 101)
+    with pytest.raises(model.ModelError):
+        model.stage_trip(vin, np.full(101, 1.2))
+
+
+@pytest.mark.parametrize("gain, flagged", [(-2.0, True), (-2.01, False), (2.0, True), (-1.0, True)])
+def test_gain_flag_limit(gain, flagged):
+    assert model.locks(gain) is flagged
+
+
+@pytest.mark.parametrize("margin, flagged", [(0.1499, True), (0.150, False), (-0.1, True)])
+def test_swing_flag_limit(margin, flagged):
+    assert model.swing_short(margin) is flagged
+
+
+# ==============================================================================
+# goals and worst points
+# ==============================================================================
+
+def _row(point, frequency=30.0, power=0.05, gain=-50.0, margin=0.3, mim_ff=30.0, gate_ff=10.0):
+    prediction = model.Prediction(point.vdd, 0.7, gain, 0.45, [0.0] * 5, [point.vdd] * 5, [1.0] * 5,
+                                  None if frequency is None else 1 / frequency, margin, margin + 0.1,
+                                  {"total_nw": power}, {"mim_ff": mim_ff, "buffer_gate_ff": gate_ff}, [])
+    return grid.Row(point, prediction, 1.0)
+
+
+def _goal(goal_list, name):
+    return next(goal for goal in goal_list if goal.name == name)
+
+
+def _rows(**typical):
+    return [_row(TYPICAL, **typical), _row(grid.FAST_HOT, frequency=100.0, power=5.0),
+            _row(Point("fs", 0, 1.0), frequency=2.0, power=0.01)]
+
+
+@pytest.mark.parametrize("frequency, met", [(25.0, True), (24.99, False), (50.0, True), (50.01, False)])
+def test_typical_frequency_limits(frequency, met):
+    assert _goal(grid.goals(_rows(frequency=frequency)), "frequency at tt").met is met
+
+
+@pytest.mark.parametrize("frequency, met", [(1.5, True), (1.499, False)])
+def test_slowest_frequency_limit(frequency, met):
+    rows = _rows() + [_row(Point("ss", 0, 1.0), frequency=frequency)]
+    assert _goal(grid.goals(rows), "slowest frequency").met is met
+
+
+@pytest.mark.parametrize("frequency, met", [(20000 / 3, True), (6667.0, False)])
+def test_fastest_frequency_limit(frequency, met):
+    rows = _rows() + [_row(Point("sf", 60, 1.8), frequency=frequency)]
+    assert _goal(grid.goals(rows), "fastest frequency").met is met
+
+
+@pytest.mark.parametrize("power, met", [(0.1, True), (0.1001, False)])
+def test_typical_power_limit(power, met):
+    assert _goal(grid.goals(_rows(power=power)), "power at tt").met is met
+
+
+def test_fast_hot_power_limit():
+    rows = _rows()
+    rows[1] = _row(grid.FAST_HOT, frequency=100.0, power=10.01)
+    assert not _goal(grid.goals(rows), "power at ff hot").met
+
+
+@pytest.mark.parametrize("ratio, met", [(1.5, True), (1.49, False)])
+def test_load_rule_limit(ratio, met):
+    rows = _rows(mim_ff=10.0 * ratio)
+    assert _goal(grid.goals(rows), "load over buffer gate").met is met
+
+
+def test_stuck_point_misses_the_range():
+    rows = _rows() + [_row(Point("ss", 0, 1.0), frequency=None)]
+    goal = _goal(grid.goals(rows), "slowest frequency")
+    assert not goal.met and goal.figure == "none" and goal.where == "ss, 0 C, 1 V"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    slow = _row(Point("fs", 0, 1.0), frequency=2.0, gain=-40.0, margin=0.2)
+    fast = _row(Point("sf", 60, 1.8), frequency=500.0, gain=-60.0, margin=0.4)
+    rows = [slow, fast][::order]
+    assert grid.worst(rows, lambda row: row.prediction.frequency) is slow
+    assert grid.worst(rows, lambda row: row.prediction.frequency, least=False) is fast
+    assert grid.worst(rows, lambda row: abs(row.prediction.gain)) is slow
+    assert grid.worst(rows, lambda row: row.prediction.margin) is slow
+
+
+def test_area_goals():
+    parts = {"stages_um2": 2300.0, "loads_um2": 201.0, "buffer_um2": 300.0, "routing_um2": 1000.0,
+             "total_um2": 5001.0}
+    goal_list = grid.goals(_rows(), parts)
+    assert _goal(goal_list, "stage area").met
+    assert not _goal(goal_list, "load area").met
+    assert not _goal(goal_list, "block area").met
+
+
+# ==============================================================================
+# readings that must fail
+# ==============================================================================
+
+def test_synthetic_run_is_read(tmp_path):
+    point = Point("tt", 27, 1.2)
+    _write_run(tmp_path, point)
+    data = reading.read_point(tmp_path, point)
+    assert set(data.sweeps) == {file for file, _, _, _ in decks.SWEEPS}
+    assert data.capacitance["ring"][0] == pytest.approx(2e-13)
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"skip": "pull_up"},                       "missing"),
+    ({"cap_lines": 12},                         "12 capacitance lines"),
+    ({"extra": "Error: unknown subckt\n"},      "ngspice"),
+    ({"extra": "doAnalyses: TRAN:  Timestep too small\n"}, "ngspice"),
+])
+def test_broken_run_fails(tmp_path, fault, message):
+    point = Point("tt", 27, 1.2)
+    _write_run(tmp_path, point, **fault)
+    with pytest.raises(reading.ReadError, match=message):
+        reading.read_point(tmp_path, point)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("v(out_t)", "v(out)"),               "columns"),
+    (lambda text: "\n".join(text.splitlines()[:-5]) + "\n",          "rows"),
+    (lambda text: text.replace("1.00100000e-12", "nan", 1),          "not finite"),
+    (lambda text: text.replace("1.00100000e-12", "1.0e-1x", 1),      "unreadable"),
+    (lambda text: "",                                                 "empty"),
+])
+def test_garbled_sweep_fails(tmp_path, change, message):
+    point = Point("tt", 27, 1.2)
+    _write_run(tmp_path, point)
+    path = tmp_path / "transfer.txt"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(reading.ReadError, match=message):
+        reading.read_point(tmp_path, point)
+
+
+def test_missing_end_marker_fails(tmp_path):
+    point = Point("tt", 27, 1.2)
+    _write_run(tmp_path, point)
+    out = tmp_path / "ngspice.out"
+    out.write_text(out.read_text().replace(decks.END_MARKER, ""))
+    with pytest.raises(reading.ReadError, match="end marker"):
+        reading.read_point(tmp_path, point)
+
+
+def test_negative_node_capacitance_fails(tmp_path):
+    point = Point("tt", 27, 1.2)
+    _write_run(tmp_path, point)
+    out = tmp_path / "ngspice.out"
+    out.write_text(out.read_text().replace("cap 0 2e-13", "cap 0 -2e-13"))
+    with pytest.raises(reading.ReadError, match="ring capacitance"):
+        reading.read_point(tmp_path, point)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("transient_power = 0.1\ntransient_end\n",                               "no frequency"),
+    ("transient_frequency = 30\ntransient_power = 0.1\n",                    "end marker"),
+    ("transient_frequency = 30\ntransient_frequency = 31\ntransient_end\n",  "twice"),
+    ("transient_frequency = 0\ntransient_power = 0.1\ntransient_end\n",      "not positive"),
+    ("transient_frequency = 3x\ntransient_power = 0.1\ntransient_end\n",     "unreadable"),
+    ("Error: measure first (WHEN) : out of interval\ntransient_end\n",       "ngspice"),
+])
+def test_transient_output_fails(text, message):
+    with pytest.raises(transient.TransientError, match=message):
+        transient.read(text)
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 1",         "exit status 1"),
+    ("kill -KILL $$",  "signal"),
+])
+def test_broken_ngspice_run_fails(tmp_path, monkeypatch, script, message):
+    executable = tmp_path / "ngspice_stand_in"
+    executable.write_text(f"#!/bin/sh\n{script}\n")
+    executable.chmod(0o755)
+    monkeypatch.setattr(devices, "NGSPICE", str(executable))
+    with pytest.raises(runs.RunError, match=message):
+        runs.run_all([runs.Job(tmp_path / "run", "* empty\n.end\n")])
+
+
+def test_hung_ngspice_run_fails(tmp_path, monkeypatch):
+    executable = tmp_path / "ngspice_stand_in"
+    executable.write_text("#!/bin/sh\nsleep 30\n")
+    executable.chmod(0o755)
+    monkeypatch.setattr(devices, "NGSPICE", str(executable))
+    monkeypatch.setattr(runs, "RUN_TIMEOUT_S", 0.5)
+    with pytest.raises(runs.RunError, match="no result within"):
+        runs.run_all([runs.Job(tmp_path / "run", "* empty\n.end\n")])
+
+
+def test_refused_size_is_refused_by_the_model(tmp_path):
+    refused = dataclasses.replace(sizes.centred(), buffer_down=Size(w=0.42, l=20.0, series=2, column=True))
+    with pytest.raises(devices.SizeError, match="at ss"):
+        grid.evaluate(refused, [TYPICAL], tmp_path / "runs", cache=ROOT / "build" / "model_range")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_mim_size_refused():
+    with pytest.raises(devices.SizeError):
+        sizes.Mim(w=0.9, l=5.0)
+    with pytest.raises(devices.SizeError):
+        sizes.Mim(w=5.0, l=5.0025)
+
+
+# ==============================================================================
+# against ngspice
+# ==============================================================================
+
+@pytest.fixture(scope="module")
+def typical_row(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sizing")
+    return grid.evaluate(sizes.centred(), [TYPICAL], folder)[0], folder / TYPICAL.name
+
+
+@pytest.fixture(scope="module")
+def typical_transient(tmp_path_factory, typical_row):
+    folder = tmp_path_factory.mktemp("transient")
+    return transient.run(sizes.centred(), TYPICAL, folder, ROOT / "netlist", typical_row[0].prediction.period)
+
+
+def test_centred_design_is_what_the_netlists_hold():
+    for cell, mosfets in (("osc_a_stage", sizes.centred().stage_devices()),
+                          ("long_buffer", sizes.centred().buffer_devices())):
+        text = (ROOT / "netlist" / f"{cell}.spice").read_text()
+        for device in mosfets:
+            line = next(line for line in text.splitlines() if line.startswith(f"X{device.name} "))
+            assert f" L={device.l:g} " in line, (cell, device.name)
+            assert f" W={device.w * device.nf:g} " in line, (cell, device.name)
+            assert f" nf={device.nf} " in line, (cell, device.name)
+
+
+def test_trip_and_gain_against_the_dc_curve(typical_row):
+    row, folder = typical_row
+    table = np.loadtxt(folder / "transfer.txt", skiprows=1)
+    vin, vout = table[:, 0], table[:, 1]
+    vdd = TYPICAL.vdd
+
+    # Reading of the curve: the inputs at which the output passes 90 % and 10 %
+    upper = vin[np.nonzero(vout < 0.9 * vdd)[0][0]]
+    lower = vin[np.nonzero(vout < 0.1 * vdd)[0][0]]
+    trip_read = 0.5 * (upper + lower)
+    gain_read = -0.8 * vdd / max(lower - upper, 1e-3)
+
+    assert row.prediction.trip == pytest.approx(trip_read, abs=0.02)
+    assert row.prediction.gain < 0
+    assert row.prediction.gain == pytest.approx(gain_read, rel=0.4)
+
+
+def test_frequency_against_transient(typical_row, typical_transient):
+    assert typical_row[0].prediction.frequency == pytest.approx(typical_transient.frequency, rel=0.3)
+
+
+def test_power_against_transient(typical_row, typical_transient):
+    assert typical_row[0].prediction.power["total_nw"] == pytest.approx(typical_transient.power_nw, rel=0.3)
+
+
+def test_frequency_barely_moves_with_gmin(tmp_path, typical_row, typical_transient):
+    finer = transient.run(sizes.centred(), TYPICAL, tmp_path, ROOT / "netlist",
+                          typical_row[0].prediction.period, gmin="1e-20")
+    assert finer.frequency == pytest.approx(typical_transient.frequency, rel=0.05)

@@ -1,0 +1,205 @@
+# ==============================================================================
+# grid.py  sizing model over corners, supplies and temperatures
+# ==============================================================================
+
+import csv
+import dataclasses
+import pathlib
+import time
+
+from vernal_tick.primitives import inverter_cell
+from vernal_tick.sizing import decks, design as sizes, model, reading, runs
+from vernal_tick.sizing.decks import Point
+
+CORNERS      = ("tt", "ss", "ff", "sf", "fs")
+SUPPLIES     = (1.0, 1.2, 1.5, 1.8)
+TEMPERATURES = (0, 27, 60)
+
+TYPICAL  = Point("tt", 27, 1.2)
+FAST_HOT = Point("ff", 60, 1.8)
+
+# ------------------------------------------------------------------------------
+# Goals of the centred sizes
+# ------------------------------------------------------------------------------
+
+TYPICAL_HZ      = (25.0, 50.0)
+RANGE_HZ        = (0.5, 20000.0)
+RANGE_FACTOR    = 3.0
+TYPICAL_NW      = 0.1
+FAST_HOT_NW     = 10.0
+
+
+def points():
+    return [Point(corner, temperature, vdd) for corner in CORNERS for vdd in SUPPLIES
+            for temperature in TEMPERATURES]
+
+
+@dataclasses.dataclass
+class Row:
+    point: Point
+    prediction: model.Prediction
+    seconds: float
+
+
+@dataclasses.dataclass
+class Goal:
+    name: str
+    where: str
+    figure: str
+    bound: str
+    met: bool
+
+
+# ==============================================================================
+# runs
+# ==============================================================================
+
+def evaluate(design, grid, folder, processes=None, cache=None):
+    """Prediction at every point; a point whose run or reading fails raises."""
+    design.validate(cache=cache)
+    folder = pathlib.Path(folder)
+    library = runs.model_library()
+    jobs = [runs.Job(folder / point.name, decks.point_deck(design, point, library)) for point in grid]
+    outcomes = runs.run_all(jobs, processes)
+
+    rows = []
+    for point, outcome in zip(grid, outcomes):
+        started = time.monotonic()
+        data = reading.read_point(outcome.folder, point)
+        prediction = model.predict(data, design.wiring_f)
+        rows.append(Row(point, prediction, outcome.seconds + time.monotonic() - started))
+    return rows
+
+
+def area(design, cache="build/footprints"):
+    """Block area estimate from the drawn stage and buffer cells, um2."""
+    scale = 0.005 ** 2
+    stage = inverter_cell.layout("sizing_stage", design.pull_up, design.pull_down, header=design.header,
+                                 starve=design.starve, starved_at="output", cache=cache).extent()
+    buffer = inverter_cell.layout("sizing_buffer", design.buffer_up, design.buffer_down, cache=cache).extent()
+    parts = {"stages_um2": sizes.STAGES * stage.width * stage.height * scale,
+             "loads_um2": sizes.LOADED_NODES * design.load.tile_um2,
+             "buffer_um2": buffer.width * buffer.height * scale,
+             "routing_um2": sizes.ROUTING_UM2}
+    parts["total_um2"] = sum(parts.values())
+    return parts
+
+
+# ==============================================================================
+# goals
+# ==============================================================================
+
+def _where(point):
+    return f"{point.corner}, {point.temperature:g} C, {point.vdd:g} V"
+
+
+def _find(rows, point):
+    for row in rows:
+        if row.point == point:
+            return row
+    raise KeyError(f"no row at {_where(point)}")
+
+
+def worst(rows, figure, least=True):
+    """The row with the least (or greatest) figure; rows without the figure come first."""
+    missing = [row for row in rows if figure(row) is None]
+    if missing:
+        return missing[0]
+    choose = min if least else max
+    return choose(rows, key=figure)
+
+
+def goals(rows, parts=None):
+    goal_list = []
+
+    def add(name, row, value, bound, met, unit):
+        figure = "none" if value is None else f"{value:.4g} {unit}"
+        goal_list.append(Goal(name, _where(row.point), figure, bound, met))
+
+    typical = _find(rows, TYPICAL)
+    f = typical.prediction.frequency
+    add("frequency at tt", typical, f, f"{TYPICAL_HZ[0]:g} to {TYPICAL_HZ[1]:g} Hz",
+        f is not None and TYPICAL_HZ[0] <= f <= TYPICAL_HZ[1], "Hz")
+
+    others = [row for row in rows if row.point != TYPICAL]
+    floor, ceiling = RANGE_HZ[0] * RANGE_FACTOR, RANGE_HZ[1] / RANGE_FACTOR
+    slowest = worst(others, lambda row: row.prediction.frequency, least=True)
+    fastest = worst(others, lambda row: row.prediction.frequency, least=False)
+    f = slowest.prediction.frequency
+    add("slowest frequency", slowest, f, f"at least {floor:g} Hz", f is not None and f >= floor, "Hz")
+    f = fastest.prediction.frequency
+    add("fastest frequency", fastest, f, f"at most {ceiling:.5g} Hz", f is not None and f <= ceiling, "Hz")
+
+    for name, point, bound in (("power at tt", TYPICAL, TYPICAL_NW), ("power at ff hot", FAST_HOT, FAST_HOT_NW)):
+        row = _find(rows, point)
+        p = row.prediction.power.get("total_nw")
+        add(name, row, p, f"at most {bound:g} nW", p is not None and p <= bound, "nW")
+
+    row = worst(rows, lambda row: abs(row.prediction.gain), least=True)
+    g = abs(row.prediction.gain)
+    add("stage gain magnitude", row, g, f"above {model.GAIN_LIMIT:g}", g > model.GAIN_LIMIT, "")
+
+    row = worst(rows, lambda row: row.prediction.margin, least=True)
+    m = row.prediction.margin
+    add("swing margin", row, None if m is None else m * 1000, f"at least {model.MARGIN_LIMIT * 1000:g} mV",
+        m is not None and m >= model.MARGIN_LIMIT, "mV")
+
+    row = worst(rows, lambda row: row.prediction.capacitance["mim_ff"] / row.prediction.capacitance["buffer_gate_ff"])
+    ratio = row.prediction.capacitance["mim_ff"] / row.prediction.capacitance["buffer_gate_ff"]
+    add("load over buffer gate", row, ratio, f"at least {sizes.LOAD_RULE:g}", ratio >= sizes.LOAD_RULE, "")
+
+    if parts is not None:
+        for name, key, bound in (("stage area", "stages_um2", sizes.STAGES_BUDGET),
+                                 ("load area", "loads_um2", sizes.LOADS_BUDGET),
+                                 ("buffer area", "buffer_um2", sizes.BUFFER_BUDGET),
+                                 ("block area", "total_um2", sizes.AREA_LIMIT_UM2)):
+            goal_list.append(Goal(name, "layout estimate", f"{parts[key]:.0f} um2", f"at most {bound:g} um2",
+                                  parts[key] <= bound))
+    return goal_list
+
+
+# ==============================================================================
+# table and CSV
+# ==============================================================================
+
+COLUMNS = (
+    ("corner",        "{}",  lambda row: row.point.corner),
+    ("temp_c",        "{:g}", lambda row: row.point.temperature),
+    ("vdd_v",         "{:g}", lambda row: row.point.vdd),
+    ("freq_hz",       "{:.4g}", lambda row: row.prediction.frequency),
+    ("power_nw",      "{:.4g}", lambda row: row.prediction.power.get("total_nw")),
+    ("ring_nw",       "{:.4g}", lambda row: row.prediction.power.get("ring_nw")),
+    ("buffer_nw",     "{:.4g}", lambda row: row.prediction.power.get("buffer_nw")),
+    ("leakage_nw",    "{:.3g}", lambda row: row.prediction.power.get("leakage_nw")),
+    ("trip_v",        "{:.3f}", lambda row: row.prediction.trip),
+    ("gain",          "{:.1f}", lambda row: row.prediction.gain),
+    ("buffer_trip_v", "{:.3f}", lambda row: row.prediction.buffer_trip),
+    ("low_v",         "{:.3f}", lambda row: row.prediction.low[model.BUFFER_NODE]),
+    ("high_v",        "{:.3f}", lambda row: row.prediction.high[model.BUFFER_NODE]),
+    ("margin_mv",     "{:.0f}", lambda row: None if row.prediction.margin is None else row.prediction.margin * 1000),
+    ("flags",         "{}", lambda row: " ".join(row.prediction.flags) or "-"),
+)
+
+
+def _cell(format_, value):
+    return "-" if value is None else format_.format(value).strip()
+
+
+def table(rows):
+    cells = [[name for name, _, _ in COLUMNS]]
+    cells += [[_cell(format_, getter(row)) for _, format_, getter in COLUMNS] for row in rows]
+    widths = [max(len(line[index]) for line in cells) for index in range(len(COLUMNS))]
+    return "\n".join("  ".join(value.rjust(width) for value, width in zip(line, widths)).rstrip()
+                     for line in cells)
+
+
+def write_csv(rows, path):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow([name for name, _, _ in COLUMNS])
+        for row in rows:
+            values = [getter(row) for _, _, getter in COLUMNS]
+            writer.writerow(["" if value is None else (f"{value:.6g}" if isinstance(value, float) else value)
+                             for value in values])

@@ -1,0 +1,117 @@
+# ==============================================================================
+# reading.py  tables of one sizing point from ngspice output
+# ==============================================================================
+
+import dataclasses
+import math
+import pathlib
+
+import numpy as np
+
+from vernal_tick.sizing.decks import CAP_LEVELS, END_MARKER, SWEEPS
+from vernal_tick.sizing.runs import FATAL_LINE
+
+CAP_FIELDS = ("level", "ring", "buffer_node", "out", "buffer_gate", "mim")
+
+
+class ReadError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Sweep:
+    """A dc sweep: the swept voltage and one column per written vector."""
+    voltage: np.ndarray
+    columns: dict
+
+
+@dataclasses.dataclass
+class PointData:
+    vdd: float
+    sweeps: dict
+    capacitance: dict
+
+
+def read_sweep(path, vectors, vdd, step):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path.name}: missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise ReadError(f"{path.name}: empty")
+
+    header = lines[0]
+    if header[1:] != list(vectors):
+        raise ReadError(f"{path.name}: columns {header[1:]} are not {list(vectors)}")
+    try:
+        table = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise ReadError(f"{path.name}: unreadable number ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise ReadError(f"{path.name}: rows of unequal length")
+    if not np.all(np.isfinite(table)):
+        raise ReadError(f"{path.name}: a value is not finite")
+
+    expected = int(round(vdd / step)) + 1
+    if table.shape[0] != expected:
+        raise ReadError(f"{path.name}: {table.shape[0]} rows, expected {expected}")
+    voltage = table[:, 0]
+    if abs(voltage[0]) > step / 10 or abs(voltage[-1] - vdd) > step / 10:
+        raise ReadError(f"{path.name}: sweep runs from {voltage[0]} to {voltage[-1]}, not 0 to {vdd}")
+    if np.any(np.abs(np.diff(voltage) - step) > step / 10):
+        raise ReadError(f"{path.name}: uneven sweep steps")
+    return Sweep(voltage, {name: table[:, index + 1] for index, name in enumerate(vectors)})
+
+
+def read_capacitance(text, levels):
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "cap":
+            if len(fields) != 1 + len(CAP_FIELDS):
+                raise ReadError(f"capacitance line with {len(fields) - 1} fields: {line.strip()!r}")
+            try:
+                rows.append([float(value) for value in fields[1:]])
+            except ValueError:
+                raise ReadError(f"unreadable capacitance line {line.strip()!r}") from None
+    if len(rows) != len(levels):
+        raise ReadError(f"{len(rows)} capacitance lines, expected {len(levels)}")
+
+    table = np.array(rows)
+    if not np.allclose(table[:, 0], levels, atol=1e-6):
+        raise ReadError(f"capacitance levels {table[:, 0].tolist()} are not {list(levels)}")
+    values = table[:, 1:]
+    if not np.all(np.isfinite(values)):
+        raise ReadError("a capacitance is not finite")
+
+    # A long PMOS in saturation gives the output node a small negative drain
+    # capacitance at the rail, so only its mean must be positive.
+    for index, name in enumerate(CAP_FIELDS[1:]):
+        column = values[:, index]
+        if (np.mean(column) if name == "out" else np.min(column)) <= 0:
+            raise ReadError(f"{name} capacitance is not positive")
+    return {name: table[:, index] for index, name in enumerate(CAP_FIELDS)}
+
+
+def read_point(folder, point):
+    """Every table of a finished run, or ReadError naming the first fault."""
+    folder = pathlib.Path(folder)
+    text = ""
+    for name in ("ngspice.out", "ngspice.err"):
+        path = folder / name
+        if path.is_file():
+            text += path.read_text(errors="replace") + "\n"
+    for line in text.splitlines():
+        if FATAL_LINE.search(line):
+            raise ReadError(f"ngspice: {line.strip()}")
+    if END_MARKER not in text.split():
+        raise ReadError("output ends before the end marker")
+
+    sweeps = {file: read_sweep(folder / f"{file}.txt", vectors, point.vdd, step)
+              for file, _, step, vectors in SWEEPS}
+    capacitance = read_capacitance(text, point.levels())
+    if len(point.levels()) != CAP_LEVELS:
+        raise ReadError("capacitance level count differs from the deck")
+    if not math.isfinite(point.vdd) or point.vdd <= 0:
+        raise ReadError(f"supply {point.vdd} V is not positive")
+    return PointData(point.vdd, sweeps, capacitance)

@@ -1,0 +1,104 @@
+# ==============================================================================
+# transient.py  schematic transient of the ring with its buffer
+# ==============================================================================
+
+import dataclasses
+import pathlib
+import re
+
+from vernal_tick.sizing import runs
+from vernal_tick.sizing.design import LOADED_NODES, MIM_MODEL, OUT_LOAD_F, STAGES
+
+NETLISTS      = ("osc_a_stage", "long_buffer")
+RAMP_S        = 100e-6
+FIRST_RISE    = 3
+PERIODS       = 4
+FIGURE        = re.compile(r"^transient_(\w+)\s*=\s*(\S+)\s*$")
+END_MARKER    = "transient_end"
+
+
+class TransientError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Result:
+    frequency: float
+    power_nw: float
+    seconds: float
+
+
+def deck(design, point, library, netlist_folder, stop_s, gmin="1e-18"):
+    """The cells from their committed netlists, four MIM loads, wiring and the bench load."""
+    folder = pathlib.Path(netlist_folder).resolve()
+    vdd = f"{point.vdd:g}"
+    lines = [f"* ring transient {point.corner} {point.temperature:g} C {vdd} V gmin {gmin}",
+             f".lib {library} {point.corner}",
+             f".options gmin={gmin} reltol=1e-4",
+             f".temp {point.temperature:g}"]
+    lines += [f".include {folder / name}.spice" for name in NETLISTS]
+
+    lines += [f"vdd vdd 0 pwl(0 0 {RAMP_S:g} {vdd})"]
+    for k in range(1, STAGES + 1):
+        before = STAGES if k == 1 else k - 1
+        lines.append(f"xs{k} n{before} n{k} vdd 0 osc_a_stage")
+        lines.append(f"cw{k} n{k} 0 {design.wiring_f:g}")
+    for k in range(1, LOADED_NODES + 1):
+        lines.append(f"xc{k} n{k} 0 {MIM_MODEL} w={design.load.w:g} l={design.load.l:g}")
+    lines += ["xbuf n5 out vdd 0 long_buffer", f"cload out 0 {OUT_LOAD_F:g}"]
+
+    last = FIRST_RISE + PERIODS
+    half = point.vdd / 2
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran {stop_s / 20000:g} {stop_s:g} 0 {stop_s / 2000:g} uic",
+        f"meas tran first when v(out)={half:g} rise={FIRST_RISE}",
+        f"meas tran final when v(out)={half:g} rise={last}",
+        "meas tran charge integ i(vdd) from=first to=final",
+        f"let transient_frequency = {PERIODS}/(final-first)",
+        f"let transient_power = -charge/(final-first)*{vdd}*1e9",
+        'echo "transient_frequency = $&transient_frequency"',
+        'echo "transient_power = $&transient_power"',
+        f'echo "{END_MARKER}"',
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read(text):
+    """Frequency and power printed by a finished run, or TransientError."""
+    figures = {}
+    for line in text.splitlines():
+        if runs.FATAL_LINE.search(line):
+            raise TransientError(f"ngspice: {line.strip()}")
+        match = FIGURE.match(line.strip())
+        if match:
+            name, value = match.groups()
+            if name in figures:
+                raise TransientError(f"{name} printed twice")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise TransientError(f"unreadable {name} {value!r}") from None
+    if END_MARKER not in text.split():
+        raise TransientError("output ends before the end marker")
+    for name in ("frequency", "power"):
+        if name not in figures:
+            raise TransientError(f"no {name} printed (fewer than {FIRST_RISE + PERIODS} rises of OUT)")
+        if not figures[name] > 0:
+            raise TransientError(f"{name} {figures[name]} is not positive")
+    return figures["frequency"], figures["power"]
+
+
+def run(design, point, folder, netlist_folder, expected_period, gmin="1e-18"):
+    """One transient long enough for the counted rises at the expected period."""
+    stop = RAMP_S + (FIRST_RISE + PERIODS + 2) * expected_period * 1.5
+    text = deck(design, point, runs.model_library(), netlist_folder, stop, gmin)
+    job = runs.Job(pathlib.Path(folder), text)
+    outcome = runs.run_all([job], processes=1)[0]
+    frequency, power = read(outcome.text)
+    return Result(frequency, power, outcome.seconds)
