@@ -7,7 +7,7 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 CELLS  := osc_a_stage long_buffer
 
-.PHONY: all layouts netlists netlist sizing signoff test venv clean
+.PHONY: all layouts netlists netlist sizing sizing-candidates signoff test venv clean
 
 all: signoff
 
@@ -44,6 +44,9 @@ netlist:
 # grid of the centred sizes, written into the datasheet section of doc/sizing.rst
 sizing: venv
 	$(PY) -m vernal_tick.sizing --out build/sizing --doc doc/sizing_grid.rst
+
+sizing-candidates: venv
+	$(PY) -m vernal_tick.sizing.candidates --out build/sizing/candidates --doc doc/sizing_candidates.rst
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -18,11 +18,11 @@ in the architecture, and no requirement was eased.
 1. Findings on the plan
 =======================
 
-The first step of the work builds the stage cell ``osc_a_stage``, the buffer
+The first step of the work built the stage cell ``osc_a_stage``, the buffer
 cell ``long_buffer``, the device size checks of ``tests/test_devices.py`` and
-the primitive tests of ``tests/test_primitives.py``.
-Every other check named below is added by a later part of the work, as the
-last column states.
+the primitive tests of ``tests/test_primitives.py``. The second added the
+sizing model and its tests in ``tests/test_sizing.py``. Every other check
+named below is added by a later part of the work, as the last column states.
 
 The table below lists each finding with its failing case, its severity, the
 fix, and the test or run that shows it.
@@ -57,9 +57,10 @@ fix, and the test or run that shows it.
        ring. The other four nodes carry at least 1.5 times the buffer gate
        capacitance. The buffer trip point must lie 150 mV or more from both
        the lowest and the highest level of its input node at every point.
-     - To be added by the sizing model, which reports the swing margin at
-       every grid point, and by the ``wake_osc`` block, whose vol, voh and
-       freq_range rows are judged at 1.8 V on the extracted layout.
+     - The sizing model reports the swing margin at every grid point and
+       flags one under 150 mV (``doc/sizing.rst``). The vol, voh and
+       freq_range rows are to be judged at 1.8 V on the extracted layout of
+       the ``wake_osc`` block.
    * - R3
      - The typical frequency cannot be centred near 100 Hz. The starved
        device's own drain capacitance (about 0.6 fF per um) grows with its
@@ -69,18 +70,20 @@ fix, and the test or run that shows it.
      - The centre is about 35 Hz, set by the stage capacitance and the buffer
        gate area, with junction areas in the sizing model. Margins are
        restated from the extracted figures.
-     - To be added by the sizing model, as a grid checked against a
-       schematic transient, and by the ``wake_osc`` block through freq_tt
-       on the extracted layout.
+     - The sizing model, with junction areas, gives its grid in
+       ``doc/sizing.rst`` and is set beside schematic transients at five
+       points; ``tests/test_sizing.py`` compares it at tt, 27 C, 1.2 V
+       within 30 %. freq_tt on the extracted layout comes with the
+       ``wake_osc`` block.
    * - R4
      - The planning table left out the slowest and fastest points. Over the
        20 corner points the deck runs from 0.81 Hz (fs, 0 C, 1.0 V) to
        172 Hz (sf, 60 C, 1.8 V), a spread of about 210 times rather than 44.
      - high
      - The planning table and the margins are restated from all 20 points.
-     - To be added by the sizing model, as a grid over the five corners,
-       1.0 V to 1.8 V and 0 C to 60 C, and by the ``wake_osc`` block through
-       freq_range on the extracted layout.
+     - The sizing model's grid over the five corners, 1.0 V to 1.8 V and
+       0 C to 60 C, in ``doc/sizing.rst``. freq_range on the extracted
+       layout comes with the ``wake_osc`` block.
    * - R5
      - The model-range rule allowed sizes that stop ngspice. A
        ``pfet_01v8`` of W 0.52 um to 0.55 um and L 8 um to 16 um is fatal at
@@ -141,9 +144,10 @@ fix, and the test or run that shows it.
        PMOS of 0.5 um or longer), and ``osc_a_stage`` uses a 1 um switching
        PMOS.
      - ``gmin=1e-18`` is set in the [spice] options of the sign-off
-       configuration. The stage gain at every grid point and the gmin test
-       (frequency within 5 % between gmin 1e-18 and 1e-20) are to be added
-       by the sizing model.
+       configuration and in every deck of the sizing model. The model
+       reports the stage gain at every grid point and flags a magnitude of
+       2 or less, and ``tests/test_sizing.py`` requires the transient
+       frequency to move by less than 5 % between gmin 1e-18 and 1e-20.
 
 2. Later cases
 ==============

@@ -48,7 +48,8 @@ def _ideal_point(vdd=1.2, trip=0.6, discharge=100e-12, node_f=100e-15, pull_up=1
     flat = np.full(levels.size, node_f)
     capacitance = {"level": levels, "ring": flat, "buffer_node": flat, "out": np.full(levels.size, 1e-18),
                    "buffer_gate": np.full(levels.size, 10e-15), "mim": np.full(levels.size, 20e-15)}
-    return reading.PointData(vdd, sweeps, capacitance)
+    charge = reading.Sweep(np.array([0.0, vdd]), {"charge": np.zeros(2)})
+    return reading.PointData(vdd, sweeps, capacitance, charge)
 
 
 def _write_run(folder, point, skip=None, cap_lines=None, extra=""):
@@ -60,6 +61,11 @@ def _write_run(folder, point, skip=None, cap_lines=None, extra=""):
         columns = [lambda v: 1e-12 * (1 + v)] * len(vectors)
         text, _ = _sweep_text(vectors, point.vdd, step, columns)
         (folder / f"{file}.txt").write_text(text)
+    if skip != decks.CHARGE_FILE:
+        time = np.linspace(0, decks.RAMP_S, 401)
+        ramp = ["time " + " ".join(decks.CHARGE_VECTORS)]
+        ramp += [f"{t:.8e} {point.vdd * (1 - t / decks.RAMP_S):.8e} 1.0e-15" for t in time]
+        (folder / f"{decks.CHARGE_FILE}.txt").write_text("\n".join(ramp) + "\n")
     levels = point.levels() if cap_lines is None else point.levels()[:cap_lines]
     caps = "\n".join(f"cap {level:g} 2e-13 1.5e-13 1e-15 1e-14 2e-14" for level in levels)
     (folder / "ngspice.out").write_text(f"Circuit: sizing\n{caps}\n{extra}{decks.END_MARKER}\n")
@@ -219,6 +225,7 @@ def test_synthetic_run_is_read(tmp_path):
 
 @pytest.mark.parametrize("fault, message", [
     ({"skip": "pull_up"},                       "missing"),
+    ({"skip": decks.CHARGE_FILE},               "missing"),
     ({"cap_lines": 12},                         "12 capacitance lines"),
     ({"extra": "Error: unknown subckt\n"},      "ngspice"),
     ({"extra": "doAnalyses: TRAN:  Timestep too small\n"}, "ngspice"),
@@ -246,6 +253,31 @@ def test_garbled_sweep_fails(tmp_path, change, message):
         reading.read_point(tmp_path, point)
 
 
+def test_buffer_charge_by_hand(tmp_path):
+    # 1 fA for 0.1 s leaves 0.1 fC on the buffer input
+    point = Point("tt", 27, 1.2)
+    _write_run(tmp_path, point)
+    charge = reading.read_point(tmp_path, point).buffer_charge
+    assert charge.columns["charge"][-1] == pytest.approx(1e-16, rel=1e-6)
+    assert charge.columns["charge"][0] == pytest.approx(0.0, abs=1e-22)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:150],                                           "149 rows"),
+    (lambda lines: lines[:1] + lines[1:][::-1],                           "time does not rise"),
+    (lambda lines: [lines[0]] + [" ".join([row.split()[0], "0.6", row.split()[2]]) for row in lines[1:]],
+     "does not fall"),
+    (lambda lines: [lines[0].replace("i(vin_q)", "i(vdd_q)")] + lines[1:], "columns"),
+])
+def test_garbled_buffer_charge_fails(tmp_path, change, message):
+    point = Point("tt", 27, 1.2)
+    _write_run(tmp_path, point)
+    path = tmp_path / f"{decks.CHARGE_FILE}.txt"
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(reading.ReadError, match=message):
+        reading.read_point(tmp_path, point)
+
+
 def test_missing_end_marker_fails(tmp_path):
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point)
@@ -264,17 +296,25 @@ def test_negative_node_capacitance_fails(tmp_path):
         reading.read_point(tmp_path, point)
 
 
+FIGURES = "transient_frequency = 30\ntransient_power = 0.1\ntransient_low = 0.01\n"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("transient_power = 0.1\ntransient_end\n",                               "no frequency"),
-    ("transient_frequency = 30\ntransient_power = 0.1\n",                    "end marker"),
-    ("transient_frequency = 30\ntransient_frequency = 31\ntransient_end\n",  "twice"),
-    ("transient_frequency = 0\ntransient_power = 0.1\ntransient_end\n",      "not positive"),
-    ("transient_frequency = 3x\ntransient_power = 0.1\ntransient_end\n",     "unreadable"),
-    ("Error: measure first (WHEN) : out of interval\ntransient_end\n",       "ngspice"),
+    (FIGURES.replace("transient_frequency = 30\n", "") + "transient_end\n",         "no frequency"),
+    (FIGURES.replace("transient_low = 0.01\n", "") + "transient_end\n",             "no low"),
+    (FIGURES,                                                                        "end marker"),
+    (FIGURES + "transient_frequency = 31\ntransient_end\n",                          "twice"),
+    (FIGURES.replace("= 30", "= 0") + "transient_end\n",                             "not positive"),
+    (FIGURES.replace("= 30", "= 3x") + "transient_end\n",                            "unreadable"),
+    ("Error: measure first (WHEN) : out of interval\n" + FIGURES + "transient_end\n", "ngspice"),
 ])
 def test_transient_output_fails(text, message):
     with pytest.raises(transient.TransientError, match=message):
         transient.read(text)
+
+
+def test_transient_output_read():
+    assert transient.read(FIGURES + "transient_end\n") == (30.0, 0.1, 0.01)
 
 
 @pytest.mark.parametrize("script, message", [

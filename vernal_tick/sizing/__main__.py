@@ -10,28 +10,22 @@ import time
 from vernal_tick.sizing import design as sizes, grid, transient
 
 
-def rst_table(title, header, lines):
-    widths = [max(len(str(line[index])) for line in [header] + lines) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    body = [rule, "  ".join(str(value).ljust(width) for value, width in zip(header, widths)).rstrip(), rule]
-    body += ["  ".join(str(value).ljust(width) for value, width in zip(line, widths)).rstrip() for line in lines]
-    return [title, ""] + body + [rule, ""]
-
-
 def write_doc(path, design, rows, goal_list, parts, check):
     cells = [line.split() for line in grid.table(rows).splitlines()]
     lines = [".. written by python3 -m vernal_tick.sizing (make sizing); do not edit", "",
              f"Design: {design.label()}.", ""]
-    lines += rst_table("The model gives the figures below at every grid point.", cells[0], cells[1:])
-    lines += rst_table("The goals of the centred sizes are checked against the grid below.",
+    lines += grid.rst_table("The model gives the figures below at every grid point.", cells[0], cells[1:])
+    lines += grid.rst_table("The goals of the centred sizes are checked against the grid below.",
                        ["goal", "where", "figure", "bound", "status"],
                        [[g.name, g.where, g.figure, g.bound, "met" if g.met else "missed"] for g in goal_list])
     if parts:
-        lines += rst_table("The area estimate is built from the drawn cells as below.",
+        lines += grid.rst_table("The area estimate is built from the drawn cells as below.",
                            ["part", "um2"], [[key.replace("_um2", ""), f"{value:.0f}"] for key, value in parts.items()])
     if check:
-        lines += rst_table("The schematic transient at tt, 27 C, 1.2 V is set beside the model below.",
-                           ["figure", "model", "transient", "model error"], check)
+        lines += grid.rst_table("The schematic transients are set beside the model below (errors in %, lowest level of node 5 in V).",
+                           ["point", "model Hz", "transient Hz", "error", "model nW", "transient nW", "error",
+                            "model low V", "transient low V"],
+                           check)
     pathlib.Path(path).write_text("\n".join(lines))
 
 
@@ -60,18 +54,27 @@ def main(argv=None):
         print(f"{key:<12} {value:8.0f}")
     grid.write_csv(rows, args.out / "grid.csv")
 
-    # one transient beside the model at the typical point
-    typical = grid._find(rows, grid.TYPICAL)
-    result = transient.run(design, grid.TYPICAL, args.out / "transient", args.netlists, typical.prediction.period)
-    model_f, model_p = typical.prediction.frequency, typical.prediction.power["total_nw"]
-    check = [["frequency, Hz", f"{model_f:.4g}", f"{result.frequency:.4g}",
-              f"{(model_f / result.frequency - 1) * 100:+.0f} %"],
-             ["power, nW", f"{model_p:.4g}", f"{result.power_nw:.4g}",
-              f"{(model_p / result.power_nw - 1) * 100:+.0f} %"]]
-    print(f"\ntransient at tt, 27 C, 1.2 V: {result.frequency:.4g} Hz, {result.power_nw:.4g} nW "
-          f"(model {model_f:.4g} Hz, {model_p:.4g} nW)")
-    print(f"run time: model {typical.seconds:.1f} s a point ({wall:.0f} s for {len(rows)} points), "
-          f"transient {result.seconds:.1f} s, ratio transient/model {result.seconds / typical.seconds:.2f}")
+    # schematic transients beside the model at the typical and the extreme points
+    checked = [grid._find(rows, point) for point in grid.CHECKED]
+    jobs = [transient.job(design, row.point, args.out / "transient" / row.point.name, args.netlists,
+                          row.prediction.period) for row in checked]
+    results = transient.run_many(jobs, args.processes)
+    check = []
+    print()
+    for row, result in zip(checked, results):
+        model_f, model_p = row.prediction.frequency, row.prediction.power["total_nw"]
+        error_f = (model_f / result.frequency - 1) * 100
+        error_p = (model_p / result.power_nw - 1) * 100
+        model_low = row.prediction.low[-1]
+        check.append([grid._where(row.point), f"{model_f:.4g}", f"{result.frequency:.4g}", f"{error_f:+.1f}",
+                      f"{model_p:.4g}", f"{result.power_nw:.4g}", f"{error_p:+.1f}",
+                      f"{model_low:.3f}", f"{result.low_v:.3f}"])
+        print(f"transient at {grid._where(row.point):<18}: {result.frequency:9.4g} Hz {result.power_nw:9.4g} nW "
+              f"low {result.low_v:.3f} V, model {error_f:+.1f} %, {error_p:+.1f} %, low {model_low:.3f} V")
+    typical, typical_result = checked[0], results[0]
+    print(f"run time at tt, 27 C, 1.2 V: model {typical.seconds:.1f} s, transient {typical_result.seconds:.1f} s, "
+          f"ratio transient/model {typical_result.seconds / typical.seconds:.2f} "
+          f"({wall:.0f} s for the {len(rows)} model points)")
 
     if args.doc:
         write_doc(args.doc, design, rows, goal_list, parts, check)

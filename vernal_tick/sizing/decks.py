@@ -19,6 +19,13 @@ NODE_STEP     = 0.005
 CAP_LEVELS    = 13
 AC_HZ         = 1000.0
 
+# The buffer's input ramps over 0.1 s, slow beside its output edge even at
+# fs, 0 C, 1.0 V, and loads its output with a MIM of about the bench's 10 fF.
+RAMP_S          = 0.1
+OUT_LOAD_MIM_UM = 2.08
+CHARGE_FILE     = "buffer_charge"
+CHARGE_VECTORS  = ("v(in_q)", "i(vin_q)")
+
 # file, swept source, step, vectors written after the sweep value
 SWEEPS = (
     ("transfer",    "vin_t",   TRANSFER_STEP, ("v(out_t)", "i(vdd_t)")),
@@ -68,6 +75,8 @@ def point_deck(design, point, library):
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for file, source, step, vectors in SWEEPS:
         control += [f"dc {source} 0 {vdd} {step:g}", f"wrdata {file}.txt {' '.join(vectors)}"]
+    control += [f"tran {RAMP_S / 4000:g} {RAMP_S:g} 0 {RAMP_S / 1000:g}",
+                f"wrdata {CHARGE_FILE}.txt {' '.join(CHARGE_VECTORS)}"]
 
     # The ac sources of the four sections excite disjoint nets, so one ac run
     # gives every capacitance at a level.
@@ -119,16 +128,22 @@ def point_deck(design, point, library):
         "xr_next node_r low_r sup_rx 0 vt_stage",
         f"xr_load node_r 0 {load}",
         "",
-        "* buffer input node: driving stage, next stage's gates, buffer gates",
+        "* buffer input node: driving stage and next stage's gates; the buffer gates",
+        "* come from the charge section below",
         f"vdd_b sup_b 0 {vdd}",
         f"vhi_b hi_b 0 {vdd}",
         "vnode_b node_b 0 dc 0 ac 1",
         "xb hi_b node_b sup_b 0 vt_stage",
         f"vdd_bx sup_bx 0 {vdd}",
         "vlow_b low_b 0 0",
-        "vbout_b bout_b 0 0",
         "xb_next node_b low_b sup_bx 0 vt_stage",
-        "xb_buffer node_b bout_b sup_bx 0 vt_buffer",
+        "",
+        "* buffer input charge along a slow fall of its input, output free with the",
+        "* bench load, so that the Miller charge of the output edge is counted",
+        f"vdd_q sup_q 0 {vdd}",
+        f"vin_q in_q 0 pwl(0 {vdd} {RAMP_S:g} 0)",
+        "xq in_q out_q sup_q 0 vt_buffer",
+        f"xq_load out_q 0 {MIM_MODEL} w={_um(OUT_LOAD_MIM_UM)} l={_um(OUT_LOAD_MIM_UM)}",
         "",
         "* buffer transfer and supply current",
         f"vdd_f sup_f 0 {vdd}",

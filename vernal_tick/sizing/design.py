@@ -89,7 +89,7 @@ class Design:
 # ------------------------------------------------------------------------------
 
 # MIM load of each of the four ring nodes that do not drive the buffer
-LOAD = Mim(w=6.0, l=6.0)
+LOAD = Mim(w=8.5, l=8.5)
 
 
 def centred():

@@ -18,6 +18,9 @@ TEMPERATURES = (0, 27, 60)
 TYPICAL  = Point("tt", 27, 1.2)
 FAST_HOT = Point("ff", 60, 1.8)
 
+# points where the model is set beside a schematic transient
+CHECKED  = (TYPICAL, Point("fs", 0, 1.0), Point("ss", 0, 1.0), FAST_HOT, Point("sf", 60, 1.8))
+
 # ------------------------------------------------------------------------------
 # Goals of the centred sizes
 # ------------------------------------------------------------------------------
@@ -203,3 +206,11 @@ def write_csv(rows, path):
             values = [getter(row) for _, _, getter in COLUMNS]
             writer.writerow(["" if value is None else (f"{value:.6g}" if isinstance(value, float) else value)
                              for value in values])
+
+
+def rst_table(title, header, lines):
+    widths = [max(len(str(line[index])) for line in [header] + lines) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    body = [rule, "  ".join(str(value).ljust(width) for value, width in zip(header, widths)).rstrip(), rule]
+    body += ["  ".join(str(value).ljust(width) for value, width in zip(line, widths)).rstrip() for line in lines]
+    return [title, ""] + body + [rule, ""]

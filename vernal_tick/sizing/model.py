@@ -200,13 +200,17 @@ def predict(data, wiring_f):
     if locks(gain):
         flags.append("lock")
 
-    def node(sweep, capacitance, prefix):
+    def node(sweep, capacitance, prefix, gate_charge=None):
         voltage = sweep.voltage
         c = np.interp(voltage, caps["level"], capacitance) + wiring_f
+        if gate_charge is not None:
+            # buffer gates with their Miller charge, as charge per step of the node's grid
+            charge = np.interp(voltage, gate_charge.voltage, gate_charge.columns["charge"])
+            c = c + np.gradient(charge, voltage)
         return Node(voltage, c, -sweep.columns[f"i(vnode_{prefix})"], -sweep.columns[f"i(vdd_{prefix})"])
 
     ring = node(sweeps["ring_node"], caps["ring"], "r")
-    last = node(sweeps["buffer_node"], caps["buffer_node"], "b")
+    last = node(sweeps["buffer_node"], caps["buffer_node"], "b", data.buffer_charge)
     nodes = [ring] * (STAGES - 1) + [last]
 
     pull_up_sweep = sweeps["pull_up"]

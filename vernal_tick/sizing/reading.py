@@ -8,10 +8,11 @@ import pathlib
 
 import numpy as np
 
-from vernal_tick.sizing.decks import CAP_LEVELS, END_MARKER, SWEEPS
+from vernal_tick.sizing.decks import CAP_LEVELS, CHARGE_FILE, CHARGE_VECTORS, END_MARKER, SWEEPS
 from vernal_tick.sizing.runs import FATAL_LINE
 
 CAP_FIELDS = ("level", "ring", "buffer_node", "out", "buffer_gate", "mim")
+MIN_CHARGE_ROWS = 200
 
 
 class ReadError(ValueError):
@@ -30,37 +31,66 @@ class PointData:
     vdd: float
     sweeps: dict
     capacitance: dict
+    buffer_charge: Sweep
 
 
 def read_sweep(path, vectors, vdd, step):
+    table = _table(path, vectors, "v-sweep")
+    file_name = pathlib.Path(path).name
+    expected = int(round(vdd / step)) + 1
+    if table.shape[0] != expected:
+        raise ReadError(f"{file_name}: {table.shape[0]} rows, expected {expected}")
+    voltage = table[:, 0]
+    if abs(voltage[0]) > step / 10 or abs(voltage[-1] - vdd) > step / 10:
+        raise ReadError(f"{file_name}: sweep runs from {voltage[0]} to {voltage[-1]}, not 0 to {vdd}")
+    if np.any(np.abs(np.diff(voltage) - step) > step / 10):
+        raise ReadError(f"{file_name}: uneven sweep steps")
+    return Sweep(voltage, {vector: table[:, index + 1] for index, vector in enumerate(vectors)})
+
+
+def _table(path, vectors, scale):
     path = pathlib.Path(path)
     if not path.is_file():
         raise ReadError(f"{path.name}: missing")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if not lines:
         raise ReadError(f"{path.name}: empty")
-
-    header = lines[0]
-    if header[1:] != list(vectors):
-        raise ReadError(f"{path.name}: columns {header[1:]} are not {list(vectors)}")
+    if lines[0] != [scale] + list(vectors):
+        raise ReadError(f"{path.name}: columns {lines[0]} are not {[scale] + list(vectors)}")
     try:
         table = np.array([[float(value) for value in row] for row in lines[1:]])
     except ValueError as error:
         raise ReadError(f"{path.name}: unreadable number ({error})") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
+    if table.ndim != 2 or table.shape[1] != len(lines[0]):
         raise ReadError(f"{path.name}: rows of unequal length")
     if not np.all(np.isfinite(table)):
         raise ReadError(f"{path.name}: a value is not finite")
+    return table
 
-    expected = int(round(vdd / step)) + 1
-    if table.shape[0] != expected:
-        raise ReadError(f"{path.name}: {table.shape[0]} rows, expected {expected}")
-    voltage = table[:, 0]
-    if abs(voltage[0]) > step / 10 or abs(voltage[-1] - vdd) > step / 10:
-        raise ReadError(f"{path.name}: sweep runs from {voltage[0]} to {voltage[-1]}, not 0 to {vdd}")
-    if np.any(np.abs(np.diff(voltage) - step) > step / 10):
-        raise ReadError(f"{path.name}: uneven sweep steps")
-    return Sweep(voltage, {name: table[:, index + 1] for index, name in enumerate(vectors)})
+
+def read_charge(path, vdd):
+    """Buffer input charge against its input voltage, from the slow falling ramp.
+
+    Returns a Sweep over rising voltage whose column 'charge' is the charge that
+    the input has taken, zero at 0 V.
+    """
+    table = _table(path, CHARGE_VECTORS, "time")
+    name = pathlib.Path(path).name
+    if table.shape[0] < MIN_CHARGE_ROWS:
+        raise ReadError(f"{name}: {table.shape[0]} rows, expected at least {MIN_CHARGE_ROWS}")
+    time, voltage, current = table[:, 0], table[:, 1], table[:, 2]
+    if np.any(np.diff(time) <= 0):
+        raise ReadError(f"{name}: time does not rise")
+    if abs(voltage[0] - vdd) > 1e-3 or abs(voltage[-1]) > 1e-3 or np.any(np.diff(voltage) > 1e-9):
+        raise ReadError(f"{name}: input does not fall from {vdd} V to 0 V")
+
+    # The source's current flows out of the gate as the input falls
+    taken = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    charge = taken[-1] - taken
+    order = np.argsort(voltage, kind="stable")
+    voltage, charge = voltage[order], charge[order]
+    keep = np.concatenate([[True], np.diff(voltage) > 0])
+    return Sweep(voltage[keep], {"charge": charge[keep]})
 
 
 def read_capacitance(text, levels):
@@ -110,8 +140,9 @@ def read_point(folder, point):
     sweeps = {file: read_sweep(folder / f"{file}.txt", vectors, point.vdd, step)
               for file, _, step, vectors in SWEEPS}
     capacitance = read_capacitance(text, point.levels())
+    buffer_charge = read_charge(folder / f"{CHARGE_FILE}.txt", point.vdd)
     if len(point.levels()) != CAP_LEVELS:
         raise ReadError("capacitance level count differs from the deck")
     if not math.isfinite(point.vdd) or point.vdd <= 0:
         raise ReadError(f"supply {point.vdd} V is not positive")
-    return PointData(point.vdd, sweeps, capacitance)
+    return PointData(point.vdd, sweeps, capacitance, buffer_charge)

@@ -25,6 +25,7 @@ class TransientError(ValueError):
 class Result:
     frequency: float
     power_nw: float
+    low_v: float
     seconds: float
 
 
@@ -56,10 +57,12 @@ def deck(design, point, library, netlist_folder, stop_s, gmin="1e-18"):
         f"meas tran first when v(out)={half:g} rise={FIRST_RISE}",
         f"meas tran final when v(out)={half:g} rise={last}",
         "meas tran charge integ i(vdd) from=first to=final",
+        f"meas tran lowest min v(n{STAGES}) from=first to=final",
         f"let transient_frequency = {PERIODS}/(final-first)",
         f"let transient_power = -charge/(final-first)*{vdd}*1e9",
         'echo "transient_frequency = $&transient_frequency"',
         'echo "transient_power = $&transient_power"',
+        'echo "transient_low = $&lowest"',
         f'echo "{END_MARKER}"',
         "quit",
         ".endc",
@@ -70,7 +73,7 @@ def deck(design, point, library, netlist_folder, stop_s, gmin="1e-18"):
 
 
 def read(text):
-    """Frequency and power printed by a finished run, or TransientError."""
+    """Frequency, power and lowest level of the buffer's input, or TransientError."""
     figures = {}
     for line in text.splitlines():
         if runs.FATAL_LINE.search(line):
@@ -86,19 +89,28 @@ def read(text):
                 raise TransientError(f"unreadable {name} {value!r}") from None
     if END_MARKER not in text.split():
         raise TransientError("output ends before the end marker")
-    for name in ("frequency", "power"):
+    for name in ("frequency", "power", "low"):
         if name not in figures:
             raise TransientError(f"no {name} printed (fewer than {FIRST_RISE + PERIODS} rises of OUT)")
+    for name in ("frequency", "power"):
         if not figures[name] > 0:
             raise TransientError(f"{name} {figures[name]} is not positive")
-    return figures["frequency"], figures["power"]
+    return figures["frequency"], figures["power"], figures["low"]
+
+
+def job(design, point, folder, netlist_folder, expected_period, gmin="1e-18"):
+    """A transient long enough for the counted rises at the expected period."""
+    stop = RAMP_S + (FIRST_RISE + PERIODS + 2) * expected_period * 1.5
+    text = deck(design, point, runs.model_library(), netlist_folder, stop, gmin)
+    return runs.Job(pathlib.Path(folder), text)
+
+
+def run_many(jobs, processes=None):
+    results = []
+    for outcome in runs.run_all(jobs, processes):
+        results.append(Result(*read(outcome.text), outcome.seconds))
+    return results
 
 
 def run(design, point, folder, netlist_folder, expected_period, gmin="1e-18"):
-    """One transient long enough for the counted rises at the expected period."""
-    stop = RAMP_S + (FIRST_RISE + PERIODS + 2) * expected_period * 1.5
-    text = deck(design, point, runs.model_library(), netlist_folder, stop, gmin)
-    job = runs.Job(pathlib.Path(folder), text)
-    outcome = runs.run_all([job], processes=1)[0]
-    frequency, power = read(outcome.text)
-    return Result(frequency, power, outcome.seconds)
+    return run_many([job(design, point, folder, netlist_folder, expected_period, gmin)], processes=1)[0]

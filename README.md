@@ -13,7 +13,9 @@ Two commands set up and run everything on a fresh machine, from the repository r
 
 The sign-off command `signoff` is a tool that the project needs on the machine, beside Magic, Netgen, KLayout, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of what is unmet or not built yet. `.ci/run` runs `make test` and prints that list.
 
-The package asks PyPI only for what it imports: pytest for the tests, so far. numpy and scipy come in with the sizing model, the first code that imports them. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
+The package asks PyPI only for what it imports: numpy and scipy for the sizing model, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
+
+`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at five points, and writes the tables of `doc/sizing.rst`.
 
 ## 2. Cells
 
@@ -38,6 +40,16 @@ The primitives in `vernal_tick/primitives/` describe devices and draw them. A si
 | `guard_rings.py` | p-tap and n-tap rings |
 | `rows.py` | device rows inside their rings, routed in metal2 channels with metal3 risers |
 
+The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
+
+| Module | Contents |
+|--------|----------|
+| `design.py` | the sizes of a ring and buffer, and the centred sizes that the cells carry |
+| `decks.py`, `runs.py`, `reading.py` | the ngspice deck of one point, parallel runs with one thread each, and the strict reading of their tables |
+| `model.py` | stage trip and gain, delays, node levels, swing margin and power of one point |
+| `grid.py` | the grid, the goals of the centred sizes, the table and its CSV |
+| `transient.py` | the schematic transient of the ring with its buffer, for the cross-checks |
+
 ## 4. Layout
 
 | Folder | Contents |
@@ -47,4 +59,4 @@ The primitives in `vernal_tick/primitives/` describe devices and draw them. A si
 | `netlist/` | netlists written from the schematics |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest suite, with own inputs in `cases/` and files from elsewhere in `fixtures/` |
-| `doc/` | design review table |
+| `doc/` | design review table, sizing model and its figures |
