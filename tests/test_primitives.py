@@ -7,7 +7,8 @@ import pathlib
 import pytest
 
 from vernal_tick import devices, magic
-from vernal_tick.primitives import device_column, geometry, guard_rings, inverter_cell, mos, rows
+from vernal_tick.primitives import device_column, floorplan, geometry, guard_rings, inverter_cell, mos, rows
+from vernal_tick.primitives.floorplan import Plan
 from vernal_tick.primitives.geometry import Layout, Rect, units
 from vernal_tick.primitives.inverter_cell import Size
 from vernal_tick.primitives.starved_stack import always_on, starved
@@ -169,21 +170,165 @@ def test_refused_model_range_draws_nothing(no_magic, tmp_path):
 def test_region_kind_mismatch():
     wrong = rows.Region("n", [mos.Mos("MP", "pfet_01v8", 0.42, 1.0, 1, "OUT", "IN", "VDD", "VDD")])
     with pytest.raises(ValueError, match="other kind"):
-        rows.build("wrong", [wrong], ["IN", "OUT"])
+        floorplan.build("wrong", [wrong], ["IN", "OUT"])
     with pytest.raises(ValueError, match="empty"):
-        rows.build("wrong", [rows.Region("n", [])], ["IN"])
-
-
-def test_stage_plan_labels_every_port():
-    from vernal_tick.blocks import osc_a_stage
-    layout = osc_a_stage.layout()
-    assert sorted(label.text for label in layout.labels) == ["IN", "OUT", "VDD", "VSS"]
-    assert {label.layer for label in layout.labels} == {"metal3"}
-    assert len(layout.devices) == 4
-    assert layout.extent().width * layout.extent().height * geometry.UNIT_UM ** 2 < 1000
+        floorplan.build("wrong", [rows.Region("n", [])], ["IN"])
 
 
 def test_unrouted_port():
     region = rows.Region("n", [mos.Mos("MN", "nfet_01v8", 0.42, 0.15, 1, "OUT", "IN", "VSS", "VSS")])
     with pytest.raises(ValueError, match="reaches no device"):
-        rows.build("lonely", [region], ["IN", "OUT", "EN"])
+        floorplan.build("lonely", [region], ["IN", "OUT", "EN"])
+
+
+# ==============================================================================
+# rows, channels and spacing
+# ==============================================================================
+
+def _starve(nf):
+    return starved("MSTARVE", "nfet_01v8", 10.0, 0.5, nf, drain="OUT", source="foot")
+
+
+@pytest.mark.parametrize("nf, parts, counts", [(32, 2, [16, 16]), (33, 4, [9, 8, 8, 8]), (3, 4, [1, 1, 1]),
+                                               (5, 1, [5])])
+def test_split_keeps_every_finger(nf, parts, counts):
+    pieces = rows.split(_starve(nf), parts)
+    assert [piece.nf for piece in pieces] == counts
+    assert len({piece.name for piece in pieces}) == len(pieces)
+    assert all((piece.d, piece.g, piece.s, piece.w) == ("OUT", "VSS", "foot", 10.0) for piece in pieces)
+
+
+@pytest.mark.parametrize("count", [0, rows.MAX_ROWS + 1, 2.0, True, None])
+def test_row_count_refused(count):
+    with pytest.raises(ValueError, match="rows"):
+        rows.expand(rows.Region("n", [_starve(4)]), count)
+
+
+def test_more_rows_than_devices():
+    single = rows.Region("p", [always_on("MH", 2.0, 0.15, 1, drain="headp", source="VDD")])
+    assert rows.expand(single, 2) is None
+    assert [d.nf for d in rows.expand(rows.Region("n", [_starve(8)]), 4)] == [2, 2, 2, 2]
+
+
+def test_channels_between_rows():
+    column = device_column.column("MN", "nfet_01v8", 0.42, 5.0, 2, "OUT", "VSS", "IN")
+    channels = rows.channel_nets([column[:2], column[2:]], "VSS")
+    # the supply leaves the channels next to the ring and is shared between the rows
+    assert channels == [["mid", "OUT"], ["IN", "VSS", "mid"], ["IN"]]
+
+
+def test_spacing_limit():
+    space = rows.SPACING["metal2"]
+    wire = Rect(0, 0, 100, 52)
+    rows.check_spacing([(wire, "OUT"), (wire.moved(100 + space, 0), "IN")], "metal2")
+    rows.check_spacing([(wire, "OUT"), (wire.moved(50, 0), "OUT")], "metal2")
+    with pytest.raises(rows.RoutingConflict, match="too close"):
+        rows.check_spacing([(wire, "OUT"), (wire.moved(100 + space - 1, 0), "IN")], "metal2")
+
+
+def test_same_net_gap_must_be_filled():
+    space = rows.SPACING["metal1"]
+    lower, upper = Rect(0, 0, 52, 300), Rect(52 + space - 1, 250, 104 + space - 1, 600)
+    with pytest.raises(rows.RoutingConflict):
+        rows.check_spacing([(lower, "VSS"), (upper, "VSS")], "metal1")
+    bridge = Rect(0, 250, 104 + space - 1, 300)
+    rows.check_spacing([(lower, "VSS"), (upper, "VSS"), (bridge, "VSS")], "metal1")
+    with pytest.raises(rows.RoutingConflict):
+        rows.check_spacing([(lower, "VSS"), (upper, "VSS"), (bridge.grown(0, -1), "VSS")], "metal1")
+
+
+def test_close_vias_share_one():
+    limit = rows.VIA1 + rows.SPACING["metal1"]
+    assert rows.via_groups([0, limit - 1, 3 * limit]) == [(0, limit - 1), (3 * limit, 3 * limit)]
+    assert rows.via_groups([limit, 0]) == [(0, 0), (limit, limit)]
+
+
+def test_offsets_lowest_first():
+    west, east = Rect(0, 0, 1000, 2000), Rect(0, 0, 500, 1000)
+    offsets = floorplan.offsets(west, east)
+    assert offsets[0] == 500
+    assert all(0 <= dy <= 1000 for dy in offsets[:20])
+
+
+def test_tap_keeps_off_corners():
+    region = rows.Region("n", [_starve(4)])
+    ring = Rect(0, 0, 1000, 600)
+    drawing = rows.Drawing(region, ring, [], [], [], [])
+    assert floorplan.tap(drawing, -5000) == floorplan.TAP_CORNER
+    assert floorplan.tap(drawing, 5000) == 1000 - floorplan.TAP_CORNER
+
+    # a stub one unit too close to the pad moves the tap
+    stub = Rect(140, 0, 192, 300)
+    drawing = rows.Drawing(region, ring, [], [("metal1", stub, "VSS")], [], [])
+    clear = 192 + rows.SPACING["metal1"] + rows.VIA1 // 2
+    assert floorplan.tap(drawing, clear) == clear
+    assert floorplan.tap(drawing, clear - 1) != clear - 1
+
+    narrow = rows.Drawing(region, Rect(0, 0, 2 * floorplan.TAP_CORNER - 1, 600), [], [], [], [])
+    with pytest.raises(rows.RoutingConflict, match="no room"):
+        floorplan.tap(narrow, 0)
+
+
+def test_long_cells_ranked_last():
+    plan = Plan((1, 1))
+    long = Rect(0, 0, 501, 100)
+    squat = Rect(0, 0, 600, 120)
+    assert floorplan.rank(squat, plan) < floorplan.rank(long, plan)
+    assert floorplan.rank(Rect(0, 0, 500, 100), plan) < floorplan.rank(squat, plan)
+
+
+# ==============================================================================
+# plans
+# ==============================================================================
+
+STAGE = dict(pull_up=Size(0.42, 1.0), pull_down=Size(0.42, 0.15), header=Size(2.0, 0.15),
+             starve=Size(10.0, 0.5, nf=8))
+
+
+@pytest.mark.parametrize("plan, reason", [(Plan((1, 1), "diagonal"), "neither"), (Plan((1,)), "regions"),
+                                          (Plan((1, 5)), "rows"), (Plan(("2", 1)), "rows")])
+def test_plan_refused(no_magic, plan, reason):
+    with pytest.raises(ValueError, match=reason):
+        inverter_cell.layout("bad", **STAGE, plans=[plan])
+
+
+def test_beside_needs_two_regions(no_magic):
+    region = rows.Region("n", [_starve(4)])
+    with pytest.raises(ValueError, match="two regions"):
+        floorplan.build("one", [region], ["OUT"], plans=[Plan((1,), "beside")])
+    with pytest.raises(ValueError, match="no plan"):
+        floorplan.build("one", [region], ["OUT"], plans=[])
+
+
+def _inside(inner, outer):
+    return outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and inner.x1 <= outer.x1 and inner.y1 <= outer.y1
+
+
+@pytest.mark.parametrize("plan", [Plan((1, 1)), Plan((2, 2)), Plan((1, 2), "beside"), Plan((3, 1), "beside")])
+def test_plans_keep_rings_and_ports(plan):
+    layout = inverter_cell.layout("stage", **STAGE, plans=[plan])
+    assert layout.plan == plan
+    assert sorted(label.text for label in layout.labels) == ["IN", "OUT", "VDD", "VSS"]
+    assert {label.layer for label in layout.labels} == {"metal3"}
+    assert sum(d.parameters["nf"] for d in layout.devices if d.name.startswith("MSTARVE")) == 8
+
+    wells = [rect for layer, rect in layout.shapes if layer == "nwell"]
+    taps = geometry.bounds(rect for layer, rect in layout.shapes if layer == "psubdiff")
+    assert len(wells) == 1
+    for device in layout.devices:
+        box = Rect(device.x, device.y, device.x + device.box.width, device.y + device.box.height)
+        if device.generator.endswith("pfet_01v8"):
+            assert _inside(box, wells[0])
+        else:
+            assert _inside(box, taps) and not box.touches(wells[0])
+
+
+def test_stage_chooses_smallest_plan():
+    from vernal_tick.blocks import osc_a_stage
+    chosen = osc_a_stage.layout()
+    assert sorted(label.text for label in chosen.labels) == ["IN", "OUT", "VDD", "VSS"]
+    box = chosen.extent()
+    for plan in [Plan((1, 1)), Plan((2, 1)), Plan((1, 1), "beside")]:
+        other = inverter_cell.layout("stage", osc_a_stage.PULL_UP, osc_a_stage.PULL_DOWN, header=osc_a_stage.HEADER,
+                                     starve=osc_a_stage.STARVE, plans=[plan]).extent()
+        assert box.width * box.height <= other.width * other.height

@@ -5,6 +5,7 @@
 import argparse
 import importlib
 import pathlib
+import shutil
 import sys
 
 from vernal_tick import magic
@@ -19,7 +20,12 @@ def build_cell(name, root):
     gds.parent.mkdir(parents=True, exist_ok=True)
     if gds.exists():
         gds.unlink()
-    magic.run(layout.tcl(str(gds)), root / "mag" / name)
+
+    # Magic loads a .mag left by an earlier build and paints over it, so the folder is emptied first
+    folder = root / "mag" / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    magic.run(layout.tcl(str(gds)), folder)
     if not gds.is_file():
         raise magic.MagicError(f"Magic wrote no GDS for {name}")
     return gds

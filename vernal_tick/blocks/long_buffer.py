@@ -11,9 +11,8 @@ NAME = "long_buffer"
 # Sizes (um, length of each device in a column)
 # ------------------------------------------------------------------------------
 
-# nfet_01v8 0.42/20 stops ngspice at ss, so the NMOS is two 0.42/10 in series
-PULL_UP   = Size(w=0.42, l=10.0, series=1, column=True)
-PULL_DOWN = Size(w=0.42, l=10.0, series=2, column=True)
+PULL_UP   = Size(w=0.42, l=5.0, series=1, column=True)
+PULL_DOWN = Size(w=0.42, l=5.0, series=2, column=True)
 
 
 def layout(cache="build/footprints"):

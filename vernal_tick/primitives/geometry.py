@@ -95,6 +95,7 @@ class Label:
 class Layout:
     def __init__(self, name):
         self.name = name
+        self.plan = None
         self.shapes = []
         self.devices = []
         self.labels = []

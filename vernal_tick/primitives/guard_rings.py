@@ -6,10 +6,13 @@ from vernal_tick.primitives.geometry import Rect, units
 
 TAP = {"n": ("psubdiff", "psubdiffcont"), "p": ("nsubdiff", "nsubdiffcont")}
 
-STRIP = units(0.17)
-METAL = units(0.23)
-CONTACT_END = units(0.30)
+STRIP           = units(0.17)
+METAL           = units(0.23)
 NWELL_ENCLOSURE = units(0.40)
+
+# Contact rows stop this far from each corner, so that the end cuts of two
+# sides keep the 0.19 um mcon spacing across the diagonal.
+CONTACT_END     = units(0.35)
 
 
 def ring_sides(box, width):

@@ -4,7 +4,7 @@
 
 import dataclasses
 
-from vernal_tick.primitives import device_column, rows
+from vernal_tick.primitives import device_column, floorplan, rows
 from vernal_tick.primitives.mos import Mos
 from vernal_tick.primitives.starved_stack import always_on, starved
 
@@ -31,7 +31,7 @@ def _switch(prefix, model, size, top, bottom, inner):
 
 
 def regions(pull_up, pull_down, header=None, starve=None, starved_at="output"):
-    """NMOS region below and PMOS region above, from VDD through OUT to VSS.
+    """NMOS region and PMOS region, from VDD through OUT to VSS.
 
     Osc A puts the starved NMOS at the output and Osc B puts it at VSS.
     """
@@ -55,6 +55,7 @@ def regions(pull_up, pull_down, header=None, starve=None, starved_at="output"):
     return [rows.Region("n", nmos), rows.Region("p", pmos)]
 
 
-def layout(name, pull_up, pull_down, header=None, starve=None, starved_at="output", cache="build/footprints"):
+def layout(name, pull_up, pull_down, header=None, starve=None, starved_at="output", cache="build/footprints",
+           plans=None):
     cell_regions = regions(pull_up, pull_down, header, starve, starved_at)
-    return rows.build(name, cell_regions, ["IN", "OUT", "VDD", "VSS"], cache)
+    return floorplan.build(name, cell_regions, ["IN", "OUT", "VDD", "VSS"], cache, plans)
