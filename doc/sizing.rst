@@ -38,20 +38,20 @@ carries no MIM, so it is the lightest node of the ring.
      - 0.42/1
      - one device
    * - starved NMOS
-     - 320/0.5
-     - 32 fingers of 10 um at the stage output, gate at VSS
+     - 280/0.5
+     - 28 fingers of 10 um at the stage output, gate at VSS
    * - switching NMOS
      - 0.42/0.15
      - one device
    * - buffer PMOS
-     - 0.42/15
+     - 0.42/17
      - column of one, with a dummy at each end
    * - buffer NMOS
-     - 0.42/30
-     - column of two 0.42/15, with a dummy at each end
+     - 0.42/34
+     - column of two 0.42/17, with a dummy at each end
    * - stage load
-     - 8.5 x 8.5
-     - ``cap_mim_m3_1`` on nodes 1 to 4, about 150 fF each
+     - 9 x 9
+     - ``cap_mim_m3_1`` on nodes 1 to 4, about 160 fF each
 
 The length of the buffer sets its crowbar current, which is nearly all of the
 power at ff, 60 C, 1.8 V, while its gate area sets the MIM load on the other
@@ -159,6 +159,36 @@ on the committed sizes.
 4. Figures
 ==========
 
+The tables below are those of the last ``make sizing`` run on the committed
+sizes. Every goal of the model is met, most of them with little room. The
+typical frequency sits at the floor of its window, because the two power
+goals pull the other way. Fewer or shorter buffer devices cut the buffer's gate
+and so the load on four nodes, which speeds the ring, but their crowbar
+current then breaks the 10 nW goal at ff, 60 C, 1.8 V. More starved width
+speeds the ring too, but its leakage then breaks the 0.1 nW goal at tt, 27 C,
+1.2 V (section 5).
+
+Two lines of the area budget are missed by the estimate, while the block as
+a whole stays inside its 5000 um2. The MIM loads take 484 um2 against a
+budget line of 200 um2, and the buffer 480 um2 against 300 um2. Both lines
+were set for a 3.3 um buffer with 65 fF loads, and the buffer was lengthened
+to 17 um to bring its crowbar current at ff, 60 C, 1.8 V inside the power
+goal. The five stages take 1984 um2 against 2300 um2.
+
+The transients read 1 % to 3 % faster than the model and draw 4 % to 5 % more
+power. At tt, 27 C, 1.2 V and at ff, 60 C, 1.8 V that puts the transient
+above the two power goals (0.1006 nW and 10.25 nW), while the model meets
+them. The lowest level of node 5 follows the transient within about 80 mV at
+1.8 V. The model reads it low at ff, 60 C, 1.8 V (0.057 V against 0.132 V)
+and high at fs, 0 C, 1.8 V (0.504 V against 0.463 V), where the swing margin
+is least. No checked point misses the transient by more than 30 %.
+
+The run time of the model at one point is printed beside that of one
+transient at tt, 27 C, 1.2 V. Both are a few seconds and mostly the loading
+of the kit's models, so the model gives no speed over a transient at one
+point. It gives the trip points, gain, levels and power split at every point,
+which the transient does not print.
+
 .. include:: sizing_grid.rst
 
 5. Candidates
@@ -178,7 +208,7 @@ The model is set beside a schematic transient of the ring with its buffer
 (``vernal_tick/sizing/transient.py``). The transient instantiates the cells
 from the committed netlists, the four MIM loads, 5 fF of wiring on each node
 and the 10 fF bench load, ramps VDD in 100 us, and measures four periods of
-OUT from its third rise. ``make sizing`` runs it at the five points of the
+OUT from its third rise. ``make sizing`` runs it at the six points of the
 table in section 4. The tests of ``tests/test_sizing.py`` repeat the
 comparison at tt, 27 C, 1.2 V within 30 %, compare the stage trip point and
 gain with a reading of the DC curve (the inputs at which the output passes

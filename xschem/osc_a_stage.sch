@@ -59,8 +59,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MSTARVE
 L=0.5
-W=320
-nf=32
+W=280
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -13,7 +13,7 @@ NAME = "osc_a_stage"
 
 HEADER    = Size(w=2.0,  l=0.15)
 PULL_UP   = Size(w=0.42, l=1.0)
-STARVE    = Size(w=10.0, l=0.5, nf=32)
+STARVE    = Size(w=10.0, l=0.5, nf=28)
 PULL_DOWN = Size(w=0.42, l=0.15)
 
 

@@ -10,7 +10,7 @@ import time
 from vernal_tick.sizing import design as sizes, grid, transient
 
 
-def write_doc(path, design, rows, goal_list, parts, check):
+def write_doc(path, design, rows, goal_list, parts, check, timing):
     cells = [line.split() for line in grid.table(rows).splitlines()]
     lines = [".. written by python3 -m vernal_tick.sizing (make sizing); do not edit", "",
              f"Design: {design.label()}.", ""]
@@ -26,6 +26,7 @@ def write_doc(path, design, rows, goal_list, parts, check):
                            ["point", "model Hz", "transient Hz", "error", "model nW", "transient nW", "error",
                             "model low V", "transient low V"],
                            check)
+    lines += [timing, ""]
     pathlib.Path(path).write_text("\n".join(lines))
 
 
@@ -68,16 +69,17 @@ def main(argv=None):
         model_low = row.prediction.low[-1]
         check.append([grid._where(row.point), f"{model_f:.4g}", f"{result.frequency:.4g}", f"{error_f:+.1f}",
                       f"{model_p:.4g}", f"{result.power_nw:.4g}", f"{error_p:+.1f}",
-                      f"{model_low:.3f}", f"{result.low_v:.3f}"])
+                      f"{model_low:.3f}", f"{round(result.low_v, 3) + 0.0:.3f}"])
         print(f"transient at {grid._where(row.point):<18}: {result.frequency:9.4g} Hz {result.power_nw:9.4g} nW "
               f"low {result.low_v:.3f} V, model {error_f:+.1f} %, {error_p:+.1f} %, low {model_low:.3f} V")
     typical, typical_result = checked[0], results[0]
-    print(f"run time at tt, 27 C, 1.2 V: model {typical.seconds:.1f} s, transient {typical_result.seconds:.1f} s, "
-          f"ratio transient/model {typical_result.seconds / typical.seconds:.2f} "
-          f"({wall:.0f} s for the {len(rows)} model points)")
+    timing = (f"Run time at tt, 27 C, 1.2 V: model {typical.seconds:.1f} s, transient {typical_result.seconds:.1f} s, "
+              f"ratio transient/model {typical_result.seconds / typical.seconds:.2f} "
+              f"({wall:.0f} s for the {len(rows)} model points).")
+    print(timing)
 
     if args.doc:
-        write_doc(args.doc, design, rows, goal_list, parts, check)
+        write_doc(args.doc, design, rows, goal_list, parts, check, timing)
         print(f"wrote {args.doc}")
     return 0
 

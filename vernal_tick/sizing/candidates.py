@@ -11,7 +11,7 @@ from vernal_tick.primitives.inverter_cell import Size
 from vernal_tick.sizing import design as sizes, grid
 
 
-def _variant(fingers=28, switch_l=1.0, buffer_p=(1, 15.0), buffer_n=(2, 15.0), load=8.5):
+def _variant(fingers=28, switch_l=1.0, buffer_p=(1, 17.0), buffer_n=(2, 17.0), load=9.0):
     centred = sizes.centred()
     return dataclasses.replace(
         centred,
@@ -27,12 +27,15 @@ CANDIDATES = (
     ("start",            _variant(fingers=32, buffer_p=(1, 3.3), buffer_n=(2, 3.3), load=5.5)),
     ("buffer 10",        _variant(fingers=32, buffer_p=(1, 10.0), buffer_n=(2, 10.0), load=6.5)),
     ("buffer 12",        _variant(fingers=32, buffer_p=(1, 12.0), buffer_n=(2, 12.0), load=7.5)),
-    ("32 fingers",       _variant(fingers=32)),
-    ("40 fingers",       _variant(fingers=40)),
-    ("centred",          sizes.centred()),
-    ("switch 0.5",       _variant(fingers=32, switch_l=0.5)),
-    ("switch 1.5",       _variant(fingers=32, switch_l=1.5)),
+    ("buffer 15",        _variant(fingers=32, buffer_p=(1, 15.0), buffer_n=(2, 15.0), load=8.5)),
+    ("40 fingers",       _variant(fingers=40, buffer_p=(1, 15.0), buffer_n=(2, 15.0), load=8.5)),
+    ("28 fingers",       _variant(buffer_p=(1, 15.0), buffer_n=(2, 15.0), load=8.5)),
+    ("switch 0.5",       _variant(fingers=32, switch_l=0.5, buffer_p=(1, 15.0), buffer_n=(2, 15.0), load=8.5)),
+    ("switch 1.5",       _variant(fingers=32, switch_l=1.5, buffer_p=(1, 15.0), buffer_n=(2, 15.0), load=8.5)),
     ("stacked buffer",   _variant(fingers=32, buffer_p=(2, 9.0), buffer_n=(3, 12.0), load=9.5)),
+    ("high trip",        _variant(buffer_p=(1, 15.0), buffer_n=(3, 15.0), load=10.0)),
+    ("30 fingers",       _variant(fingers=30)),
+    ("centred",          sizes.centred()),
 )
 
 

@@ -89,7 +89,7 @@ class Design:
 # ------------------------------------------------------------------------------
 
 # MIM load of each of the four ring nodes that do not drive the buffer
-LOAD = Mim(w=8.5, l=8.5)
+LOAD = Mim(w=9.0, l=9.0)
 
 
 def centred():

@@ -19,7 +19,8 @@ TYPICAL  = Point("tt", 27, 1.2)
 FAST_HOT = Point("ff", 60, 1.8)
 
 # points where the model is set beside a schematic transient
-CHECKED  = (TYPICAL, Point("fs", 0, 1.0), Point("ss", 0, 1.0), FAST_HOT, Point("sf", 60, 1.8))
+CHECKED  = (TYPICAL, Point("fs", 0, 1.0), Point("ss", 0, 1.0), Point("fs", 0, 1.8), FAST_HOT,
+            Point("sf", 60, 1.8))
 
 # ------------------------------------------------------------------------------
 # Goals of the centred sizes

@@ -23,8 +23,8 @@ Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xs
 
 | Cell | Devices (W/L in um) |
 |------|---------------------|
-| `osc_a_stage` | always-on PMOS header 2/0.15, switching PMOS 0.42/1, starved NMOS 40/0.5 in four fingers at the output, switching NMOS 0.42/0.15 |
-| `long_buffer` | PMOS 0.42/10, NMOS column of two 0.42/10, each column with a dummy at each end |
+| `osc_a_stage` | always-on PMOS header 2/0.15, switching PMOS 0.42/1, starved NMOS 280/0.5 in 28 fingers at the output, switching NMOS 0.42/0.15 |
+| `long_buffer` | PMOS 0.42/17, NMOS column of two 0.42/17, each column with a dummy at each end |
 
 Every cell has the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well.
 
@@ -38,7 +38,8 @@ The primitives in `vernal_tick/primitives/` describe devices and draw them. A si
 | `device_column.py` | a long device as a series column with a dummy at each end |
 | `inverter_cell.py` | an inverter with optional header and a starved NMOS at the output (Osc A) or at VSS (Osc B) |
 | `guard_rings.py` | p-tap and n-tap rings |
-| `rows.py` | device rows inside their rings, routed in metal2 channels with metal3 risers |
+| `rows.py` | a region of one to four device rows inside its ring, large devices split into parallel parts, routed in metal2 channels |
+| `floorplan.py` | the NMOS and PMOS regions stacked or side by side, joined by metal3 risers, the smallest plan that routes kept |
 
 The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 
