@@ -139,11 +139,8 @@ def test_missing_ngspice(tmp_path, monkeypatch):
     ("echo garbage; exit 1", "expected one analysis"),
     ("kill -SEGV $$",       "signal"),
 ])
-def test_broken_ngspice_refused(script, reason, tmp_path, monkeypatch):
-    executable = tmp_path / "ngspice_stand_in"
-    executable.write_text(f"#!/bin/sh\n{script}\n")
-    executable.chmod(0o755)
-    monkeypatch.setattr(devices, "NGSPICE", str(executable))
+def test_broken_ngspice_refused(script, reason, tmp_path, ngspice_stand_in):
+    ngspice_stand_in(script)
     with pytest.raises(SizeError, match=reason):
         check_model_range("nfet_01v8", 0.42, 10.0, cache=tmp_path / "cache")
 

@@ -321,20 +321,14 @@ def test_transient_output_read():
     ("exit 1",         "exit status 1"),
     ("kill -KILL $$",  "signal"),
 ])
-def test_broken_ngspice_run_fails(tmp_path, monkeypatch, script, message):
-    executable = tmp_path / "ngspice_stand_in"
-    executable.write_text(f"#!/bin/sh\n{script}\n")
-    executable.chmod(0o755)
-    monkeypatch.setattr(devices, "NGSPICE", str(executable))
+def test_broken_ngspice_run_fails(tmp_path, ngspice_stand_in, script, message):
+    ngspice_stand_in(script)
     with pytest.raises(runs.RunError, match=message):
         runs.run_all([runs.Job(tmp_path / "run", "* empty\n.end\n")])
 
 
-def test_hung_ngspice_run_fails(tmp_path, monkeypatch):
-    executable = tmp_path / "ngspice_stand_in"
-    executable.write_text("#!/bin/sh\nsleep 30\n")
-    executable.chmod(0o755)
-    monkeypatch.setattr(devices, "NGSPICE", str(executable))
+def test_hung_ngspice_run_fails(tmp_path, monkeypatch, ngspice_stand_in):
+    ngspice_stand_in("sleep 30")
     monkeypatch.setattr(runs, "RUN_TIMEOUT_S", 0.5)
     with pytest.raises(runs.RunError, match="no result within"):
         runs.run_all([runs.Job(tmp_path / "run", "* empty\n.end\n")])
