@@ -6,7 +6,8 @@ import dataclasses
 
 from vernal_tick.sizing.design import MIM_MODEL
 
-OPTIONS    = "gmin=1e-18 abstol=1e-16"
+ABSTOL     = "1e-16"
+OPTIONS    = f"gmin=1e-18 abstol={ABSTOL}"
 END_MARKER = "sizing_point_end"
 
 # ------------------------------------------------------------------------------
@@ -75,8 +76,14 @@ def point_deck(design, point, library):
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for file, source, step, vectors in SWEEPS:
         control += [f"dc {source} 0 {vdd} {step:g}", f"wrdata {file}.txt {' '.join(vectors)}"]
-    control += [f"tran {RAMP_S / 4000:g} {RAMP_S:g} 0 {RAMP_S / 1000:g}",
-                f"wrdata {CHARGE_FILE}.txt {' '.join(CHARGE_VECTORS)}"]
+
+    # The pA sweeps need abstol 1e-16, but under it the ramp's time steps can
+    # stall (seen at sf, 0 C, 1.8 V with a 3.3 um buffer). The ramp's charge
+    # is the same at 1e-12, so the ramp alone runs there.
+    control += ["option abstol=1e-12",
+                f"tran {RAMP_S / 4000:g} {RAMP_S:g} 0 {RAMP_S / 1000:g}",
+                f"wrdata {CHARGE_FILE}.txt {' '.join(CHARGE_VECTORS)}",
+                f"option abstol={ABSTOL}"]
 
     # The ac sources of the four sections excite disjoint nets, so one ac run
     # gives every capacitance at a level.

@@ -14,6 +14,9 @@ GAIN_LIMIT    = 2.0
 MARGIN_LIMIT  = 0.150
 ITERATIONS    = 6
 
+# charge at which a node counts as released by its input, far under any node's
+RELEASED_C    = 1e-30
+
 # Ring nodes 1 to 4 carry a MIM load; node 5 drives the buffer and stage 1
 BUFFER_NODE   = STAGES - 1
 
@@ -31,14 +34,13 @@ class Node:
     supply: np.ndarray
 
     def __post_init__(self):
-        # seconds per volt of fall, and time to fall from the supply to each voltage
-        with np.errstate(divide="ignore"):
-            self.rate = np.where(self.discharge > 0, self.capacitance / np.where(self.discharge > 0, self.discharge, 1),
-                                 np.inf)
-        steps = np.diff(self.voltage)
-        pieces = 0.5 * (self.rate[1:] + self.rate[:-1]) * steps
-        below = np.concatenate([np.cumsum(pieces[::-1])[::-1], [0.0]])
-        self.time_from_top = below
+        # seconds per volt of fall, infinite where the node is not discharged
+        falling = self.discharge > 0
+        self.rate = np.full(self.voltage.shape, np.inf)
+        self.rate[falling] = self.capacitance[falling] / self.discharge[falling]
+
+        pieces = 0.5 * (self.rate[1:] + self.rate[:-1]) * np.diff(self.voltage)
+        self.time_from_top = np.concatenate([np.cumsum(pieces[::-1])[::-1], [0.0]])
 
     def time(self, voltage):
         """Time to fall from the top of the sweep to voltage."""
@@ -137,7 +139,7 @@ def buffer_trip(voltage, output, vdd):
 def charging(node, pull_up, opposing, start):
     """Time and net charge delivered to the next node as this node falls from start.
 
-    Returns the falling voltages, the time to reach each, and the charge that the
+    Returns, at each step of the fall, the time taken and the charge that the
     next stage's pull-up has delivered against the next node's own discharge.
     """
     grid = node.voltage[node.voltage <= start][::-1]
@@ -154,7 +156,7 @@ def charging(node, pull_up, opposing, start):
         pieces = 0.5 * (net[1:] * rate[1:] + net[:-1] * rate[:-1]) * steps
     pieces = np.where(np.isnan(pieces), np.inf, pieces)
     delivered = np.concatenate([[0.0], np.cumsum(pieces)])
-    return grid, time, delivered
+    return time, delivered
 
 
 def _when(time, delivered, needed):
@@ -180,8 +182,8 @@ def _stage(node, next_node, pull_up, start, next_low, next_target):
     so it holds the next node's rise as well as this node's fall.
     """
     opposing = float(np.interp(next_low, next_node.voltage, next_node.discharge))
-    grid, time, delivered = charging(node, pull_up, max(opposing, 0.0), start)
-    release = _when(time, delivered, 1e-30)
+    time, delivered = charging(node, pull_up, max(opposing, 0.0), start)
+    release = _when(time, delivered, RELEASED_C)
     delay = _when(time, delivered, next_node.charge(next_low, next_target))
     if release is None or delay is None:
         return None
@@ -228,7 +230,7 @@ def predict(data, wiring_f):
 
     high = [vdd] * STAGES
     low = [0.0] * STAGES
-    delays = releases = None
+    delays = falls = None
     for _ in range(ITERATIONS):
         stages = []
         for k in range(STAGES):
@@ -258,7 +260,6 @@ def predict(data, wiring_f):
     # supply charge over one period
     switching = sum(nodes[k].charge(low[k], high[k]) for k in range(STAGES))
     leakage = 0.0
-    falls = fall_times(delays, releases)
     for k in range(STAGES):
         supply = lambda v, n=nodes[k]: np.interp(v, n.voltage, n.supply)
         leakage += nodes[k].integral_over_fall(supply, low[k], high[k])
@@ -293,7 +294,7 @@ def _buffer_charge(nodes, low, high, falls, period, pull_up, buffer_current):
 
     # Rise: node 4 keeps falling and stage 5 pulls node 5 up from its lowest level
     opposing = max(float(np.interp(low[k], last.voltage, last.discharge)), 0.0)
-    grid, time, delivered = charging(feeding, pull_up, opposing, high[k - 1])
+    time, delivered = charging(feeding, pull_up, opposing, high[k - 1])
     average_f = last.charge(low[k], high[k]) / max(high[k] - low[k], 1e-9)
     level = low[k] + delivered / average_f
     begun = np.nonzero(delivered > 0)[0]
