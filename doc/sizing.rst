@@ -83,7 +83,11 @@ writes the tables below.
      - net discharge current of a loaded ring node against its voltage, with
        the driving stage's input high, and that stage's supply current
    * - buffer node
-     - the same for node 5, which carries the buffer gates and no MIM
+     - the same for node 5, which carries no MIM, without the buffer gates
+   * - buffer input charge
+     - charge taken by the buffer's input as it falls from VDD to 0 V in
+       0.1 s, output free with a 10 fF MIM, so that the Miller charge of the
+       output edge is counted
    * - buffer transfer
      - buffer output and supply current against its input, 1 mV steps
    * - capacitance
@@ -94,7 +98,12 @@ The stage trip point is the input at which the stage transfer crosses
 Vout = Vin (scipy ``brentq``), and the stage gain is the slope of the
 transfer there. The buffer trip point is the input at which the buffer output
 crosses VDD/2. Each node carries 5 fF of wiring on top of its devices and
-load.
+load, and node 5 carries the buffer input charge as well. The output edge
+pushes charge back into node 5 through the buffer's gate-drain capacitance,
+and a model without it put the lowest level of node 5 too low at 1.8 V
+against the transient. The sweeps run at
+``abstol=1e-16`` because the currents are picoamperes. The input ramp runs
+at 1e-12, where it gives the same charge and its time steps do not stall.
 
 The delay of a stage runs from the start of its output's fall until the next
 stage has pulled the next node up to the stage trip point. The fall follows
@@ -195,9 +204,9 @@ which the transient does not print.
 =============
 
 The candidates below were run through the same grid on the way to the centred
-sizes (4 MIM loads square, starved NMOS of 10/0.5 um fingers, switching PMOS
-0.42/1 unless named). Their figures come from runs of the model as it stands,
-except where the row says otherwise.
+sizes (square MIM loads, starved NMOS of 10/0.5 um fingers, switching PMOS
+0.42/1 unless named). ``make sizing-candidates`` writes the table from a run
+of the model as it stands.
 
 .. include:: sizing_candidates.rst
 

@@ -253,6 +253,16 @@ def test_garbled_sweep_fails(tmp_path, change, message):
         reading.read_point(tmp_path, point)
 
 
+def test_buffer_charge_with_a_repeated_time(tmp_path):
+    point = Point("tt", 27, 1.2)
+    _write_run(tmp_path, point)
+    path = tmp_path / f"{decks.CHARGE_FILE}.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + [lines[99]] + lines[100:]) + "\n")
+    charge = reading.read_point(tmp_path, point).buffer_charge
+    assert charge.columns["charge"][-1] == pytest.approx(1e-16, rel=1e-6)
+
+
 def test_buffer_charge_by_hand(tmp_path):
     # 1 fA for 0.1 s leaves 0.1 fC on the buffer input
     point = Point("tt", 27, 1.2)

@@ -16,16 +16,17 @@ def write_doc(path, design, rows, goal_list, parts, check, timing):
              f"Design: {design.label()}.", ""]
     lines += grid.rst_table("The model gives the figures below at every grid point.", cells[0], cells[1:])
     lines += grid.rst_table("The goals of the centred sizes are checked against the grid below.",
-                       ["goal", "where", "figure", "bound", "status"],
-                       [[g.name, g.where, g.figure, g.bound, "met" if g.met else "missed"] for g in goal_list])
-    if parts:
-        lines += grid.rst_table("The area estimate is built from the drawn cells as below.",
-                           ["part", "um2"], [[key.replace("_um2", ""), f"{value:.0f}"] for key, value in parts.items()])
-    if check:
-        lines += grid.rst_table("The schematic transients are set beside the model below (errors in %, lowest level of node 5 in V).",
-                           ["point", "model Hz", "transient Hz", "error", "model nW", "transient nW", "error",
-                            "model low V", "transient low V"],
-                           check)
+                            ["goal", "where", "figure", "bound", "status"],
+                            [[goal.name, goal.where, goal.figure, goal.bound, "met" if goal.met else "missed"]
+                             for goal in goal_list])
+    lines += grid.rst_table("The area estimate is built from the drawn cells as below.",
+                            ["part", "um2"],
+                            [[key.replace("_um2", ""), f"{value:.0f}"] for key, value in parts.items()])
+    lines += grid.rst_table("The schematic transients are set beside the model below "
+                            "(errors in %, lowest level of node 5 in V).",
+                            ["point", "model Hz", "transient Hz", "error", "model nW", "transient nW", "error",
+                             "model low V", "transient low V"],
+                            check)
     lines += [timing, ""]
     pathlib.Path(path).write_text("\n".join(lines))
 
@@ -56,7 +57,7 @@ def main(argv=None):
     grid.write_csv(rows, args.out / "grid.csv")
 
     # schematic transients beside the model at the typical and the extreme points
-    checked = [grid._find(rows, point) for point in grid.CHECKED]
+    checked = [grid.find(rows, point) for point in grid.CHECKED]
     jobs = [transient.job(design, row.point, args.out / "transient" / row.point.name, args.netlists,
                           row.prediction.period) for row in checked]
     results = transient.run_many(jobs, args.processes)
@@ -67,10 +68,10 @@ def main(argv=None):
         error_f = (model_f / result.frequency - 1) * 100
         error_p = (model_p / result.power_nw - 1) * 100
         model_low = row.prediction.low[-1]
-        check.append([grid._where(row.point), f"{model_f:.4g}", f"{result.frequency:.4g}", f"{error_f:+.1f}",
+        check.append([grid.where(row.point), f"{model_f:.4g}", f"{result.frequency:.4g}", f"{error_f:+.1f}",
                       f"{model_p:.4g}", f"{result.power_nw:.4g}", f"{error_p:+.1f}",
                       f"{model_low:.3f}", f"{round(result.low_v, 3) + 0.0:.3f}"])
-        print(f"transient at {grid._where(row.point):<18}: {result.frequency:9.4g} Hz {result.power_nw:9.4g} nW "
+        print(f"transient at {grid.where(row.point):<18}: {result.frequency:9.4g} Hz {result.power_nw:9.4g} nW "
               f"low {result.low_v:.3f} V, model {error_f:+.1f} %, {error_p:+.1f} %, low {model_low:.3f} V")
     typical, typical_result = checked[0], results[0]
     timing = (f"Run time at tt, 27 C, 1.2 V: model {typical.seconds:.1f} s, transient {typical_result.seconds:.1f} s, "

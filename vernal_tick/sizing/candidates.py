@@ -41,7 +41,7 @@ CANDIDATES = (
 
 def summary(name, design, rows, parts):
     def figure(point, key):
-        row = grid._find(rows, point)
+        row = grid.find(rows, point)
         return row.prediction.frequency if key == "f" else row.prediction.power.get("total_nw")
 
     slowest = grid.worst(rows, lambda row: row.prediction.frequency)

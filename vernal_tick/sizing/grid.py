@@ -93,15 +93,15 @@ def area(design, cache="build/footprints"):
 # goals
 # ==============================================================================
 
-def _where(point):
+def where(point):
     return f"{point.corner}, {point.temperature:g} C, {point.vdd:g} V"
 
 
-def _find(rows, point):
+def find(rows, point):
     for row in rows:
         if row.point == point:
             return row
-    raise KeyError(f"no row at {_where(point)}")
+    raise KeyError(f"no row at {where(point)}")
 
 
 def worst(rows, figure, least=True):
@@ -118,9 +118,9 @@ def goals(rows, parts=None):
 
     def add(name, row, value, bound, met, unit):
         figure = "none" if value is None else f"{value:.4g} {unit}"
-        goal_list.append(Goal(name, _where(row.point), figure, bound, met))
+        goal_list.append(Goal(name, where(row.point), figure, bound, met))
 
-    typical = _find(rows, TYPICAL)
+    typical = find(rows, TYPICAL)
     f = typical.prediction.frequency
     add("frequency at tt", typical, f, f"{TYPICAL_HZ[0]:g} to {TYPICAL_HZ[1]:g} Hz",
         f is not None and TYPICAL_HZ[0] <= f <= TYPICAL_HZ[1], "Hz")
@@ -135,7 +135,7 @@ def goals(rows, parts=None):
     add("fastest frequency", fastest, f, f"at most {ceiling:.5g} Hz", f is not None and f <= ceiling, "Hz")
 
     for name, point, bound in (("power at tt", TYPICAL, TYPICAL_NW), ("power at ff hot", FAST_HOT, FAST_HOT_NW)):
-        row = _find(rows, point)
+        row = find(rows, point)
         p = row.prediction.power.get("total_nw")
         add(name, row, p, f"at most {bound:g} nW", p is not None and p <= bound, "nW")
 

@@ -79,7 +79,8 @@ def read_charge(path, vdd):
     if table.shape[0] < MIN_CHARGE_ROWS:
         raise ReadError(f"{name}: {table.shape[0]} rows, expected at least {MIN_CHARGE_ROWS}")
     time, voltage, current = table[:, 0], table[:, 1], table[:, 2]
-    if np.any(np.diff(time) <= 0):
+    # wrdata prints ten digits, so two steps closer than that share one time
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise ReadError(f"{name}: time does not rise")
     if abs(voltage[0] - vdd) > 1e-3 or abs(voltage[-1]) > 1e-3 or np.any(np.diff(voltage) > 1e-9):
         raise ReadError(f"{name}: input does not fall from {vdd} V to 0 V")
