@@ -44,14 +44,14 @@ carries no MIM, so it is the lightest node of the ring.
      - 0.42/0.15
      - one device
    * - buffer PMOS
-     - 0.42/17
+     - 0.42/17.5
      - column of one, with a dummy at each end
    * - buffer NMOS
-     - 0.42/34
-     - column of two 0.42/17, with a dummy at each end
+     - 0.42/35
+     - column of two 0.42/17.5, with a dummy at each end
    * - stage load
-     - 9 x 9
-     - ``cap_mim_m3_1`` on nodes 1 to 4, about 160 fF each
+     - 9.1 x 9.1
+     - ``cap_mim_m3_1`` on nodes 1 to 4, about 170 fF each
 
 The length of the buffer sets its crowbar current, which is nearly all of the
 power at ff, 60 C, 1.8 V, while its gate area sets the MIM load on the other
@@ -108,9 +108,12 @@ at 1e-12, where it gives the same charge and its time steps do not stall.
 The delay of a stage runs from the start of its output's fall until the next
 stage has pulled the next node up to the stage trip point. The fall follows
 t = integral of C(V)/I(V) dV from the node's highest level. The next node is
-charged by the pull-up current at the falling node's voltage, less the next
-node's own discharge, and the stage switches when that charge has brought the
-next node from its lowest level to the trip point. The period is the sum of
+charged by the stage's net output current at the falling node's voltage,
+taken from the pull-up table, and the stage switches when that charge has
+brought the next node from its lowest level to the trip point. The pull-up
+table already holds the starved device's discharge at VDD/2, so only the
+difference between the discharge at the next node's level and at VDD/2 is
+taken off. The period is the sum of
 the five delays. A node falls for its own delay, the delay of the stage after
 next, and the time until its input releases it, which gives its lowest level.
 Its highest level is the stage output at the lowest level of its input. The

@@ -73,7 +73,7 @@ C {opin.sym} 580 -300 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 0 -480 0 1 {name=p3 lab=VDD}
 C {iopin.sym} 0 -20 0 1 {name=p4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=MPD1
-L=17
+L=17.5
 W=0.42
 nf=1
 mult=1
@@ -87,7 +87,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MP1
-L=17
+L=17.5
 W=0.42
 nf=1
 mult=1
@@ -101,7 +101,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPD2
-L=17
+L=17.5
 W=0.42
 nf=1
 mult=1
@@ -115,7 +115,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 100 -150 0 0 {name=MND1
-L=17
+L=17.5
 W=0.42
 nf=1
 mult=1
@@ -129,7 +129,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MN1
-L=17
+L=17.5
 W=0.42
 nf=1
 mult=1
@@ -143,7 +143,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MN2
-L=17
+L=17.5
 W=0.42
 nf=1
 mult=1
@@ -157,7 +157,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=MND2
-L=17
+L=17.5
 W=0.42
 nf=1
 mult=1

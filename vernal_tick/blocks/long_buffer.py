@@ -12,8 +12,8 @@ NAME = "long_buffer"
 # ------------------------------------------------------------------------------
 
 # nfet_01v8 0.42/20 stops ngspice at ss, so the NMOS is a column of two
-PULL_UP   = Size(w=0.42, l=17.0, series=1, column=True)
-PULL_DOWN = Size(w=0.42, l=17.0, series=2, column=True)
+PULL_UP   = Size(w=0.42, l=17.5, series=1, column=True)
+PULL_DOWN = Size(w=0.42, l=17.5, series=2, column=True)
 
 
 def layout(cache="build/footprints"):

@@ -11,7 +11,7 @@ from vernal_tick.primitives.inverter_cell import Size
 from vernal_tick.sizing import design as sizes, grid
 
 
-def _variant(fingers=28, switch_l=1.0, buffer_p=(1, 17.0), buffer_n=(2, 17.0), load=9.0):
+def _variant(fingers=28, switch_l=1.0, buffer_p=(1, 17.5), buffer_n=(2, 17.5), load=9.1):
     centred = sizes.centred()
     return dataclasses.replace(
         centred,
@@ -34,7 +34,10 @@ CANDIDATES = (
     ("switch 1.5",       _variant(fingers=32, switch_l=1.5, buffer_p=(1, 15.0), buffer_n=(2, 15.0), load=8.5)),
     ("stacked buffer",   _variant(fingers=32, buffer_p=(2, 9.0), buffer_n=(3, 12.0), load=9.5)),
     ("high trip",        _variant(buffer_p=(1, 15.0), buffer_n=(3, 15.0), load=10.0)),
-    ("30 fingers",       _variant(fingers=30)),
+    ("buffer 17",        _variant(buffer_p=(1, 17.0), buffer_n=(2, 17.0), load=9.0)),
+    ("buffer 18",        _variant(buffer_p=(1, 18.0), buffer_n=(2, 18.0), load=9.25)),
+    ("29 fingers",       _variant(fingers=29, buffer_p=(1, 18.0), buffer_n=(2, 18.0), load=9.25)),
+    ("switch N 0.5",     dataclasses.replace(_variant(), pull_down=Size(w=0.42, l=0.5))),
     ("centred",          sizes.centred()),
 )
 

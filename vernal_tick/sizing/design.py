@@ -89,7 +89,7 @@ class Design:
 # ------------------------------------------------------------------------------
 
 # MIM load of each of the four ring nodes that do not drive the buffer
-LOAD = Mim(w=9.0, l=9.0)
+LOAD = Mim(w=9.1, l=9.1)
 
 
 def centred():

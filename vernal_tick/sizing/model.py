@@ -174,15 +174,23 @@ def _when(time, delivered, needed):
     return value if math.isfinite(value) else None
 
 
-def _stage(node, next_node, pull_up, start, next_low, next_target):
+def opposing(node, level, held):
+    """Discharge of a node at level, beyond that already in the pull-up table.
+
+    The pull-up table is the stage's net output current with its output held at
+    held, so it already holds the starved device's discharge at that level.
+    """
+    return float(np.interp(level, node.voltage, node.discharge) - np.interp(held, node.voltage, node.discharge))
+
+
+def _stage(node, next_node, pull_up, start, next_low, next_target, held):
     """Release and delay of one stage, or None where the next node never rises.
 
     The release is the time from the start of this node's fall until the next
     node stops falling; the delay runs until the next node reaches next_target,
     so it holds the next node's rise as well as this node's fall.
     """
-    opposing = float(np.interp(next_low, next_node.voltage, next_node.discharge))
-    time, delivered = charging(node, pull_up, max(opposing, 0.0), start)
+    time, delivered = charging(node, pull_up, opposing(next_node, next_low, held), start)
     release = _when(time, delivered, RELEASED_C)
     delay = _when(time, delivered, next_node.charge(next_low, next_target))
     if release is None or delay is None:
@@ -236,7 +244,7 @@ def predict(data, wiring_f):
         for k in range(STAGES):
             following = (k + 1) % STAGES
             stages.append(_stage(nodes[k], nodes[following], pull_up, high[k], low[following],
-                                 max(trip, low[following])))
+                                 max(trip, low[following]), vdd / 2))
         if any(stage is None for stage in stages):
             delays = None
             break
@@ -269,7 +277,7 @@ def predict(data, wiring_f):
         before = (k - 1) % STAGES
         leakage += nodes[before].integral_over_fall(hold, low[before], min(trip, high[before]))
 
-    buffer_charge = _buffer_charge(nodes, low, high, falls, period, pull_up, buffer_current)
+    buffer_charge = _buffer_charge(nodes, low, high, falls, period, pull_up, buffer_current, vdd / 2)
     out_f = float(np.trapezoid(caps["out"], caps["level"]) / vdd) + OUT_LOAD_F
     output = out_f * vdd
 
@@ -286,15 +294,14 @@ def fall_times(delays, releases):
     return [delays[k] + delays[(k + 2) % STAGES] + releases[(k + 4) % STAGES] for k in range(STAGES)]
 
 
-def _buffer_charge(nodes, low, high, falls, period, pull_up, buffer_current):
+def _buffer_charge(nodes, low, high, falls, period, pull_up, buffer_current, held):
     """Buffer supply charge as its input falls, rises and then holds high."""
     k = BUFFER_NODE
     last, feeding = nodes[k], nodes[k - 1]
     charge = last.integral_over_fall(buffer_current, low[k], high[k])
 
     # Rise: node 4 keeps falling and stage 5 pulls node 5 up from its lowest level
-    opposing = max(float(np.interp(low[k], last.voltage, last.discharge)), 0.0)
-    time, delivered = charging(feeding, pull_up, opposing, high[k - 1])
+    time, delivered = charging(feeding, pull_up, opposing(last, low[k], held), high[k - 1])
     average_f = last.charge(low[k], high[k]) / max(high[k] - low[k], 1e-9)
     level = low[k] + delivered / average_f
     begun = np.nonzero(delivered > 0)[0]

@@ -13,6 +13,10 @@ NETLISTS      = ("osc_a_stage", "long_buffer")
 RAMP_S        = 100e-6
 FIRST_RISE    = 3
 PERIODS       = 4
+
+# A step cap of 1/2000 of the run moved the frequency at fs, 0 C, 1.0 V by
+# 2 % with the stop time; at 1/20000 it holds within 0.1 %.
+MAX_STEPS     = 20000
 FIGURE        = re.compile(r"^transient_(\w+)\s*=\s*(\S+)\s*$")
 END_MARKER    = "transient_end"
 
@@ -53,7 +57,7 @@ def deck(design, point, library, netlist_folder, stop_s, gmin="1e-18"):
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran {stop_s / 20000:g} {stop_s:g} 0 {stop_s / 2000:g} uic",
+        f"tran {stop_s / 20000:g} {stop_s:g} 0 {stop_s / MAX_STEPS:g} uic",
         f"meas tran first when v(out)={half:g} rise={FIRST_RISE}",
         f"meas tran final when v(out)={half:g} rise={last}",
         "meas tran charge integ i(vdd) from=first to=final",

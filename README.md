@@ -24,7 +24,7 @@ Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xs
 | Cell | Devices (W/L in um) |
 |------|---------------------|
 | `osc_a_stage` | always-on PMOS header 2/0.15, switching PMOS 0.42/1, starved NMOS 280/0.5 in 28 fingers at the output, switching NMOS 0.42/0.15 |
-| `long_buffer` | PMOS 0.42/17, NMOS column of two 0.42/17, each column with a dummy at each end |
+| `long_buffer` | PMOS 0.42/17.5, NMOS column of two 0.42/17.5, each column with a dummy at each end |
 
 Every cell has the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well.
 
