@@ -181,23 +181,23 @@ speeds the ring too, but its leakage then breaks the 0.1 nW goal at tt, 27 C,
 1.2 V (section 5).
 
 Two lines of the area budget are missed by the estimate, while the block as
-a whole stays inside its 5000 um2. The MIM loads take 484 um2 against a
-budget line of 200 um2, and the buffer 480 um2 against 300 um2. Both lines
+a whole stays inside its 5000 um2. The MIM loads take 493 um2 against a
+budget line of 200 um2, and the buffer 492 um2 against 300 um2. Both lines
 were set for a 3.3 um buffer with 65 fF loads, and the buffer was lengthened
-to 17 um to bring its crowbar current at ff, 60 C, 1.8 V inside the power
+to 17.5 um to bring its crowbar current at ff, 60 C, 1.8 V inside the power
 goal. The five stages take 1984 um2 against 2300 um2.
 
-The transients read 1 % to 3 % faster than the model and draw 4 % to 5 % more
-power. At tt, 27 C, 1.2 V and at ff, 60 C, 1.8 V that puts the transient
-above the two power goals (0.1006 nW and 10.25 nW), while the model meets
-them. The lowest level of node 5 follows the transient within about 80 mV at
-1.8 V. The model reads it low at ff, 60 C, 1.8 V (0.057 V against 0.132 V)
-and high at fs, 0 C, 1.8 V (0.504 V against 0.463 V), where the swing margin
-is least. No checked point misses the transient by more than 30 %.
+The transients read within about 1 % of the model's frequency and draw 2 %
+to 5 % more power. At ff, 60 C, 1.8 V that puts the transient above the
+10 nW goal (10.18 nW against the model's 9.84 nW), while the model meets it.
+The model puts the lowest level of node 5 at 1.8 V about 30 mV to 50 mV
+below the transient's, so its swing margin there reads optimistic by that
+much (at fs, 0 C, 1.8 V, where the margin is least, 0.535 V against
+0.568 V). No checked point misses the transient by more than 30 %.
 
 The run time of the model at one point is printed beside that of one
-transient at tt, 27 C, 1.2 V. Both are a few seconds and mostly the loading
-of the kit's models, so the model gives no speed over a transient at one
+transient at tt, 27 C, 1.2 V. Both take a few seconds, much of it the loading
+of the kit's models, so the model gives little speed over a transient at one
 point. It gives the trip points, gain, levels and power split at every point,
 which the transient does not print.
 
@@ -220,10 +220,11 @@ The model is set beside a schematic transient of the ring with its buffer
 (``vernal_tick/sizing/transient.py``). The transient instantiates the cells
 from the committed netlists, the four MIM loads, 5 fF of wiring on each node
 and the 10 fF bench load, ramps VDD in 100 us, and measures four periods of
-OUT from its third rise. ``make sizing`` runs it at the six points of the
-table in section 4. The tests of ``tests/test_sizing.py`` repeat the
-comparison at tt, 27 C, 1.2 V within 30 %, compare the stage trip point and
-gain with a reading of the DC curve (the inputs at which the output passes
-90 % and 10 % of VDD), and require the transient frequency to move by less
-than 5 % between gmin 1e-18 and 1e-20. The period and power of an ideal ring
-are compared with a hand calculation.
+OUT from its third rise, with the time step held under 1/20000 of the run.
+``make sizing`` runs it at the six points of the table in section 4. The
+tests of ``tests/test_sizing.py`` repeat the comparison at tt, 27 C, 1.2 V
+within 30 %, compare the stage trip point and gain with a reading of the DC
+curve (the inputs at which the output passes 90 % and 10 % of VDD), and
+require the transient frequency to move by less than 5 % between gmin 1e-18
+and 1e-20. The period and power of an ideal ring are compared with a hand
+calculation.
