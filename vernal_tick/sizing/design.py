@@ -78,7 +78,7 @@ class Design:
 
     def label(self):
         return (f"starve {self.starve.nf}x{self.starve.w:g}/{self.starve.l:g}, "
-                f"switch P {self.pull_up.w:g}/{self.pull_up.l:g}, "
+                f"switch P {self.pull_up.w:g}/{self.pull_up.l:g} N {self.pull_down.w:g}/{self.pull_down.l:g}, "
                 f"buffer P {self.buffer_up.series}x{self.buffer_up.w:g}/{self.buffer_up.l:g} "
                 f"N {self.buffer_down.series}x{self.buffer_down.w:g}/{self.buffer_down.l:g}, "
                 f"load {self.load.w:g}x{self.load.l:g} um")
