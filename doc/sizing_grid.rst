@@ -1,6 +1,6 @@
 .. written by python3 -m vernal_tick.sizing (make sizing); do not edit
 
-Design: starve 28x10/0.5, switch P 0.42/1, buffer P 1x0.42/17.5 N 2x0.42/17.5, load 9.1x9.1 um.
+Design: starve 28x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/17.5 N 2x0.42/17.5, load 9.1x9.1 um.
 
 The model gives the figures below at every grid point.
 
@@ -113,4 +113,4 @@ ff, 60 C, 1.8 V  315.1     318.6         -1.1   9.838     10.18         -3.3   0
 sf, 60 C, 1.8 V  368.6     370.6         -0.5   7.724     7.868         -1.8   0.005        0.004
 ===============  ========  ============  =====  ========  ============  =====  ===========  ===============
 
-Run time at tt, 27 C, 1.2 V: model 7.8 s, transient 11.0 s, ratio transient/model 1.42 (143 s for the 60 model points).
+Run time at tt, 27 C, 1.2 V: model 9.3 s, transient 11.5 s, ratio transient/model 1.23 (164 s for the 60 model points).
