@@ -53,7 +53,7 @@ def _ideal_point(vdd=1.2, trip=0.6, discharge=100e-12, node_f=100e-15, pull_up=1
 
 
 def _write_run(folder, point, skip=None, cap_lines=None, extra=""):
-    """A run folder as ngspice leaves it, built from sine-free synthetic tables."""
+    """A run folder as ngspice leaves it, built from synthetic tables."""
     folder.mkdir(parents=True, exist_ok=True)
     for file, _, step, vectors in decks.SWEEPS:
         if file == skip:
