@@ -7,6 +7,7 @@ import dataclasses
 import pathlib
 import time
 
+from vernal_tick import devices
 from vernal_tick.primitives import inverter_cell
 from vernal_tick.sizing import decks, design as sizes, model, reading, runs
 from vernal_tick.sizing.decks import Point
@@ -62,7 +63,7 @@ def evaluate(design, grid, folder, processes=None, cache=None):
     """Prediction at every point; a point whose run or reading fails raises."""
     design.validate(cache=cache)
     folder = pathlib.Path(folder)
-    library = runs.model_library()
+    library = devices.model_library()
     jobs = [runs.Job(folder / point.name, decks.point_deck(design, point, library)) for point in grid]
     outcomes = runs.run_all(jobs, processes)
 

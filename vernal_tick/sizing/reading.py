@@ -3,12 +3,11 @@
 # ==============================================================================
 
 import dataclasses
-import math
 import pathlib
 
 import numpy as np
 
-from vernal_tick.sizing.decks import CAP_LEVELS, CHARGE_FILE, CHARGE_VECTORS, END_MARKER, SWEEPS
+from vernal_tick.sizing.decks import CHARGE_FILE, CHARGE_VECTORS, END_MARKER, SWEEPS
 from vernal_tick.sizing.runs import FATAL_LINE
 
 CAP_FIELDS = ("level", "ring", "buffer_node", "out", "buffer_gate", "mim")
@@ -142,8 +141,4 @@ def read_point(folder, point):
               for file, _, step, vectors in SWEEPS}
     capacitance = read_capacitance(text, point.levels())
     buffer_charge = read_charge(folder / f"{CHARGE_FILE}.txt", point.vdd)
-    if len(point.levels()) != CAP_LEVELS:
-        raise ReadError("capacitance level count differs from the deck")
-    if not math.isfinite(point.vdd) or point.vdd <= 0:
-        raise ReadError(f"supply {point.vdd} V is not positive")
     return PointData(point.vdd, sweeps, capacitance, buffer_charge)

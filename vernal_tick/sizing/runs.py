@@ -34,10 +34,6 @@ class Outcome:
     seconds: float
 
 
-def model_library():
-    return devices.model_library()
-
-
 def default_processes():
     return max(1, min(os.cpu_count() or 1, int(os.environ.get("VT_JOBS", "4"))))
 

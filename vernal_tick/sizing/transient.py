@@ -6,6 +6,7 @@ import dataclasses
 import pathlib
 import re
 
+from vernal_tick import devices
 from vernal_tick.sizing import runs
 from vernal_tick.sizing.design import LOADED_NODES, MIM_MODEL, OUT_LOAD_F, STAGES
 
@@ -57,7 +58,7 @@ def deck(design, point, library, netlist_folder, stop_s, gmin="1e-18"):
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran {stop_s / 20000:g} {stop_s:g} 0 {stop_s / MAX_STEPS:g} uic",
+        f"tran {stop_s / MAX_STEPS:g} {stop_s:g} 0 {stop_s / MAX_STEPS:g} uic",
         f"meas tran first when v(out)={half:g} rise={FIRST_RISE}",
         f"meas tran final when v(out)={half:g} rise={last}",
         "meas tran charge integ i(vdd) from=first to=final",
@@ -105,7 +106,7 @@ def read(text):
 def job(design, point, folder, netlist_folder, expected_period, gmin="1e-18"):
     """A transient long enough for the counted rises at the expected period."""
     stop = RAMP_S + (FIRST_RISE + PERIODS + 2) * expected_period * 1.5
-    text = deck(design, point, runs.model_library(), netlist_folder, stop, gmin)
+    text = deck(design, point, devices.model_library(), netlist_folder, stop, gmin)
     return runs.Job(pathlib.Path(folder), text)
 
 
