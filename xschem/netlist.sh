@@ -4,8 +4,14 @@
 # ==============================================================================
 set -euo pipefail
 
-cells=(osc_a_stage long_buffer)
-ports="IN OUT VDD VSS"
+cells=(osc_a_stage long_buffer mim_tile osc_a wake_osc)
+declare -A ports=(
+    [osc_a_stage]="IN OUT VDD VSS"
+    [long_buffer]="IN OUT VDD VSS"
+    [mim_tile]="TOP VSS"
+    [osc_a]="OUT VDD VSS"
+    [wake_osc]="VDD VSS OUT"
+)
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 cd "$root"
@@ -18,6 +24,7 @@ mkdir -p "$HOME/.xschem" "$folder"
 
 for cell in "${cells[@]}"; do
     out="$folder/$cell.spice"
+    own=".subckt $cell ${ports[$cell]}"
     rm -f "$out"
 
     xschem -n -s -q -x \
@@ -32,16 +39,22 @@ for cell in "${cells[@]}"; do
     fi
 
     # The sch_path header holds the absolute path of this clone, so it is
-    # replaced to keep the netlist the same in every checkout.
+    # replaced to keep the netlist the same in every checkout. The children
+    # that xschem appends carry sym_path and sch_path comments, which are
+    # made relative to the project's root for the same reason.
     sed -i "1s|^\*\* sch_path: .*|** written by xschem from xschem/$cell.sch via xschem/netlist.sh|" "$out"
+    sed -i "s#^\(\*\* \(sch\|sym\)_path: \)$root/#\1#" "$out"
 
-    # port order and closing line
-    if ! grep -Eq "^\.subckt $cell $ports[[:space:]]*$" "$out"; then
-        echo "netlist.sh: $out lacks '.subckt $cell $ports'" >&2
+    # own subckt first, then any children
+    first=$(grep -m1 '^\.subckt' "$out" || true)
+    if ! [[ "$first" =~ ^"$own"[[:space:]]*$ ]]; then
+        echo "netlist.sh: the first subckt of $out is not '$own'" >&2
         exit 1
     fi
-    if ! grep -Eq '^\.ends[[:space:]]*$' "$out"; then
-        echo "netlist.sh: $out lacks .ends" >&2
+    opened=$(grep -c '^\.subckt' "$out")
+    closed=$(grep -Ec '^\.ends[[:space:]]*$' "$out" || true)
+    if (( closed != opened )); then
+        echo "netlist.sh: $out has $opened .subckt lines and $closed .ends" >&2
         exit 1
     fi
     if grep -qF "$root" "$out"; then
