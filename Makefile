@@ -5,7 +5,7 @@
 PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
-CELLS  := osc_a_stage long_buffer
+CELLS  := osc_a_stage long_buffer mim_tile osc_a wake_osc
 
 .PHONY: all layouts netlists netlist sizing sizing-candidates signoff test venv clean
 

@@ -10,12 +10,40 @@ import sys
 
 from vernal_tick import magic
 
-CELLS = ["osc_a_stage", "long_buffer"]
+# children before the blocks that place them
+CELLS = ["osc_a_stage", "long_buffer", "mim_tile", "osc_a", "wake_osc"]
 
 
-def build_cell(name, root):
-    module = importlib.import_module(f"vernal_tick.blocks.{name}")
-    layout = module.layout(cache=root / "footprints")
+def module(name):
+    return importlib.import_module(f"vernal_tick.blocks.{name}")
+
+
+def cell_layout(name, root, done=None):
+    """The layout of a cell, with the layouts of the cells it places worked out first."""
+    done = {} if done is None else done
+    if name not in done:
+        children = getattr(module(name), "CHILDREN", ())
+        if children:
+            placed = {child: cell_layout(child, root, done) for child in children}
+            done[name] = module(name).layout(placed, cache=root / "footprints")
+        else:
+            done[name] = module(name).layout(cache=root / "footprints")
+    return done[name]
+
+
+def descendants(name):
+    found = []
+    for child in getattr(module(name), "CHILDREN", ()):
+        found += descendants(child) + [child]
+    return found
+
+
+def build_cell(name, root, done=None):
+    layout = cell_layout(name, root, done)
+    paths = [(root / "mag" / child).resolve() for child in dict.fromkeys(descendants(name))]
+    missing = [path for path in paths if not path.is_dir()]
+    if missing:
+        raise magic.MagicError(f"{name} places cells not built yet: {', '.join(map(str, missing))}")
     gds = (root / "gds" / f"{name}.gds").resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
     if gds.exists():
@@ -25,7 +53,7 @@ def build_cell(name, root):
     folder = root / "mag" / name
     if folder.exists():
         shutil.rmtree(folder)
-    magic.run(layout.tcl(str(gds)), folder)
+    magic.run(layout.tcl(str(gds), paths), folder)
     if not gds.is_file():
         raise magic.MagicError(f"Magic wrote no GDS for {name}")
     return gds
@@ -39,7 +67,14 @@ def main(argv=None):
     for name in args.cells:
         if name not in CELLS:
             parser.error(f"unknown cell {name}; cells are {', '.join(CELLS)}")
-        print(f"built {build_cell(name, args.root)}")
+
+    # a block is built after the cells it places
+    wanted = set(args.cells)
+    for name in args.cells:
+        wanted.update(descendants(name))
+    done = {}
+    for name in [cell for cell in CELLS if cell in wanted]:
+        print(f"built {build_cell(name, args.root, done)}")
     return 0
 
 

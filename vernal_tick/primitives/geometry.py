@@ -85,6 +85,20 @@ class Placed:
 
 
 @dataclasses.dataclass
+class Instance:
+    """A built cell placed with its origin at (x, y), unrotated."""
+    cell: str
+    name: str
+    x: int
+    y: int
+    extent: Rect
+
+    @property
+    def box(self):
+        return self.extent.moved(self.x, self.y)
+
+
+@dataclasses.dataclass
 class Label:
     text: str
     layer: str
@@ -98,6 +112,7 @@ class Layout:
         self.plan = None
         self.shapes = []
         self.devices = []
+        self.instances = []
         self.labels = []
 
     def paint(self, layer, rect):
@@ -106,21 +121,32 @@ class Layout:
     def place(self, placed):
         self.devices.append(placed)
 
+    def use(self, instance):
+        self.instances.append(instance)
+
     def label(self, text, layer, rect):
         self.labels.append(Label(text, layer, rect, len(self.labels) + 1))
 
     def extent(self):
         rects = [rect for _, rect in self.shapes]
         rects += [Rect(d.x, d.y, d.x + d.box.width, d.y + d.box.height) for d in self.devices]
+        rects += [instance.box for instance in self.instances]
         return bounds(rects)
 
     # --------------------------------------------------------------------------
     # Magic Tcl
     # --------------------------------------------------------------------------
 
-    def tcl(self, gds):
+    def tcl(self, gds, paths=()):
         lines = [f"# written by vernal_tick.primitives.geometry for {self.name}",
-                 "drc off", "snap internal", f"load {self.name} -silent"]
+                 "drc off", "snap internal"]
+        lines += [f"addpath {path}" for path in paths]
+        lines.append(f"load {self.name} -silent")
+
+        for instance in self.instances:
+            lines += ["box values 0 0 0 0",
+                      f"getcell {instance.cell} child 0 0 parent {instance.x} {instance.y}",
+                      f"identify {instance.name}"]
 
         for device in self.devices:
             values = " ".join(f"{key} {value}" for key, value in device.parameters.items())
@@ -140,5 +166,10 @@ class Layout:
                       f"port use {'power' if label.text == 'VDD' else 'ground'}",
                       "port class inout"]
 
-        lines += ["select top cell", "writeall force", f"gds write {gds}", "puts VT_SCRIPT_DONE"]
+        # A block saves itself alone: writeall would write the placed cells back into their own
+        # folders, and Magic writes them on a coarser grid than their generators drew them.
+        if self.instances and self.devices:
+            raise ValueError(f"{self.name}: a block places built cells or generates devices, not both")
+        lines += ["select top cell", f"save {self.name}" if self.instances else "writeall force",
+                  f"gds write {gds}", "puts VT_SCRIPT_DONE"]
         return "\n".join(lines)

@@ -23,7 +23,7 @@ VIA1_EXTEND = units(0.03)
 TRACK       = units(0.26)
 TRACK_PITCH = units(0.50)
 TRACK_END   = units(0.10)
-SPACING     = {"metal1": units(0.14), "metal2": units(0.14), "metal3": units(0.30)}
+SPACING     = {"metal1": units(0.14), "metal2": units(0.14), "metal3": units(0.30), "metal4": units(0.30)}
 
 MAX_ROWS = 4
 
@@ -247,7 +247,7 @@ def draw(region, rows, prints, tie_side="w", width=None):
 
 def metal(shapes, layer):
     """Shapes that carry the given metal, vias included, as (rect, net)."""
-    vias = {"metal1": ("via1",), "metal2": ("via1", "via2"), "metal3": ("via2",)}[layer]
+    vias = {"metal1": ("via1",), "metal2": ("via1", "via2"), "metal3": ("via2", "via3"), "metal4": ("via3",)}[layer]
     return [(rect, net) for name, rect, net in shapes if name == layer or name in vias]
 
 

@@ -5,7 +5,7 @@
 import dataclasses
 
 from vernal_tick import devices
-from vernal_tick.blocks import long_buffer, osc_a_stage
+from vernal_tick.blocks import long_buffer, mim_tile, osc_a_stage
 from vernal_tick.primitives import inverter_cell
 from vernal_tick.primitives.inverter_cell import Size
 
@@ -89,7 +89,7 @@ class Design:
 # ------------------------------------------------------------------------------
 
 # MIM load of each of the four ring nodes that do not drive the buffer
-LOAD = Mim(w=9.1, l=9.1)
+LOAD = Mim(w=mim_tile.W, l=mim_tile.L)
 
 
 def centred():

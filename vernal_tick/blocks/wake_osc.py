@@ -1,0 +1,61 @@
+# ==============================================================================
+# wake_osc.py  Osc A ring with its long-device buffer
+# ==============================================================================
+
+from vernal_tick.primitives import placement
+from vernal_tick.primitives.geometry import Layout, Rect, units
+from vernal_tick.primitives.wiring import WIRE, Wiring
+
+NAME     = "wake_osc"
+CHILDREN = ("osc_a", "long_buffer")
+
+# ------------------------------------------------------------------------------
+# Pitches (um)
+# ------------------------------------------------------------------------------
+
+JOG_PITCH  = units(0.80)
+BUFFER_GAP = units(0.60)
+PIN_MARGIN = units(0.60)
+
+
+def layout(children, cache="build/footprints"):
+    """The buffer above the ring, joined by metal4 jogs, with VDD, VSS and OUT brought to the block's edges."""
+    ring, buffer = children["osc_a"], children["long_buffer"]
+    block = Layout(NAME)
+    wires, fixed = Wiring(), []
+
+    ring_at = placement.place(block, ring, "xring", 0, 0)
+    rails = placement.ports(ring, ring_at)
+    fixed += placement.shapes(ring, ring_at, {"OUT": "ring", "VDD": "VDD", "VSS": "VSS"})
+
+    # jogs from the ring's output and rails to the buffer's columns, one level each
+    levels = {"ring": rails["OUT"].y1 - WIRE // 2}
+    levels["VDD"] = levels["ring"] + JOG_PITCH
+    levels["VSS"] = levels["VDD"] + JOG_PITCH
+    extent = buffer.extent()
+    buffer_y = levels["VSS"] + WIRE // 2 + BUFFER_GAP + 2 * placement.HALO - extent.y0
+    buffer_at = placement.place(block, buffer, "xbuf", ring.extent().x0 - extent.x0, buffer_y)
+    columns = placement.ports(buffer, buffer_at)
+    fixed += placement.shapes(buffer, buffer_at, {"IN": "ring", "OUT": "OUT", "VDD": "VDD", "VSS": "VSS"})
+
+    for net, port in (("ring", "IN"), ("VDD", "VDD"), ("VSS", "VSS")):
+        source, target, y = rails["OUT" if net == "ring" else net], columns[port], levels[net]
+        if net != "ring":
+            wires.vertical("metal3", source.xc, source.y1, y, net)
+            wires.via3(source.xc, y, net)
+        wires.horizontal("metal4", y, source.xc, target.xc, net)
+        wires.via3(target.xc, y, net)
+        wires.vertical("metal3", target.xc, y, target.y0, net)
+
+    # pins: OUT at the north edge, the supplies at the south edge
+    top = buffer_at.box.y1 + PIN_MARGIN
+    bottom = ring_at.box.y0 - PIN_MARGIN
+    pins = {"OUT": wires.vertical("metal3", columns["OUT"].xc, columns["OUT"].y1, top, "OUT")}
+    for net in ("VDD", "VSS"):
+        pins[net] = wires.vertical("metal3", rails[net].xc, bottom, rails[net].y0, net)
+
+    wires.check(fixed)
+    wires.paint(block, fixed)
+    for net in ("VDD", "VSS", "OUT"):
+        block.label(net, "metal3", pins[net])
+    return block
