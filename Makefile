@@ -7,7 +7,7 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 CELLS  := osc_a_stage long_buffer mim_tile osc_a wake_osc
 
-.PHONY: all layouts netlists netlist sizing sizing-candidates signoff test venv clean
+.PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted signoff test venv clean
 
 all: signoff
 
@@ -30,12 +30,14 @@ $(VENV)/.installed: pyproject.toml
 layouts: venv
 	$(PY) -m vernal_tick.build --root build $(CELLS)
 
-# netlists for sign-off's rebuilt check; 'make netlist' refreshes the committed ones
+# netlists and bench decks for sign-off's rebuilt check; 'make netlist' refreshes the committed ones
 netlists:
 	bash xschem/netlist.sh build/netlist
+	bash xschem/bench.sh build/benches
 
 netlist:
 	bash xschem/netlist.sh netlist
+	bash xschem/bench.sh benches
 
 # ------------------------------------------------------------------------------
 # Sizing model
@@ -47,6 +49,11 @@ sizing: venv
 
 sizing-candidates: venv
 	$(PY) -m vernal_tick.sizing.candidates --out build/sizing/candidates --doc doc/sizing_candidates.rst
+
+# model beside the extracted figures of the last signoff run
+sizing-extracted: venv
+	$(PY) -m vernal_tick.sizing.extracted --out build/sizing/extracted --doc doc/sizing_extracted.rst \
+		--source "the signoff run of commit $$(git rev-parse --short HEAD)"
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

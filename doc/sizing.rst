@@ -228,3 +228,25 @@ curve (the inputs at which the output passes 90 % and 10 % of VDD), and
 require the transient frequency to move by less than 5 % between gmin 1e-18
 and 1e-20. The period and power of an ideal ring are compared with a hand
 calculation.
+
+7. Against the extracted block
+==============================
+
+The model runs on the devices of the schematic with 5 fF of wiring on each
+node, while signoff runs the tran bench on the netlist that Magic extracts
+from the ``wake_osc`` layout. ``make sizing-extracted``, after ``make``, runs
+the model at the 21 binding points of the bench (taken from the locked
+limits) and sets it beside the figures in the run logs of that signoff run.
+
+The model reads the frequency 18 % to 23 % high at 20 of the 21 points, and
+4 % high at ff, 0 C, 1.8 V. Each extracted ring node carries about 60 fF of
+wiring against the 5 fF that the model assumes. About 30 fF of it lies
+between the interleaved drain and source fingers of the starved NMOS, and
+26 fF to 32 fF lies to VSS (extracted netlist of ``signoff extract``). The
+ratio therefore moves little between corners. The
+power reads 1 % to 9 % low, most at 1.8 V, as it did against the schematic
+transient. The stage gain magnitude is above 58 at every point, so the lock
+flag is clear wherever signoff runs the bench, and ``tests/test_extracted.py``
+runs the model at those points to hold it there.
+
+.. include:: sizing_extracted.rst

@@ -15,7 +15,7 @@ The sign-off command `signoff` is a tool that the project needs on the machine, 
 
 The package asks PyPI only for what it imports: numpy and scipy for the sizing model, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
 
-`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, and writes the tables of `doc/sizing.rst`. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores).
+`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, and writes the tables of `doc/sizing.rst`. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run.
 
 ## 2. Cells
 
@@ -25,8 +25,11 @@ Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xs
 |------|---------------------|
 | `osc_a_stage` | always-on PMOS header 2/0.15, switching PMOS 0.42/1, starved NMOS 280/0.5 in 28 fingers at the output, switching NMOS 0.42/0.15 |
 | `long_buffer` | PMOS 0.42/17.5, NMOS column of two 0.42/17.5, each column with a dummy at each end |
+| `mim_tile` | one `cap_mim_m3_1` of 9.1 x 9.1 um, bottom plate on VSS |
+| `osc_a` | five `osc_a_stage` cells in a ring, with a `mim_tile` over each of the first four stages loading its output |
+| `wake_osc` | `osc_a` with `long_buffer` above it |
 
-Every cell has the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well.
+The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well, in each cell. The tile has TOP and VSS on metal4. The blocks place the built cells as subcells and wire them on metal3 and metal4. `osc_a` has the ports OUT, VDD and VSS, and `wake_osc` has VDD, VSS and OUT, labelled on metal3 at its edges. `doc/wake_osc.rst` describes the block and its figures.
 
 ## 3. Primitives
 
@@ -40,6 +43,9 @@ The primitives in `vernal_tick/primitives/` describe devices and draw them. A si
 | `guard_rings.py` | p-tap and n-tap rings |
 | `rows.py` | a region of one to four device rows inside its ring, large devices split into parallel parts, routed in metal2 channels |
 | `floorplan.py` | the NMOS and PMOS regions stacked or side by side, joined by metal3 risers, the smallest plan that routes kept |
+| `mim_tile.py` | the MIM load tile from Magic's `cap_mim_m3_1` generator, with its plates read back from the generated cell |
+| `placement.py` | built cells placed in a block, with the nets of their metal |
+| `wiring.py` | metal3 and metal4 wires and vias of a block, spacing-checked before they are painted |
 
 The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 
@@ -50,6 +56,7 @@ The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 | `model.py` | stage trip and gain, delays, node levels, swing margin and power of one point |
 | `grid.py` | the grid, the goals of the centred sizes, the table and its CSV |
 | `transient.py` | the schematic transient of the ring with its buffer, for the cross-checks |
+| `extracted.py` | the model at the binding points of the tran bench, set beside the extracted figures of the last signoff run |
 
 ## 4. Layout
 
@@ -58,6 +65,7 @@ The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 | `vernal_tick/` | primitives, cells, size checks, Magic runs |
 | `xschem/` | schematics, symbols and the netlist script |
 | `netlist/` | netlists written from the schematics |
+| `benches/` | ngspice decks that signoff runs, written from xschem testbenches |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest suite, with own inputs in `cases/` and files from elsewhere in `fixtures/` |
 | `doc/` | design review table, sizing model and its figures |
