@@ -21,8 +21,10 @@ in the architecture, and no requirement was eased.
 The first step of the work built the stage cell ``osc_a_stage``, the buffer
 cell ``long_buffer``, the device size checks of ``tests/test_devices.py`` and
 the primitive tests of ``tests/test_primitives.py``. The second added the
-sizing model and its tests in ``tests/test_sizing.py``. Every other check
-named below is added by a later part of the work, as the last column states.
+sizing model and its tests in ``tests/test_sizing.py``. The third built the
+``wake_osc`` block with its tran bench (``doc/wake_osc.rst``). Every other
+check named below is added by a later part of the work, as the last column
+states.
 
 The table below lists each finding with its failing case, its severity, the
 fix, and the test or run that shows it.
@@ -43,10 +45,10 @@ fix, and the test or run that shows it.
      - high
      - Start-up is timed from the first 90 % rise of OUT that follows a
        moment after the ramp at which OUT was below 10 % of VDD.
-     - To be added with the ``wake_osc`` block and its tran bench. A test
-       feeds the start-up measurement a waveform that starts four periods
-       late, which must read above 3, and the startup row is judged on the
-       extracted block.
+     - ``tests/test_tran_bench.py`` feeds the measurement of the tran bench
+       a waveform that starts four periods late, which reads 5, and one that
+       starts at once, which reads 1.0. The startup row reads 0.39 to 1.03
+       periods on the extracted block.
    * - R2
      - At 1.8 V the ring nodes reach only 0.36 V to 0.77 V, while the buffer
        trips at 0.65 V to 0.75 V. At fs, 0 C, 1.8 V an extra 10 fF to 20 fF
@@ -59,8 +61,8 @@ fix, and the test or run that shows it.
        the lowest and the highest level of its input node at every point.
      - The sizing model reports the swing margin at every grid point and
        flags one under 150 mV (``doc/sizing.rst``). The vol, voh and
-       freq_range rows are to be judged at 1.8 V on the extracted layout of
-       the ``wake_osc`` block.
+       freq_range rows are met at 1.8 V on the extracted layout of
+       ``wake_osc``, whose buffer input node carries no MIM.
    * - R3
      - The typical frequency cannot be centred near 100 Hz. The starved
        device's own drain capacitance (about 0.6 fF per um) grows with its
@@ -73,8 +75,9 @@ fix, and the test or run that shows it.
      - The sizing model, with junction areas, gives its grid in
        ``doc/sizing.rst`` and is set beside schematic transients at five
        points; ``tests/test_sizing.py`` compares it at tt, 27 C, 1.2 V
-       within 30 %. freq_tt on the extracted layout comes with the
-       ``wake_osc`` block.
+       within 30 %. freq_tt reads 20.97 Hz on the extracted layout, and
+       ``doc/sizing.rst`` sets the model beside the extracted block at the
+       21 binding points.
    * - R4
      - The planning table left out the slowest and fastest points. Over the
        20 corner points the deck runs from 0.81 Hz (fs, 0 C, 1.0 V) to
@@ -82,8 +85,8 @@ fix, and the test or run that shows it.
      - high
      - The planning table and the margins are restated from all 20 points.
      - The sizing model's grid over the five corners, 1.0 V to 1.8 V and
-       0 C to 60 C, in ``doc/sizing.rst``. freq_range on the extracted
-       layout comes with the ``wake_osc`` block.
+       0 C to 60 C, in ``doc/sizing.rst``. freq_range reads 1.294 Hz to
+       310.3 Hz on the extracted layout of ``wake_osc``.
    * - R5
      - The model-range rule allowed sizes that stop ngspice. A
        ``pfet_01v8`` of W 0.52 um to 0.55 um and L 8 um to 16 um is fatal at
@@ -132,9 +135,9 @@ fix, and the test or run that shows it.
      - Each run must stay under 60 s on the extracted netlist, about
        27 minutes in all. The first extracted run at fs, 0 C, 1.0 V is timed
        before the period count is fixed.
-     - To be added with the ``wake_osc`` block and its tran bench, as the
-       timing of that first extracted run and of the whole CI run, which must
-       finish within 60 minutes.
+     - One tran run on the extracted netlist at fs, 0 C, 1.0 V took 28.9 s
+       with eight counted periods (``doc/wake_osc.rst``). The time of the
+       whole CI run is given in each closing note.
    * - R10
      - The plan quoted a stage gain of -2.6 at sf, 0 C, 1.0 V from a run at
        the default gmin of ngspice. With gmin 1e-18 the gain is -38 to -115

@@ -185,7 +185,9 @@ a whole stays inside its 5000 um2. The MIM loads take 493 um2 against a
 budget line of 200 um2, and the buffer 492 um2 against 300 um2. Both lines
 were set for a 3.3 um buffer with 65 fF loads, and the buffer was lengthened
 to 17.5 um to bring its crowbar current at ff, 60 C, 1.8 V inside the power
-goal. The five stages take 1984 um2 against 2300 um2.
+goal. The five stages take 1984 um2 against 2300 um2. The drawn block lays each MIM
+tile over the starved NMOS of its stage, so the tiles take no area of their
+own, and its bounding box is 3710.8 um2 (``doc/wake_osc.rst``).
 
 The transients read within about 1 % of the model's frequency and draw 2 %
 to 5 % more power. At ff, 60 C, 1.8 V that puts the transient above the
