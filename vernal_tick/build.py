@@ -25,7 +25,7 @@ def cell_layout(name, root, done=None):
         children = getattr(module(name), "CHILDREN", ())
         if children:
             placed = {child: cell_layout(child, root, done) for child in children}
-            done[name] = module(name).layout(placed, cache=root / "footprints")
+            done[name] = module(name).layout(placed)
         else:
             done[name] = module(name).layout(cache=root / "footprints")
     return done[name]

@@ -28,7 +28,7 @@ def node(k):
     return "OUT" if k == STAGES else f"n{k}"
 
 
-def layout(children, cache="build/footprints"):
+def layout(children):
     """Stages stacked from the south, each of the first four under the MIM tile that loads its output."""
     stage, tile = children["osc_a_stage"], children["mim_tile"]
     ring = Layout(NAME)

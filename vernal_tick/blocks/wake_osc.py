@@ -18,7 +18,7 @@ BUFFER_GAP = units(0.60)
 PIN_MARGIN = units(0.60)
 
 
-def layout(children, cache="build/footprints"):
+def layout(children):
     """The buffer above the ring, joined by metal4 jogs, with VDD, VSS and OUT brought to the block's edges."""
     ring, buffer = children["osc_a"], children["long_buffer"]
     block = Layout(NAME)

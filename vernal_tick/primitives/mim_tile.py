@@ -17,10 +17,6 @@ MODEL     = "cap_mim_m3_1"
 SIDE_MIN  = 2.0
 SIDE_MAX  = 30.0
 
-# the generator's own plate figures, for the value it records
-AREA_F_PER_UM2     = 2.0e-15
-PERIMETER_F_PER_UM = 0.19e-15
-
 LABEL = units(0.30)
 
 
@@ -54,10 +50,6 @@ def check_size(w, l):
 
 def key(w, l):
     return f"{MODEL}_w{w:g}_l{l:g}"
-
-
-def capacitance(w, l):
-    return AREA_F_PER_UM2 * w * l + PERIMETER_F_PER_UM * 2 * (w + l)
 
 
 # ------------------------------------------------------------------------------
