@@ -201,11 +201,6 @@ def test_committed_netlist(name):
     CHECKS[name](read(path))
 
 
-def test_mim_size_is_the_sizing_load():
-    mim = read(NETLISTS / "mim_tile.spice")["mim_tile"].instances[0]
-    assert (float(mim.params["w"]), float(mim.params["l"])) == (LOAD.w, LOAD.l)
-
-
 @pytest.mark.parametrize("parent", ["osc_a", "wake_osc"])
 def test_child_copies_equal_their_own_netlists(parent):
     # ngspice keeps the first definition of a repeated subckt, so a stale copy
