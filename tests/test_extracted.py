@@ -93,8 +93,14 @@ def test_points_refused(tmp_path, row, message):
 
 
 def test_points_of_missing_limits_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ExtractedError, match="no "):
         extracted.tran_points(tmp_path / "none.toml")
+
+
+def test_points_of_garbled_limits_fail(tmp_path):
+    path = limits(tmp_path, "[[spec]\nname = \"a\"\n")
+    with pytest.raises(ExtractedError, match="limits.toml"):
+        extracted.tran_points(path)
 
 
 # ==============================================================================

@@ -31,29 +31,47 @@ def _values(entry, key, default):
     return list(value) if isinstance(value, list) else [value]
 
 
-def tran_points(path=LIMITS):
-    """Every corner, supply and temperature at which a binding row reads the tran bench."""
-    data = tomllib.loads(pathlib.Path(path).read_text())
+def read_limits(path=LIMITS):
+    """The locked limits and their corners by name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ExtractedError(f"no {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ExtractedError(f"{path}: {error}") from None
     corners = {entry["name"]: entry for entry in data.get("corner", [])}
     if not corners:
         raise ExtractedError(f"{path} names no corner")
+    return data, corners
 
+
+def row_points(row, corners):
+    """Every corner, supply and temperature at which one row is judged."""
+    at = row.get("at", {})
+    unknown = set(at) - {"vdd", "temp"}
+    if unknown:
+        raise ExtractedError(f"row {row.get('name')} varies {', '.join(sorted(unknown))}")
+    found = []
+    for name in row.get("corners", list(corners)):
+        if name not in corners:
+            raise ExtractedError(f"row {row.get('name')} names the unknown corner {name}")
+        corner = corners[name]
+        for vdd, temp in itertools.product(_values(at, "vdd", corner["vdd"]), _values(at, "temp", corner["temp"])):
+            point = Point(corner["process"], float(temp), float(vdd))
+            if point not in found:
+                found.append(point)
+    return found
+
+
+def tran_points(path=LIMITS):
+    """Every corner, supply and temperature at which a binding row reads the tran bench."""
+    data, corners = read_limits(path)
     found = []
     for row in data.get("spec", []):
         if row.get("stretch") or not str(row.get("figure", "")).startswith(f"{BENCH}."):
             continue
-        at = row.get("at", {})
-        unknown = set(at) - {"vdd", "temp"}
-        if unknown:
-            raise ExtractedError(f"row {row.get('name')} varies {', '.join(sorted(unknown))}")
-        for name in row.get("corners", list(corners)):
-            if name not in corners:
-                raise ExtractedError(f"row {row.get('name')} names the unknown corner {name}")
-            corner = corners[name]
-            for vdd, temp in itertools.product(_values(at, "vdd", corner["vdd"]), _values(at, "temp", corner["temp"])):
-                point = Point(corner["process"], float(temp), float(vdd))
-                if point not in found:
-                    found.append(point)
+        found += [point for point in row_points(row, corners) if point not in found]
     if not found:
         raise ExtractedError(f"{path} has no binding row on the {BENCH} bench")
     return found
