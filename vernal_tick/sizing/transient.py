@@ -7,7 +7,7 @@ import pathlib
 import re
 
 from vernal_tick import devices
-from vernal_tick.sizing import runs
+from vernal_tick.sizing import decks, runs
 from vernal_tick.sizing.design import LOADED_NODES, MIM_MODEL, OUT_LOAD_F, STAGES
 
 NETLISTS      = ("osc_a_stage", "long_buffer")
@@ -35,14 +35,22 @@ class Result:
 
 
 def deck(design, point, library, netlist_folder, stop_s, gmin="1e-18"):
-    """The cells from their committed netlists, four MIM loads, wiring and the bench load."""
-    folder = pathlib.Path(netlist_folder).resolve()
+    """The cells, four MIM loads, wiring and the bench load.
+
+    The cells come from their committed netlists, or, with no netlist folder,
+    from the design's own sizes under the same names and ports.
+    """
     vdd = f"{point.vdd:g}"
     lines = [f"* ring transient {point.corner} {point.temperature:g} C {vdd} V gmin {gmin}",
              f".lib {library} {point.corner}",
              f".options gmin={gmin} reltol=1e-4",
              f".temp {point.temperature:g}"]
-    lines += [f".include {folder / name}.spice" for name in NETLISTS]
+    if netlist_folder is None:
+        lines += [decks.subcircuit(NETLISTS[0], design.stage_devices()),
+                  decks.subcircuit(NETLISTS[1], design.buffer_devices())]
+    else:
+        folder = pathlib.Path(netlist_folder).resolve()
+        lines += [f".include {folder / name}.spice" for name in NETLISTS]
 
     lines += [f"vdd vdd 0 pwl(0 0 {RAMP_S:g} {vdd})"]
     for k in range(1, STAGES + 1):
