@@ -7,7 +7,8 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 CELLS  := osc_a_stage long_buffer mim_tile osc_a wake_osc
 
-.PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted signoff test venv clean
+.PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade \
+	signoff test venv clean
 
 all: signoff
 
@@ -49,6 +50,14 @@ sizing: venv
 
 sizing-candidates: venv
 	$(PY) -m vernal_tick.sizing.candidates --out build/sizing/candidates --doc doc/sizing_candidates.rst
+
+# off-current of the starved NMOS against its length, and the trade of
+# starved width against buffer length
+sizing-leakage: venv
+	$(PY) -m vernal_tick.sizing.leakage --out build/sizing/leakage --doc doc/sizing_leakage.rst
+
+sizing-trade: venv
+	$(PY) -m vernal_tick.sizing.trade --out build/sizing/trade --doc doc/sizing_trade.rst
 
 # model beside the extracted figures of the last signoff run
 sizing-extracted: venv

@@ -230,17 +230,15 @@ The outcome of each case is given below.
        and at fs, 0 C, 1.0 V with a 10 fF load on OUT bear out the slow
        edge. OUT rises in 2.77 ms at fs, 0 C, 1.0 V, and a 10 mV step on
        VDD at mid-rail stalls it there and stretches the rise to 3.57 ms.
-       No reversal of OUT was seen, and no flop was simulated. The buffer
-       of this step is the plain long inverter ``long_buffer``. The
-       regenerative stage belongs to the Schmitt-trigger buffer, and the
-       flop bench to the timer tile of the next release. The buffer that
-       drives the counter must meet this rule at every corner of the vol
-       row. Its OUT edge, 10 % to 90 % into the clock pin of a
-       ``sky130_fd_sc_hd`` flop, must lie within the max_transition that
-       the cell library gives that pin, and the flop must count once per
-       OUT period with a 10 mV step on VDD applied at the mid-rail crossing
-       of OUT. The case stays on the pending row of the ``wake_osc`` block
-       until that bench passes.
+       No reversal of OUT was seen, and no flop was simulated. ``wake_osc``
+       keeps the plain long inverter ``long_buffer``. The timer tile of the
+       next release places an edge-restoring stage with hysteresis between
+       OUT and its first flop, with current-limited input and feedback
+       paths. Its bench clocks a real ``sky130_fd_sc_hd`` toggle flop
+       through that stage with a 10 mV step on VDD at the crossing, and
+       must see one count per period and an edge under 10 us at every
+       corner, fs, 0 C, 1.0 V included. The case stands on the pending row
+       of the timer tile (S4 in section 3).
    * - 2
      - The locked freq_spread row (samples = 30, no ``corners`` key) runs at
        all five corners, which makes 150 samples and breaks the CI budget.
@@ -250,3 +248,88 @@ The outcome of each case is given below.
        its corners." The freq_spread row names no corners and sets
        ``at = {vdd = 1.2, temp = 27}``, so it runs 30 samples at tt, 27 C,
        1.2 V. That is the count that the CI budget holds.
+
+3. Findings on the changed plan
+===============================
+
+The plan was read again once the first cells were laid out, and four more
+cases were worked through with ngspice runs of the extracted cells and
+variants of them (ideal stage loads, gmin 1e-18). The sizing model and its
+schematic transient now repeat each case that can be simulated
+(``make sizing-leakage`` and ``make sizing-trade``, ``doc/sizing.rst``
+sections 8 and 9).
+
+The table below lists each finding in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - A shorter starved length was named as a way to speed the ring. At
+       tt, 27 C the kit's ``nfet_01v8`` leaks least at 0.15 um and most at
+       0.18 um (0.0196 and 0.0965 pA/um against 0.0816 pA/um at 0.5 um,
+       VDS 0.6 V). On the first extracted sizes (4 fingers, buffer 10 um,
+       170 fF loads) the review found that 0.18 um sped tt only 1.57 times
+       and lifted the buffer input's lowest level at fs, 0 C, 1.8 V to
+       34 mV above the buffer trip, so OUT stopped. The model puts that
+       level at 0.695 V and its schematic transient at 0.718 V, against a
+       trip of 0.745 V.
+     - high
+     - The starved length stays at 0.5 um, and the ring is sped by starved
+       width (S2).
+     - ``make sizing-leakage`` prints the off-current per um against length
+       at all five corners and 0, 27 and 60 C (``doc/sizing.rst``
+       section 8), and ``tests/test_leakage.py`` compares its tt, 27 C row
+       with the planning figures. ``tests/test_trade.py`` runs the model on
+       the 0.18 um case at fs, 0 C, 1.8 V, where it must raise the swing
+       flag (margin 50 mV).
+   * - S2
+     - A lighter buffer with lighter loads at the first width broke
+       power_ff_hot. With 4 fingers, a 2.5 um buffer and 51 fF loads the
+       review read 16.0 Hz at tt and 52.1 nW at ff, 60 C, 1.8 V, nearly all
+       buffer crowbar, which grows about as the inverse of the buffer
+       length.
+     - high
+     - The centre is set by starved width and buffer length together. The
+       cells carry 28 fingers of 10/0.5 um, a 17.5 um buffer and 172 fF
+       loads (``doc/sizing.rst`` section 1), which draw 10.49 nW at ff,
+       60 C, 1.8 V after extraction (``doc/wake_osc.rst``).
+     - ``make sizing-trade`` prints frequency at tt and at fs, 0 C, 1.0 V,
+       power at ff, 60 C, 1.8 V, the least swing margin at 1.8 V and the
+       area over starved fingers and buffer length, with the power flag
+       read from the locked limits (``doc/sizing.rst`` section 9).
+       ``tests/test_trade.py`` sets the chosen sizes beside a schematic
+       transient at ff, 60 C, 1.8 V within 30 %. The test that the model
+       flag the review's case is a listed miss: the model reads 45.1 nW and
+       its schematic transient 46.7 nW, both under 50 nW.
+   * - S3
+     - The order of work lays the cells out before the sizing model sizes
+       them, and adds the layout check and its faults after the parts
+       they guard.
+     - medium
+     - None needed. The cells are regenerated from their sizes by ``make``,
+       so a resize costs a run and not a redesign, and the sizes of
+       ``osc_a_stage`` and ``long_buffer`` were set by the model before the
+       block was signed off. A fault comes with or after the part that it
+       guards, never before.
+     - None beyond the existing rows.
+   * - S4
+     - The plan gave a supply dip as the cause of a double count. A
+       ``sky130_fd_sc_hd__dfrtp_1`` toggle flop counted twice on a 0.22 ms
+       clock ramp with a clean supply at tt, 27 C, 1.2 V, and once on a
+       10 us ramp. A Schmitt trigger with current-limited inputs but
+       unlimited feedback devices drew 0.57 nW at 30 Hz.
+     - low
+     - The edge-restoring stage belongs to the timer tile, with both its
+       input and its feedback paths current-limited and its own line in
+       the tile's power budget (section 2, case 1).
+     - Not built. The case stands on the ``vernal_tick:release:timer_tile``
+       row of ``signoff/pending``: a real toggle flop clocked through the
+       stage with a 10 mV step on VDD at the crossing, one count per period
+       and an edge under 10 us at every corner.

@@ -252,3 +252,98 @@ flag is clear wherever signoff runs the bench, and ``tests/test_extracted.py``
 runs the model at those points to hold it there.
 
 .. include:: sizing_extracted.rst
+
+8. Starved length
+=================
+
+The off-current of the starved NMOS sets the pace of the ring, and its
+length was once named as a speed knob. ``make sizing-leakage`` runs one
+``nfet_01v8`` of W = 10 um at each length in one operating-point deck per
+corner and temperature (``vernal_tick/sizing/leakage.py``, gmin 1e-18,
+abstol 1e-16, one thread), with the junction areas that xschem gives, and
+writes the table below.
+
+The shortest length leaks least at every corner. The most leakage lies at
+0.18 um in eleven of the fifteen rows and at 0.35 um or 0.5 um in the other
+four, and the 0.18 um device leaks at most 1.6 times as much as the 0.5 um
+one (ss, 0 C). Lengths from 0.35 um to 2 um lie within 40 % of each other,
+and 4 um leaks 40 % to 50 % less than 0.5 um. No length therefore speeds the
+ring by much, and the short ones reach their leakage with a stronger drain
+dependence, which lifts the lowest level of the buffer input at 1.8 V
+(section 9). The starved length stays at 0.5 um, and the ring is sped by its
+width.
+
+The tt, 27 C row matches the planning table of the same device to three
+digits (``tests/test_leakage.py``). At 0 C the table reads about 0.01 pA
+per device under the planning figures, most visibly at 0.15 um. A separate
+run of the 10/4 um device without drain and source areas gave a
+drain-to-body current of 10 fA at 0, 27 and 60 C alike, and with the areas
+that xschem gives 0.25 fA at 0 C and 9.9 fA at 27 C, so decks with and
+without the areas agree only near 27 C.
+
+.. include:: sizing_leakage.rst
+
+9. Trade of speed, hot power and area
+=====================================
+
+The ring is sped by starved width, while the buffer length sets the crowbar
+current at ff, 60 C, 1.8 V and, through the buffer gate, the MIM load on four
+nodes. ``make sizing-trade`` (``vernal_tick/sizing/trade.py``) runs the model
+over 4, 16, 32, 48 and 64 starved fingers of 10/0.5 um per stage and buffer
+lengths of 2.5, 3.3, 5 and 10 um (a PMOS of one device and an NMOS column of
+two). The other devices are those of the centred stage. It runs at tt, 27 C,
+1.2 V, at fs, 0 C, 1.0 V and at the five corners at 0, 27 and 60 C and
+1.8 V.
+
+Each MIM load is the smallest square whose kit capacitance reaches 1.5 times
+the buffer gate capacitance, so that the load flag of section 2 is clear at
+every point. The gate capacitance reads about a quarter more at 1.8 V than at
+1.2 V, so the greatest reading over the 17 points is taken (16.4, 21.4, 32.3
+and 64.6 fF at the four lengths), with 1 % in reserve because the kit's MIM
+reads up to 0.5 % under its own formula in the model's ac run. The power flag
+is raised where the power exceeds a locked power limit (power_tt and
+power_ff_hot, read from the limits file). The area is the estimate of
+section 3, which counts the MIM tiles beside the stages.
+
+The table shows the trade that the plan describes.
+
+* The power at ff, 60 C, 1.8 V follows the buffer length and is nearly all
+  buffer crowbar: about 53 nW at 2.5 um, 42 nW at 3.3 um, 29 nW at 5 um and
+  16 nW at 10 um with 32 fingers. Every 2.5 um row breaks power_ff_hot, and
+  so does the 4-finger row at 3.3 um.
+* The frequency at tt grows with the starved width but levels off near
+  45 Hz, because the starved device's own drain capacitance grows with its
+  leakage. The slowest point, fs, 0 C, 1.0 V, stays at about 1/16 of tt.
+* The swing margin at 1.8 V is least at fs, 0 C in every row. It is under
+  150 mV with 4 fingers at every length and with 16 fingers up to 5 um, and
+  grows with the starved width.
+* The area estimate passes 5000 um2 at 64 fingers.
+
+The chosen sizes (28 fingers, a 17.5 um buffer and 9.1 um loads) sit beyond
+the longest buffer of the trade, because the goals of section 3 hold
+ff, 60 C, 1.8 V to 10 nW, a fifth of power_ff_hot. They are set beside a
+schematic transient of the committed netlists at ff, 60 C, 1.8 V, where the
+buffer crowbar dominates. The model reads 1.1 % low in frequency and 3.3 %
+low in power there, and ``tests/test_trade.py`` repeats the comparison within
+30 %.
+
+The failing cases of the design review are run on the model and on a
+schematic transient of the same sizes (``doc/design_review.rst``, S1 and
+S2). With a 0.18 um starved length the model flags the swing at fs, 0 C,
+1.8 V, where the buffer input's lowest level reads 0.695 V against a trip of
+0.745 V. The transient reaches 0.718 V and still runs at 1.33 Hz, while the
+review's run of the extracted cells reached 34 mV above the trip and OUT
+stopped. The model reads the level 23 mV low here, in the same direction as
+at the centred sizes (section 4).
+
+With 4 fingers, a 2.5 um buffer and 51 fF loads the model reads 45.1 nW at
+ff, 60 C, 1.8 V and its transient 46.7 nW, both under the 50 nW of
+power_ff_hot, so the model does not raise the power flag. The review read
+52.1 nW on the extracted cells with ideal loads. The extracted ring nodes
+carry about 60 fF of wiring against the model's 5 fF (section 7), which slows
+the buffer input through its crossing. A separate transient of the same sizes
+with 30 fF of wiring on each node read 50.07 nW. The test that the model
+flag this case is kept as a listed miss (``README.md`` section 5) and stands
+in ``signoff/pending``.
+
+.. include:: sizing_trade.rst

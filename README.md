@@ -15,7 +15,7 @@ The sign-off command `signoff` is a tool that the project needs on the machine, 
 
 The package asks PyPI only for what it imports: numpy and scipy for the sizing model, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
 
-`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, and writes the tables of `doc/sizing.rst`. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run.
+`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, and writes the tables of `doc/sizing.rst`. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes on 7 cores).
 
 ## 2. Cells
 
@@ -57,6 +57,8 @@ The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 | `grid.py` | the grid, the goals of the centred sizes, the table and its CSV |
 | `transient.py` | the schematic transient of the ring with its buffer, for the cross-checks |
 | `extracted.py` | the model at the binding points of the tran bench, set beside the extracted figures of the last signoff run |
+| `leakage.py` | off-current of the starved NMOS against its length |
+| `trade.py` | the trade over starved fingers and buffer length, with loads by the load rule, and the review's failing cases |
 
 ## 4. Layout
 
@@ -69,3 +71,11 @@ The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest suite, with own inputs in `cases/` and files from elsewhere in `fixtures/` |
 | `doc/` | design review table, sizing model and its figures |
+
+## 5. Listed misses
+
+A test case that fails is kept as a listed miss: a strict `xfail` whose reason holds the figure, printed at the end of every pytest run and entered in `signoff/pending`. It does not fail CI, and one that starts to pass fails it until the mark and the pending row are removed. The misses listed now are below.
+
+| Test | Miss |
+|------|------|
+| `tests/test_trade.py::test_light_buffer_flags_power` | the model reads 45.1 nW for the review's case S2 at ff, 60 C, 1.8 V, under the 50 nW flag of power_ff_hot (the review read 52.1 nW) |
