@@ -73,6 +73,15 @@ def test_broken_power_limits_fail(tmp_path, rows, message):
         trade.power_limits(path)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_tighter_power_row_wins_in_both_orders(tmp_path, order):
+    rows = ['[[spec]]\nname = "loose"\nfigure = "tran.power_nw"\nmax = 5\n',
+            '[[spec]]\nname = "tight"\nfigure = "tran.power_nw"\nmax = 2\n'][::order]
+    path = tmp_path / "limits.toml"
+    path.write_text(CORNERS + "\n".join(rows))
+    assert trade.power_limits(path) == {grid.TYPICAL: ("tight", 2.0)}
+
+
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(trade.TradeError, match="no "):
         trade.power_limits(tmp_path / "none.toml")

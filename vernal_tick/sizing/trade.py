@@ -101,7 +101,7 @@ def light_buffer_case():
 # ==============================================================================
 
 def power_limits(path=extracted.LIMITS):
-    """{Point: (row name, most nW)} of the binding power rows of the locked limits."""
+    """{Point: (row name, most nW)} of the binding power rows; the tighter row wins at a shared point."""
     try:
         data, corners = extracted.read_limits(path)
         limits = {}
@@ -111,7 +111,8 @@ def power_limits(path=extracted.LIMITS):
             if "max" not in row:
                 raise TradeError(f"power row {row.get('name')} has no max")
             for point in extracted.row_points(row, corners):
-                limits[point] = (row.get("name"), float(row["max"]))
+                if point not in limits or float(row["max"]) < limits[point][1]:
+                    limits[point] = (row.get("name"), float(row["max"]))
     except extracted.ExtractedError as error:
         raise TradeError(str(error)) from None
     if not limits:
