@@ -61,19 +61,29 @@ class Goal:
 
 def evaluate(design, grid, folder, processes=None, cache=None):
     """Prediction at every point; a point whose run or reading fails raises."""
-    design.validate(cache=cache)
-    folder = pathlib.Path(folder)
-    library = devices.model_library()
-    jobs = [runs.Job(folder / point.name, decks.point_deck(design, point, library)) for point in grid]
-    outcomes = runs.run_all(jobs, processes)
+    return evaluate_many([design], grid, [folder], processes, cache)[0]
 
-    rows = []
-    for point, outcome in zip(grid, outcomes):
-        started = time.monotonic()
-        data = reading.read_point(outcome.folder, point)
-        prediction = model.predict(data, design.wiring_f)
-        rows.append(Row(point, prediction, outcome.seconds + time.monotonic() - started))
-    return rows
+
+def evaluate_many(designs, grid, folders, processes=None, cache=None):
+    """Rows of each design at every point, a folder each, with all runs in one pool."""
+    for design in designs:
+        design.validate(cache=cache)
+    library = devices.model_library()
+    jobs = [runs.Job(pathlib.Path(folder) / point.name, decks.point_deck(design, point, library))
+            for design, folder in zip(designs, folders) for point in grid]
+    outcomes = iter(runs.run_all(jobs, processes))
+
+    table = []
+    for design in designs:
+        rows = []
+        for point in grid:
+            outcome = next(outcomes)
+            started = time.monotonic()
+            data = reading.read_point(outcome.folder, point)
+            prediction = model.predict(data, design.wiring_f)
+            rows.append(Row(point, prediction, outcome.seconds + time.monotonic() - started))
+        table.append(rows)
+    return table
 
 
 def area(design, cache="build/footprints"):

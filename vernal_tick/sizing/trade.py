@@ -8,10 +8,9 @@ import math
 import pathlib
 import sys
 
-from vernal_tick import devices
 from vernal_tick.primitives.inverter_cell import Size
-from vernal_tick.sizing import design as sizes, extracted, grid, model, reading, runs, transient
-from vernal_tick.sizing.decks import Point, point_deck
+from vernal_tick.sizing import design as sizes, extracted, grid, model, transient
+from vernal_tick.sizing.decks import Point
 
 FINGERS        = (4, 16, 32, 48, 64)
 BUFFER_L       = (2.5, 3.3, 5.0, 10.0)
@@ -145,24 +144,9 @@ def flags(rows, limits):
 # ==============================================================================
 
 def evaluate_many(designs, points, folder, processes=None):
-    """Rows of every design at every point, with the runs of all designs in one pool."""
-    folder = pathlib.Path(folder)
-    library = devices.model_library()
-    for design in designs:
-        design.validate()
-    jobs = [runs.Job(folder / f"design_{index}" / point.name, point_deck(design, point, library))
-            for index, design in enumerate(designs) for point in points]
-    outcomes = iter(runs.run_all(jobs, processes))
-
-    table = []
-    for design in designs:
-        rows = []
-        for point in points:
-            outcome = next(outcomes)
-            prediction = model.predict(reading.read_point(outcome.folder, point), design.wiring_f)
-            rows.append(grid.Row(point, prediction, outcome.seconds))
-        table.append(rows)
-    return table
+    """Rows of every design at every point, a folder each under folder."""
+    folders = [pathlib.Path(folder) / f"design_{index}" for index in range(len(designs))]
+    return grid.evaluate_many(designs, points, folders, processes)
 
 
 def greatest_gate(rows):
