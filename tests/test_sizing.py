@@ -337,6 +337,14 @@ def test_broken_ngspice_run_fails(tmp_path, ngspice_stand_in, script, message):
         runs.run_all([runs.Job(tmp_path / "run", "* empty\n.end\n")])
 
 
+def test_jobs_in_one_folder_fail(tmp_path, ngspice_stand_in):
+    ngspice_stand_in("exit 0")
+    jobs = [runs.Job(tmp_path / "run", "* one\n.end\n"), runs.Job(tmp_path / "other" / ".." / "run", "* two\n.end\n")]
+    with pytest.raises(runs.RunError, match="share a run folder"):
+        runs.run_all(jobs)
+    assert not (tmp_path / "run").exists()
+
+
 def test_hung_ngspice_run_fails(tmp_path, monkeypatch, ngspice_stand_in):
     ngspice_stand_in("sleep 30")
     monkeypatch.setattr(runs, "RUN_TIMEOUT_S", 0.5)

@@ -63,6 +63,10 @@ def _run(job, executable):
 
 def run_all(jobs, processes=None):
     """Every job, in order; the first failure is raised once all have ended."""
+    folders = [pathlib.Path(job.folder).resolve() for job in jobs]
+    shared = sorted({str(folder) for folder in folders if folders.count(folder) > 1})
+    if shared:
+        raise RunError(f"jobs share a run folder: {', '.join(shared)}")
     executable = devices.ngspice_executable()
     processes = processes or default_processes()
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
