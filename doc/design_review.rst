@@ -306,8 +306,9 @@ The table below lists each finding in the same form as section 1.
        read from the locked limits (``doc/sizing.rst`` section 9).
        ``tests/test_trade.py`` sets the chosen sizes beside a schematic
        transient at ff, 60 C, 1.8 V within 30 %. The test that the model
-       flag the review's case is a listed miss: the model reads 45.1 nW and
-       its schematic transient 46.7 nW, both under 50 nW.
+       flag the review's case is a listed miss. The model reads 45.1 nW and
+       its schematic transient 46.7 nW with 5 fF of wiring a node, and
+       50.4 nW and 52.0 nW with the 60 fF of an extracted node.
    * - S3
      - The order of work lays the cells out before the sizing model sizes
        them, and adds the layout check and its faults after the parts

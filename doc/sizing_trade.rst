@@ -38,9 +38,11 @@ ff, 60 C, 1.8 V  315.1     318.6         -1.1   9.838     10.18         -3.3
 
 The failing cases of the design review gave the figures below (model, and a schematic transient of the same sizes, with the buffer trip and the lowest level of the buffer input node in V).
 
-====  =================================================================================================  ===============  ========  ============  ========  ============  ===========  =========  =============  ===========
-case  sizes                                                                                              point            model Hz  transient Hz  model nW  transient nW  buffer trip  model low  transient low  model flags
-====  =================================================================================================  ===============  ========  ============  ========  ============  ===========  =========  =============  ===========
-S1    starve 4x10/0.18, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/10 N 2x0.42/10, load 9.06x9.06 um   fs, 0 C, 1.8 V   1.32      1.333         12.74     13.49         0.745        0.695      0.718          swing
-S2    starve 4x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/2.5 N 2x0.42/2.5, load 4.89x4.89 um  ff, 60 C, 1.8 V  237.9     240           45.12     46.73         0.714        0.028      0.070          -
-====  =================================================================================================  ===============  ========  ============  ========  ============  ===========  =========  =============  ===========
+====  =================================================================================================  =========  ===============  ========  ============  ========  ============  ===========  =========  =============  ===========
+case  sizes                                                                                              wiring fF  point            model Hz  transient Hz  model nW  transient nW  buffer trip  model low  transient low  model flags
+====  =================================================================================================  =========  ===============  ========  ============  ========  ============  ===========  =========  =============  ===========
+S1    starve 4x10/0.18, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/10 N 2x0.42/10, load 9.06x9.06 um   5          fs, 0 C, 1.8 V   1.32      1.333         12.74     13.49         0.745        0.695      0.718          swing
+S2    starve 4x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/2.5 N 2x0.42/2.5, load 4.89x4.89 um  5          ff, 60 C, 1.8 V  237.9     240           45.12     46.73         0.714        0.028      0.070          -
+S2    starve 4x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/2.5 N 2x0.42/2.5, load 4.89x4.89 um  30         ff, 60 C, 1.8 V  174.4     176.2         48.28     49.84         0.714        0.133      0.190          -
+S2    starve 4x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/2.5 N 2x0.42/2.5, load 4.89x4.89 um  60         ff, 60 C, 1.8 V  132.2     133.7         50.42     52.05         0.714        0.205      0.261          power
+====  =================================================================================================  =========  ===============  ========  ============  ========  ============  ===========  =========  =============  ===========

@@ -36,6 +36,10 @@ POINTS   = [grid.TYPICAL, SLOW] + [Point(corner, temperature, HIGH_VDD)
 
 POWER_FIGURE = "tran.power_nw"
 
+# Wiring on each ring node for the S2 case beside the model's own 5 fF; the
+# extracted block carries about 60 fF a node.
+REVIEW_WIRING_F = (30e-15, 60e-15)
+
 
 class TradeError(ValueError):
     pass
@@ -223,18 +227,20 @@ def main(argv=None):
              f"{result.power_nw:.4g}", f"{(chosen.power['total_nw'] / result.power_nw - 1) * 100:+.1f}"]
     print("chosen sizes against the transient: " + "  ".join(check))
 
-    # the review's failing cases, model and transient from the design's own sizes
+    # the review's failing cases, model and transient from the design's own sizes,
+    # and S2 again with the wiring of an extracted ring node
     cases = [("S1", *short_starve_case()), ("S2", *light_buffer_case())]
+    cases += [("S2", dataclasses.replace(cases[1][1], wiring_f=wiring), cases[1][2]) for wiring in REVIEW_WIRING_F]
     predicted = evaluate_many([design for _, design, _ in cases], [grid.FAST_HOT, Point("fs", 0, HIGH_VDD)],
                               args.out / "review", args.processes)
     jobs = []
-    for (name, design, point), rows in zip(cases, predicted):
+    for index, ((name, design, point), rows) in enumerate(zip(cases, predicted)):
         period = grid.find(rows, point).prediction.period
-        jobs.append(transient.job(design, point, args.out / "review_transient" / name, None, period))
+        jobs.append(transient.job(design, point, args.out / "review_transient" / f"case_{index}", None, period))
     review = []
     for (name, design, point), rows, result in zip(cases, predicted, transient.run_many(jobs, args.processes)):
         prediction = grid.find(rows, point).prediction
-        review.append([name, design.label(), grid.where(point),
+        review.append([name, design.label(), f"{design.wiring_f * 1e15:g}", grid.where(point),
                        f"{prediction.frequency:.4g}", f"{result.frequency:.4g}",
                        f"{prediction.power['total_nw']:.4g}", f"{result.power_nw:.4g}",
                        f"{prediction.buffer_trip:.3f}", f"{prediction.low[model.BUFFER_NODE]:.3f}",
@@ -251,7 +257,7 @@ def main(argv=None):
         text += grid.rst_table("The failing cases of the design review gave the figures below (model, and a "
                                "schematic transient of the same sizes, with the buffer trip and the lowest level "
                                "of the buffer input node in V).",
-                               ["case", "sizes", "point", "model Hz", "transient Hz", "model nW", "transient nW",
+                               ["case", "sizes", "wiring fF", "point", "model Hz", "transient Hz", "model nW", "transient nW",
                                 "buffer trip", "model low", "transient low", "model flags"], review)
         args.doc.write_text("\n".join(text))
         print(f"wrote {args.doc}")

@@ -15,7 +15,7 @@ The sign-off command `signoff` is a tool that the project needs on the machine, 
 
 The package asks PyPI only for what it imports: numpy and scipy for the sizing model, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
 
-`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, and writes the tables of `doc/sizing.rst`. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes on 7 cores).
+`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, and writes the tables of `doc/sizing.rst`. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes on 7 processes).
 
 ## 2. Cells
 
@@ -78,4 +78,4 @@ A test case that fails is kept as a listed miss: a strict `xfail` whose reason h
 
 | Test | Miss |
 |------|------|
-| `tests/test_trade.py::test_light_buffer_flags_power` | the model reads 45.1 nW for the review's case S2 at ff, 60 C, 1.8 V, under the 50 nW flag of power_ff_hot (the review read 52.1 nW) |
+| `tests/test_trade.py::test_light_buffer_flags_power` | the model reads 45.1 nW for the review's case S2 at ff, 60 C, 1.8 V, under the 50 nW of power_ff_hot, where the review read 52.1 nW. With the 60 fF of wiring of an extracted node it reads 50.4 nW (`doc/sizing.rst` section 9) |
