@@ -203,7 +203,12 @@ def _cell(format_, value):
 def table(rows):
     cells = [[name for name, _, _ in COLUMNS]]
     cells += [[_cell(format_, getter(row)) for _, format_, getter in COLUMNS] for row in rows]
-    widths = [max(len(line[index]) for line in cells) for index in range(len(COLUMNS))]
+    return text_table(cells)
+
+
+def text_table(cells):
+    """Lines of cells, right-aligned in columns."""
+    widths = [max(len(line[index]) for line in cells) for index in range(len(cells[0]))]
     return "\n".join("  ".join(value.rjust(width) for value, width in zip(line, widths)).rstrip()
                      for line in cells)
 

@@ -178,10 +178,7 @@ def header():
 
 
 def table(rows):
-    cells = [header()] + lines(rows)
-    widths = [max(len(line[index]) for line in cells) for index in range(len(cells[0]))]
-    return "\n".join("  ".join(value.rjust(width) for value, width in zip(line, widths)).rstrip()
-                     for line in cells)
+    return grid.text_table([header()] + lines(rows))
 
 
 def write_csv(rows, path):
