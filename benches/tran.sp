@@ -11,6 +11,11 @@ cload OUT 0 10f m=1
 .csparam ramp={ramp}
 .option gmin=1e-18
 
+* Gear integration, because the trapezoidal rule rang on OUT's first rise at
+* ff, 0 C, 1.8 V with a step of 1/2000 of the period and the ringing crossed
+* VDD/2 twice more, so eight periods were counted where seven had passed.
+.option method=gear
+
 .control
 set num_threads=1
 
