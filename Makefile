@@ -7,7 +7,7 @@ VENV   := build/venv
 PY     := $(VENV)/bin/python
 CELLS  := osc_a_stage long_buffer mim_tile osc_a wake_osc
 
-.PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade \
+.PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
 	signoff test venv clean
 
 all: signoff
@@ -44,12 +44,16 @@ netlist:
 # Sizing model
 # ------------------------------------------------------------------------------
 
+# the commit that a document's run was made on, marked dirty where the tree was
+RUN_OF := the run of commit $$(git describe --always --dirty)
+
 # grid of the centred sizes, written into the datasheet section of doc/sizing.rst
 sizing: venv
-	$(PY) -m vernal_tick.sizing --out build/sizing --doc doc/sizing_grid.rst
+	$(PY) -m vernal_tick.sizing --out build/sizing --doc doc/sizing_grid.rst --source "make sizing, $(RUN_OF)"
 
 sizing-candidates: venv
-	$(PY) -m vernal_tick.sizing.candidates --out build/sizing/candidates --doc doc/sizing_candidates.rst
+	$(PY) -m vernal_tick.sizing.candidates --out build/sizing/candidates --doc doc/sizing_candidates.rst \
+		--source "make sizing-candidates, $(RUN_OF)"
 
 # off-current of the starved NMOS against its length, and the trade of
 # starved width against buffer length
@@ -57,12 +61,18 @@ sizing-leakage: venv
 	$(PY) -m vernal_tick.sizing.leakage --out build/sizing/leakage --doc doc/sizing_leakage.rst
 
 sizing-trade: venv
-	$(PY) -m vernal_tick.sizing.trade --out build/sizing/trade --doc doc/sizing_trade.rst
+	$(PY) -m vernal_tick.sizing.trade --out build/sizing/trade --doc doc/sizing_trade.rst \
+		--source "make sizing-trade, $(RUN_OF)"
+
+# wiring of the ring nodes from the netlist of the last signoff run, into the
+# table that the model reads
+sizing-wiring: venv
+	$(PY) -m vernal_tick.sizing.wiring --source "the signoff run of commit $$(git describe --always --dirty)"
 
 # model beside the extracted figures of the last signoff run
 sizing-extracted: venv
 	$(PY) -m vernal_tick.sizing.extracted --out build/sizing/extracted --doc doc/sizing_extracted.rst \
-		--source "the signoff run of commit $$(git rev-parse --short HEAD)"
+		--source "the signoff run of commit $$(git describe --always --dirty)"
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

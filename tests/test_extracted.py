@@ -165,3 +165,29 @@ def test_no_lock_at_any_tran_point(tmp_path):
     for row in rows:
         assert "lock" not in row.prediction.flags, grid.where(row.point)
         assert abs(row.prediction.gain) > 2, grid.where(row.point)
+
+
+@pytest.mark.parametrize("model_value, extracted_value, expected", [
+    (1.10, 1.0, True), (1.1001, 1.0, False), (0.90, 1.0, True), (0.8999, 1.0, False), (None, 1.0, False),
+])
+def test_band(model_value, extracted_value, expected):
+    assert extracted.inside(model_value, extracted_value) is expected
+
+
+def _row(point, frequency, power):
+    from vernal_tick.sizing import model
+    prediction = model.Prediction(point.vdd, 0.6, -80.0, 0.4, [0.0] * 5, [point.vdd] * 5, [1.0] * 5, 1 / frequency,
+                                  0.3, 0.4, {"total_nw": power}, {}, [])
+    return grid.Row(point, prediction, 1.0)
+
+
+def test_point_outside_the_band_is_a_listed_miss(tmp_path):
+    near, far = Point("tt", 27, 1.2), Point("fs", 0, 1.0)
+    rows = [_row(near, 21.0, 0.1), _row(far, 1.0, 0.0045)]
+    runs = {near: {"freq_hz": 20.0, "power_nw": 0.105}, far: {"freq_hz": 1.2, "power_nw": 0.004}}
+    lines = extracted.compare(rows, runs, [near, far])
+    assert [line[-1] for line in lines] == ["inside", "miss"]
+    path = tmp_path / "table.rst"
+    extracted.write_doc(path, lines, "a test run")
+    assert "1 of 2 points lie within 10% of the extracted block in frequency and power, and the others are " \
+           "listed misses (fs, 0 C, 1 V)." in path.read_text()

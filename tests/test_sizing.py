@@ -53,23 +53,29 @@ def _ideal_point(vdd=1.2, trip=0.6, discharge=100e-12, node_f=100e-15, pull_up=1
 
 
 def _write_run(folder, point, skip=None, cap_lines=None, extra=""):
-    """A run folder as ngspice leaves it, built from synthetic tables."""
-    folder.mkdir(parents=True, exist_ok=True)
+    """A corner's run folder as ngspice leaves it, with one point built from synthetic tables."""
+    tables = folder / point.name
+    tables.mkdir(parents=True, exist_ok=True)
     for file, _, step, vectors in decks.SWEEPS:
         if file == skip:
             continue
         columns = [lambda v: 1e-12 * (1 + v)] * len(vectors)
         text, _ = _sweep_text(vectors, point.vdd, step, columns)
-        (folder / f"{file}.txt").write_text(text)
+        (tables / f"{file}.txt").write_text(text)
     if skip != decks.CHARGE_FILE:
         time = np.linspace(0, decks.RAMP_S, 401)
         ramp = ["time " + " ".join(decks.CHARGE_VECTORS)]
         ramp += [f"{t:.8e} {point.vdd * (1 - t / decks.RAMP_S):.8e} 1.0e-15" for t in time]
-        (folder / f"{decks.CHARGE_FILE}.txt").write_text("\n".join(ramp) + "\n")
+        (tables / f"{decks.CHARGE_FILE}.txt").write_text("\n".join(ramp) + "\n")
     levels = point.levels() if cap_lines is None else point.levels()[:cap_lines]
     caps = "\n".join(f"cap {level:g} 2e-13 1.5e-13 1e-15 1e-14 2e-14" for level in levels)
-    (folder / "ngspice.out").write_text(f"Circuit: sizing\n{caps}\n{extra}{decks.END_MARKER}\n")
-    (folder / "ngspice.err").write_text("")
+    (folder / "ngspice.out").write_text(f"Circuit: sizing\n{decks.BEGIN_MARKER} {point.name}\n{caps}\n"
+                                        f"{extra}{decks.END_MARKER} {point.name}\n")
+
+
+def _read(folder, point):
+    text = (folder / "ngspice.out").read_text()
+    return reading.read_point(folder / point.name, point, reading.point_section(text, point))
 
 
 # ==============================================================================
@@ -87,7 +93,7 @@ def test_fall_time_by_hand():
 def test_period_and_power_by_hand():
     # Five falls of 0.6 V at 1 V/ms, so 3 ms; each node swings 1.2 V on 100 fF
     data = _ideal_point()
-    prediction = model.predict(data, wiring_f=0.0)
+    prediction = model.predict(data, 0.0, 0.0)
     assert prediction.period == pytest.approx(3.0e-3, rel=0.02)
     switching = 5 * 100e-15 * 1.2 * 1.2 / prediction.period * 1e9
     assert prediction.power["ring_nw"] == pytest.approx(switching, rel=0.02)
@@ -96,13 +102,13 @@ def test_period_and_power_by_hand():
 
 
 def test_wiring_slows_the_ring():
-    slow = model.predict(_ideal_point(), wiring_f=100e-15)
+    slow = model.predict(_ideal_point(), 100e-15, 100e-15)
     assert slow.period == pytest.approx(6.0e-3, rel=0.02)
 
 
 def test_node_that_never_falls_is_stuck():
     data = _ideal_point(discharge=-1e-12)
-    prediction = model.predict(data, wiring_f=0.0)
+    prediction = model.predict(data, 0.0, 0.0)
     assert "stuck" in prediction.flags
     assert prediction.frequency is None
 
@@ -211,6 +217,28 @@ def test_area_goals():
     assert not _goal(goal_list, "block area").met
 
 
+class _Box:
+    def __init__(self, width_um, height_um):
+        self.width, self.height = round(width_um / 0.005), round(height_um / 0.005)
+
+    def extent(self):
+        return self
+
+
+@pytest.mark.parametrize("side, loads", [
+    (9.1, 0.0),
+    # 1 um west margin and 1 um each side: 28 x 27 um against a 20 x 20 um stage, four tiles
+    (25.0, 4 * (28.0 * 27.0 - 400.0)),
+])
+def test_area_counts_tiles_only_past_their_stage(monkeypatch, side, loads):
+    cells = {"sizing_stage": _Box(20.0, 20.0), "sizing_buffer": _Box(10.0, 10.0)}
+    monkeypatch.setattr(grid.inverter_cell, "layout", lambda name, *args, **kwargs: cells[name])
+    parts = grid.area(dataclasses.replace(sizes.centred(), load=sizes.Mim(side, side)))
+    assert parts["stages_um2"] == pytest.approx(5 * 400.0)
+    assert parts["loads_um2"] == pytest.approx(loads)
+    assert parts["total_um2"] == pytest.approx(2000.0 + loads + 100.0 + 1000.0)
+
+
 # ==============================================================================
 # readings that must fail
 # ==============================================================================
@@ -218,7 +246,7 @@ def test_area_goals():
 def test_synthetic_run_is_read(tmp_path):
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point)
-    data = reading.read_point(tmp_path, point)
+    data = _read(tmp_path, point)
     assert set(data.sweeps) == {file for file, _, _, _ in decks.SWEEPS}
     assert data.capacitance["ring"][0] == pytest.approx(2e-13)
 
@@ -234,7 +262,7 @@ def test_broken_run_fails(tmp_path, fault, message):
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point, **fault)
     with pytest.raises(reading.ReadError, match=message):
-        reading.read_point(tmp_path, point)
+        _read(tmp_path, point)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -247,19 +275,19 @@ def test_broken_run_fails(tmp_path, fault, message):
 def test_garbled_sweep_fails(tmp_path, change, message):
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point)
-    path = tmp_path / "transfer.txt"
+    path = tmp_path / point.name / "transfer.txt"
     path.write_text(change(path.read_text()))
     with pytest.raises(reading.ReadError, match=message):
-        reading.read_point(tmp_path, point)
+        _read(tmp_path, point)
 
 
 def test_buffer_charge_with_a_repeated_time(tmp_path):
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point)
-    path = tmp_path / f"{decks.CHARGE_FILE}.txt"
+    path = tmp_path / point.name / f"{decks.CHARGE_FILE}.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:100] + [lines[99]] + lines[100:]) + "\n")
-    charge = reading.read_point(tmp_path, point).buffer_charge
+    charge = _read(tmp_path, point).buffer_charge
     assert charge.columns["charge"][-1] == pytest.approx(1e-16, rel=1e-6)
 
 
@@ -267,7 +295,7 @@ def test_buffer_charge_by_hand(tmp_path):
     # 1 fA for 0.1 s leaves 0.1 fC on the buffer input
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point)
-    charge = reading.read_point(tmp_path, point).buffer_charge
+    charge = _read(tmp_path, point).buffer_charge
     assert charge.columns["charge"][-1] == pytest.approx(1e-16, rel=1e-6)
     assert charge.columns["charge"][0] == pytest.approx(0.0, abs=1e-22)
 
@@ -282,41 +310,100 @@ def test_buffer_charge_by_hand(tmp_path):
 def test_garbled_buffer_charge_fails(tmp_path, change, message):
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point)
-    path = tmp_path / f"{decks.CHARGE_FILE}.txt"
+    path = tmp_path / point.name / f"{decks.CHARGE_FILE}.txt"
     path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
     with pytest.raises(reading.ReadError, match=message):
-        reading.read_point(tmp_path, point)
+        _read(tmp_path, point)
 
 
 def test_missing_end_marker_fails(tmp_path):
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point)
     out = tmp_path / "ngspice.out"
-    out.write_text(out.read_text().replace(decks.END_MARKER, ""))
+    out.write_text(out.read_text().replace(f"{decks.END_MARKER} {point.name}", ""))
     with pytest.raises(reading.ReadError, match="end marker"):
-        reading.read_point(tmp_path, point)
+        _read(tmp_path, point)
+
+
+def _two_points():
+    cool, hot = Point("tt", 0, 1.2), Point("tt", 60, 1.2)
+    text = ""
+    for point, value in ((cool, "1e-13"), (hot, "3e-13")):
+        caps = "\n".join(f"cap {level:g} {value} 1.5e-13 1e-15 1e-14 2e-14" for level in point.levels())
+        text += f"{decks.BEGIN_MARKER} {point.name}\n{caps}\n{decks.END_MARKER} {point.name}\n"
+    return cool, hot, text
+
+
+def test_each_point_reads_its_own_section():
+    cool, hot, text = _two_points()
+    for point, value in ((cool, 1e-13), (hot, 3e-13)):
+        section = reading.point_section(text, point)
+        assert reading.read_capacitance(section, point.levels())["ring"][0] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(f"{decks.BEGIN_MARKER} tt_60c_1p2v\n", ""),       "no begin marker"),
+    (lambda text: text + f"{decks.BEGIN_MARKER} tt_60c_1p2v\n",                  "printed 2 times"),
+    (lambda text: text + f"{decks.END_MARKER} tt_60c_1p2v\n",                    "printed 2 times"),
+    (lambda text: text.replace(f"{decks.END_MARKER} tt_60c_1p2v\n", ""),         "end marker"),
+    (lambda text: f"{decks.END_MARKER} tt_60c_1p2v\n" + text.replace(f"{decks.END_MARKER} tt_60c_1p2v\n", ""),
+     "end marker"),
+    (lambda text: text.replace(f"{decks.END_MARKER} tt_0c_1p2v", "Error: no such vector\n"
+                                                                f"{decks.END_MARKER} tt_0c_1p2v"), "ngspice"),
+])
+def test_broken_section_fails(change, message):
+    cool, hot, text = _two_points()
+    with pytest.raises(reading.ReadError, match=message):
+        reading.point_section(change(text), hot)
+
+
+def test_group_deck_refuses_mixed_corners_and_repeats():
+    library = "kit.lib.spice"
+    with pytest.raises(ValueError, match="more than one corner"):
+        decks.group_deck(sizes.centred(), [TYPICAL, Point("ff", 27, 1.2)], library)
+    with pytest.raises(ValueError, match="repeated"):
+        decks.group_deck(sizes.centred(), [TYPICAL, TYPICAL], library)
+    with pytest.raises(ValueError, match="at least one"):
+        decks.group_deck(sizes.centred(), [], library)
+
+
+def test_group_deck_sets_each_point():
+    points = [Point("tt", 0, 1.0), TYPICAL]
+    text = decks.group_deck(sizes.centred(), points, "kit.lib.spice")
+    control = text.split(".control")[1]
+    assert control.count("option temp=0") == 1 and control.count("option temp=27") == 1
+    assert "dc vin_s 0 1.2 0.001" in control and "alter vdd_t dc = 1.2" in control
+    assert "alter @vin_q[pwl] = [ 0 1.2 0.1 0 ]" in control
+    assert control.index(f"{decks.BEGIN_MARKER} tt_0c_1v") < control.index("wrdata tt_0c_1v/transfer.txt")
 
 
 def test_negative_node_capacitance_fails(tmp_path):
     point = Point("tt", 27, 1.2)
     _write_run(tmp_path, point)
     out = tmp_path / "ngspice.out"
-    out.write_text(out.read_text().replace("cap 0 2e-13", "cap 0 -2e-13"))
+    lowest = f"cap {point.levels()[0]:g} "
+    out.write_text(out.read_text().replace(lowest + "2e-13", lowest + "-2e-13"))
     with pytest.raises(reading.ReadError, match="ring capacitance"):
-        reading.read_point(tmp_path, point)
+        _read(tmp_path, point)
 
 
-FIGURES = "transient_frequency = 30\ntransient_power = 0.1\ntransient_low = 0.01\n"
+COUNTS  = "transient_rises = 9\ntransient_settled_low = 0.002\n"
+FIGURES = COUNTS + "transient_frequency = 30\ntransient_power = 0.1\ntransient_low = 0.01\n"
+STOPPED = "transient_rises = 2\ntransient_settled_low = 0.81\ntransient_end\n"
 
 
 @pytest.mark.parametrize("text, message", [
     (FIGURES.replace("transient_frequency = 30\n", "") + "transient_end\n",         "no frequency"),
     (FIGURES.replace("transient_low = 0.01\n", "") + "transient_end\n",             "no low"),
+    (FIGURES.replace("transient_rises = 9\n", "") + "transient_end\n",              "no rises"),
+    (FIGURES.replace("transient_settled_low = 0.002\n", "") + "transient_end\n",    "no settled_low"),
+    (FIGURES.replace("rises = 9", "rises = 2") + "transient_end\n",                  "figures printed with only 2"),
     (FIGURES,                                                                        "end marker"),
     (FIGURES + "transient_frequency = 31\ntransient_end\n",                          "twice"),
     (FIGURES.replace("= 30", "= 0") + "transient_end\n",                             "not positive"),
     (FIGURES.replace("= 30", "= 3x") + "transient_end\n",                            "unreadable"),
     ("Error: measure first (WHEN) : out of interval\n" + FIGURES + "transient_end\n", "ngspice"),
+    ("Error: measure first (WHEN) : out of interval\n" + STOPPED,                     "ngspice"),
 ])
 def test_transient_output_fails(text, message):
     with pytest.raises(transient.TransientError, match=message):
@@ -325,6 +412,20 @@ def test_transient_output_fails(text, message):
 
 def test_transient_output_read():
     assert transient.read(FIGURES + "transient_end\n") == (30.0, 0.1, 0.01)
+
+
+def test_stopped_ring_gives_its_count():
+    with pytest.raises(transient.Stopped) as stopped:
+        transient.read(STOPPED)
+    assert (stopped.value.rises, stopped.value.settled_low) == (2.0, 0.81)
+
+
+def test_stopped_ring_fails_where_not_allowed(tmp_path, ngspice_stand_in):
+    ngspice_stand_in(f"printf '{STOPPED}'")
+    job = runs.Job(tmp_path / "run", "* stopped\n.end\n")
+    with pytest.raises(transient.Stopped):
+        transient.run_many([job])
+    assert isinstance(transient.run_many([job], stopped_ok=True)[0], transient.Stopped)
 
 
 @pytest.mark.parametrize("script, message", [
@@ -373,7 +474,7 @@ def test_mim_size_refused():
 @pytest.fixture(scope="module")
 def typical_row(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sizing")
-    return grid.evaluate(sizes.centred(), [TYPICAL], folder)[0], folder / TYPICAL.name
+    return grid.evaluate(sizes.centred(), [TYPICAL], folder)[0], grid.point_folder(folder, TYPICAL)
 
 
 @pytest.fixture(scope="module")
@@ -422,3 +523,90 @@ def test_frequency_barely_moves_with_gmin(tmp_path, typical_row, typical_transie
     finer = transient.run(sizes.centred(), TYPICAL, tmp_path, ROOT / "netlist",
                           typical_row[0].prediction.period, gmin="1e-20")
     assert finer.frequency == pytest.approx(typical_transient.frequency, rel=0.05)
+
+
+# ==============================================================================
+# grouped runs against the per-point decks
+# ==============================================================================
+
+# Sizes of the committed per-point decks, and their sweeps, whose pull-up table
+# ran at 2 mV in a sweep of its own.
+PER_POINT_DESIGN = dataclasses.replace(
+    sizes.centred(), header=Size(w=2.0, l=0.15), pull_up=Size(w=0.42, l=1.0), starve=Size(w=10.0, l=0.5, nf=28),
+    pull_down=Size(w=0.42, l=0.15), buffer_up=Size(w=0.42, l=17.5, series=1, column=True),
+    buffer_down=Size(w=0.42, l=17.5, series=2, column=True), load=sizes.Mim(9.1, 9.1))
+PER_POINT_SWEEPS = tuple((file, source, 0.002 if file == "pull_up" else step, vectors)
+                         for file, source, step, vectors in decks.SWEEPS)
+EQUAL_POINTS = (TYPICAL, Point("ff", 0, 1.8))
+EQUAL_FIGURES = {
+    "frequency":    lambda p: p.frequency,
+    "total power":  lambda p: p.power["total_nw"],
+    "ring power":   lambda p: p.power["ring_nw"],
+    "buffer power": lambda p: p.power["buffer_nw"],
+    "leakage":      lambda p: p.power["leakage_nw"],
+    "stage trip":   lambda p: p.trip,
+    "gain":         lambda p: p.gain,
+    "buffer trip":  lambda p: p.buffer_trip,
+    "margin":       lambda p: p.margin,
+}
+GAIN_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the stage gain, a 1 mV difference of the transfer curve at gains of 60 to 100, reads 0.89 % "
+    "lower at tt, 27 C, 1.2 V since the transfer shares its sweep with the pull-up and the buffer "
+    "(doc/sizing.rst section 4)"))
+
+
+def _predict(folder, point, text, design, sweeps=decks.SWEEPS):
+    data = reading.read_point(folder, point, text, sweeps=sweeps)
+    return model.predict(data, design.ring_wiring_f(), design.buffer_wiring_f())
+
+
+@pytest.fixture(scope="module")
+def per_point_and_grouped(tmp_path_factory):
+    """Predictions of the committed per-point decks, of one-point grouped decks and of grouped runs."""
+    folder = tmp_path_factory.mktemp("grouped")
+    library = str(devices.model_library())
+    jobs = []
+    for point in EQUAL_POINTS:
+        deck = (ROOT / "tests" / "cases" / f"sizing_point_{point.name}.spice").read_text()
+        assert PER_POINT_DESIGN.label() in deck
+        jobs.append(runs.Job(folder / "per_point" / point.name, deck.replace("{library}", library)))
+    jobs += [runs.Job(folder / "alone" / point.name, decks.group_deck(PER_POINT_DESIGN, [point], library),
+                      (point.name,)) for point in EQUAL_POINTS]
+    outcomes = runs.run_all(jobs, processes=2)
+
+    # The per-point decks read their lowest capacitance level at 0 V, taken here as the 1 mV level.
+    per_point, alone = {}, {}
+    for point, outcome in zip(EQUAL_POINTS, outcomes):
+        text = outcome.text.replace("\ncap 0 ", f"\ncap {decks.CAP_FLOOR_V:g} ")
+        per_point[point] = _predict(outcome.folder, point, text, PER_POINT_DESIGN, PER_POINT_SWEEPS)
+    for point, outcome in zip(EQUAL_POINTS, outcomes[len(EQUAL_POINTS):]):
+        alone[point] = _predict(outcome.folder / point.name, point, reading.point_section(outcome.text, point),
+                                PER_POINT_DESIGN)
+
+    # each point sits after another of its corner, so the grouped run has altered its sources
+    grid_points = [Point("tt", 0, 1.0), TYPICAL, Point("ff", 60, 1.0), Point("ff", 0, 1.8)]
+    rows = grid.evaluate(PER_POINT_DESIGN, grid_points, folder / "grouped", processes=2)
+    return per_point, alone, {row.point: row.prediction for row in rows}
+
+
+@pytest.mark.parametrize("point", EQUAL_POINTS, ids=lambda point: point.name)
+@pytest.mark.parametrize("figure", EQUAL_FIGURES)
+def test_grouped_run_equals_the_same_deck_alone(per_point_and_grouped, point, figure):
+    _, alone, grouped = per_point_and_grouped
+    read = EQUAL_FIGURES[figure]
+    assert read(grouped[point]) == pytest.approx(read(alone[point]), rel=1e-6)
+
+
+@pytest.mark.parametrize("point", [pytest.param(TYPICAL, id=TYPICAL.name, marks=GAIN_MISS),
+                                   pytest.param(Point("ff", 0, 1.8), id="ff_0c_1p8v")])
+def test_grouped_gain_equals_per_point_deck(per_point_and_grouped, point):
+    per_point, _, grouped = per_point_and_grouped
+    assert grouped[point].gain == pytest.approx(per_point[point].gain, rel=1e-3)
+
+
+@pytest.mark.parametrize("point", EQUAL_POINTS, ids=lambda point: point.name)
+@pytest.mark.parametrize("figure", [name for name in EQUAL_FIGURES if name != "gain"])
+def test_grouped_run_equals_per_point_deck(per_point_and_grouped, point, figure):
+    per_point, _, grouped = per_point_and_grouped
+    read = EQUAL_FIGURES[figure]
+    assert read(grouped[point]) == pytest.approx(read(per_point[point]), rel=1e-3)

@@ -158,9 +158,6 @@ def test_short_starved_length_flags_swing(predicted):
     assert "swing" in row.prediction.flags
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss S2: the model reads 45.1 nW at ff, 60 C, 1.8 V for 4 fingers, "
-                                       "a 2.5 um buffer and 51 fF loads, under the 50 nW of power_ff_hot, where the "
-                                       "review read 52.1 nW (doc/sizing.rst section 9)")
 def test_light_buffer_flags_power(predicted):
     _, row = predicted["S2"]
     assert row.point == grid.FAST_HOT

@@ -9,11 +9,14 @@ import time
 
 from vernal_tick.sizing import design as sizes, grid, transient
 
+# least cost of one transient over one model point
+COST_RATIO = 5.0
 
-def write_doc(path, design, rows, goal_list, parts, check, timing):
+
+def write_doc(path, design, rows, goal_list, parts, check, timing, source):
     cells = [line.split() for line in grid.table(rows).splitlines()]
     lines = [".. written by python3 -m vernal_tick.sizing (make sizing); do not edit", "",
-             f"Design: {design.label()}.", ""]
+             f"Design: {design.label()}. Tables of {source}.", ""]
     lines += grid.rst_table("The model gives the figures below at every grid point.", cells[0], cells[1:])
     lines += grid.rst_table("The goals of the centred sizes are checked against the grid below.",
                             ["goal", "where", "figure", "bound", "status"],
@@ -37,6 +40,7 @@ def main(argv=None):
     parser.add_argument("--processes", type=int, default=None)
     parser.add_argument("--doc", type=pathlib.Path, help="write the tables as reStructuredText here")
     parser.add_argument("--netlists", default="netlist", type=pathlib.Path)
+    parser.add_argument("--source", default="an unnamed run", help="the run named in the document")
     args = parser.parse_args(argv)
 
     design = sizes.centred()
@@ -74,13 +78,16 @@ def main(argv=None):
         print(f"transient at {grid.where(row.point):<18}: {result.frequency:9.4g} Hz {result.power_nw:9.4g} nW "
               f"low {result.low_v:.3f} V, model {error_f:+.1f} %, {error_p:+.1f} %, low {model_low:.3f} V")
     typical, typical_result = checked[0], results[0]
-    timing = (f"Run time at tt, 27 C, 1.2 V: model {typical.seconds:.1f} s, transient {typical_result.seconds:.1f} s, "
-              f"ratio transient/model {typical_result.seconds / typical.seconds:.2f} "
+    ratio = typical_result.seconds / typical.seconds
+    shared = sum(1 for row in rows if row.point.corner == typical.point.corner)
+    timing = (f"Cost at tt, 27 C, 1.2 V: model point {typical.seconds:.2f} s (its share of one ngspice run of "
+              f"{shared} points), transient {typical_result.seconds:.1f} s, ratio transient/model {ratio:.1f}, "
+              f"{'met' if ratio >= COST_RATIO else 'missed'} against at least {COST_RATIO:g} "
               f"({wall:.0f} s for the {len(rows)} model points).")
     print(timing)
 
     if args.doc:
-        write_doc(args.doc, design, rows, goal_list, parts, check, timing)
+        write_doc(args.doc, design, rows, goal_list, parts, check, timing, args.source)
         print(f"wrote {args.doc}")
     return 0
 

@@ -64,6 +64,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sizing/candidates", type=pathlib.Path)
     parser.add_argument("--processes", type=int, default=None)
     parser.add_argument("--doc", type=pathlib.Path)
+    parser.add_argument("--source", default="an unnamed run", help="the run named in the document")
     args = parser.parse_args(argv)
 
     lines = []
@@ -73,7 +74,8 @@ def main(argv=None):
         print("  ".join(lines[-1]), flush=True)
 
     if args.doc:
-        text = [".. written by python3 -m vernal_tick.sizing.candidates (make sizing-candidates); do not edit", ""]
+        text = [".. written by python3 -m vernal_tick.sizing.candidates (make sizing-candidates); do not edit", "",
+                f"Table of {args.source}.", ""]
         text += grid.rst_table("The candidates gave the figures below (slowest point and worst margin over the grid).",
                           HEADER, lines)
         args.doc.write_text("\n".join(text))

@@ -1,23 +1,29 @@
 # ==============================================================================
-# decks.py  ngspice decks of one sizing point
+# decks.py  ngspice decks of the sizing points
 # ==============================================================================
 
 import dataclasses
 
 from vernal_tick.sizing.design import MIM_MODEL
 
-ABSTOL     = "1e-16"
-OPTIONS    = f"gmin=1e-18 abstol={ABSTOL}"
-END_MARKER = "sizing_point_end"
+ABSTOL       = "1e-16"
+OPTIONS      = f"gmin=1e-18 abstol={ABSTOL}"
+BEGIN_MARKER = "sizing_point_begin"
+END_MARKER   = "sizing_point_end"
 
 # ------------------------------------------------------------------------------
 # Sweeps and capacitance levels
 # ------------------------------------------------------------------------------
 
 TRANSFER_STEP = 0.001
-PULL_UP_STEP  = 0.002
 NODE_STEP     = 0.005
 CAP_LEVELS    = 13
+
+# The lowest level sits just above 0 V. At 0 V the starved NMOS has no drain
+# to source voltage, and which of its ends the model takes as the drain, and so
+# how it splits its charge, turned on the last solution before the ac run: the
+# ring node read up to 23 % more there in some runs than in others.
+CAP_FLOOR_V   = 0.001
 AC_HZ         = 1000.0
 
 # The buffer's input ramps over 0.1 s, slow beside its output edge even at
@@ -27,13 +33,17 @@ OUT_LOAD_MIM_UM = 2.08
 CHARGE_FILE     = "buffer_charge"
 CHARGE_VECTORS  = ("v(in_q)", "i(vin_q)")
 
-# file, swept source, step, vectors written after the sweep value
+SHARED_SOURCE = "vin_s"
+SHARED_LAST   = "buffer"
+
+# file, swept source, step, vectors written after the sweep value; the stage
+# transfer, the pull-up and the buffer transfer share one input and one sweep
 SWEEPS = (
-    ("transfer",    "vin_t",   TRANSFER_STEP, ("v(out_t)", "i(vdd_t)")),
-    ("pull_up",     "vin_u",   PULL_UP_STEP,  ("i(vout_u)",)),
+    ("transfer",    "vin_s",   TRANSFER_STEP, ("v(out_t)", "i(vdd_t)")),
+    ("pull_up",     "vin_s",   TRANSFER_STEP, ("i(vout_u)",)),
+    ("buffer",      "vin_s",   TRANSFER_STEP, ("v(out_f)", "i(vdd_f)")),
     ("ring_node",   "vnode_r", NODE_STEP,     ("i(vnode_r)", "i(vdd_r)")),
     ("buffer_node", "vnode_b", NODE_STEP,     ("i(vnode_b)", "i(vdd_b)")),
-    ("buffer",      "vin_f",   TRANSFER_STEP, ("v(out_f)", "i(vdd_f)")),
 )
 
 
@@ -48,7 +58,7 @@ class Point:
         return f"{self.corner}_{self.temperature:g}c_{self.vdd:g}v".replace(".", "p")
 
     def levels(self):
-        return [round(self.vdd * k / (CAP_LEVELS - 1), 6) for k in range(CAP_LEVELS)]
+        return [max(round(self.vdd * k / (CAP_LEVELS - 1), 6), CAP_FLOOR_V) for k in range(CAP_LEVELS)]
 
 
 def _um(value):
@@ -67,28 +77,94 @@ def subcircuit(name, mosfets):
     return "\n".join([f".subckt {name} IN OUT VDD VSS"] + [device_line(d) for d in mosfets] + [".ends"])
 
 
-def point_deck(design, point, library):
+# ------------------------------------------------------------------------------
+# Sources set at each point
+# ------------------------------------------------------------------------------
+
+SUPPLY_SOURCES = ("vdd_t", "vdd_u", "vdd_r", "vhi_r", "vdd_rx", "vdd_b", "vhi_b", "vdd_bx", "vdd_q",
+                  "vdd_f", "vdd_o", "vdd_g")
+HALF_SOURCES   = ("vout_u", "vgate_g", "vgout_g", "vmim_m")
+LEVEL_SOURCES  = ("vnode_r", "vnode_b", "vout_o")
+
+
+def group_name(point):
+    """Name of the run that holds every point of a corner."""
+    return point.corner
+
+
+def group_deck(design, points, library):
+    """Every temperature and supply of one corner in one deck, so the kit loads once.
+
+    Each point writes its tables into a folder of its own name and prints its
+    capacitance lines between its begin and end markers.
+    """
+    if not points:
+        raise ValueError("a deck needs at least one point")
+    if len({point.corner for point in points}) != 1:
+        raise ValueError(f"points of more than one corner: {[point.name for point in points]}")
+    if len(set(points)) != len(points):
+        raise ValueError(f"a point is repeated: {[point.name for point in points]}")
+
+    first = points[0]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for point in points:
+        control += _point_control(point)
+    control += ["quit"]
+
+    return "\n".join([
+        f"* sizing model, corner {first.corner}, {len(points)} points: {design.label()}",
+        f".lib {library} {first.corner}",
+        f".options {OPTIONS}",
+        f".temp {first.temperature:g}",
+        "",
+        *_circuit(design, first.vdd),
+        "",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _point_control(point):
     vdd = f"{point.vdd:g}"
     half = f"{point.vdd / 2:g}"
-    load = f"{MIM_MODEL} w={_um(design.load.w)} l={_um(design.load.l)}"
-    levels = " ".join(f"{level:g}" for level in point.levels())
+    folder = point.name
+    lines = [f'echo "{BEGIN_MARKER} {point.name}"', f"option temp={point.temperature:g}"]
 
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # sources back to the values that a deck of this point alone starts from
+    lines += [f"alter {source} dc = {vdd}" for source in SUPPLY_SOURCES]
+    lines += [f"alter {source} dc = {half}" for source in HALF_SOURCES]
+    lines += [f"alter {source} dc = 0" for source in LEVEL_SOURCES + (SHARED_SOURCE,)]
+    lines += [f"alter @vin_q[pwl] = [ 0 {vdd} {RAMP_S:g} 0 ]"]
+
+    swept = None
     for file, source, step, vectors in SWEEPS:
-        control += [f"dc {source} 0 {vdd} {step:g}", f"wrdata {file}.txt {' '.join(vectors)}"]
+        if (source, step) != swept:
+            lines.append(f"dc {source} 0 {vdd} {step:g}")
+            swept = (source, step)
+        lines.append(f"wrdata {folder}/{file}.txt {' '.join(vectors)}")
+
+        # With its input low, the transfer stage's foot floats between two off
+        # devices, and at 0 C every later analysis took several times longer to
+        # converge. The stage is switched on once its own sweep has run.
+        if file == SHARED_LAST:
+            lines.append(f"alter {SHARED_SOURCE} dc = {vdd}")
 
     # The pA sweeps need abstol 1e-16, but under it the ramp's time steps can
     # stall (seen at sf, 0 C, 1.8 V with a 3.3 um buffer). The ramp's charge
     # is the same at 1e-12, so the ramp alone runs there.
-    control += ["option abstol=1e-12",
-                f"tran {RAMP_S / 4000:g} {RAMP_S:g} 0 {RAMP_S / 1000:g}",
-                f"wrdata {CHARGE_FILE}.txt {' '.join(CHARGE_VECTORS)}",
-                f"option abstol={ABSTOL}"]
+    lines += ["option abstol=1e-12",
+              f"tran {RAMP_S / 4000:g} {RAMP_S:g} 0 {RAMP_S / 1000:g}",
+              f"wrdata {folder}/{CHARGE_FILE}.txt {' '.join(CHARGE_VECTORS)}",
+              f"option abstol={ABSTOL}"]
 
     # The ac sources of the four sections excite disjoint nets, so one ac run
     # gives every capacitance at a level.
     omega = f"(2*pi*{AC_HZ:g})"
-    control += [
+    levels = " ".join(f"{level:g}" for level in point.levels())
+    lines += [
         f"foreach level {levels}",
         "  alter vnode_r dc = $level",
         "  alter vnode_b dc = $level",
@@ -101,29 +177,28 @@ def point_deck(design, point, library):
         f"  let c_mim = -imag(i(vmim_m))/{omega}",
         '  echo "cap $level $&c_ring $&c_buffer $&c_out $&c_gate $&c_mim"',
         "end",
-        f'echo "{END_MARKER}"',
-        "quit",
+        f'echo "{END_MARKER} {point.name}"',
     ]
+    return lines
 
-    return "\n".join([
-        f"* sizing point {point.corner} {point.temperature:g} C {vdd} V: {design.label()}",
-        f".lib {library} {point.corner}",
-        f".options {OPTIONS}",
-        f".temp {point.temperature:g}",
-        "",
+
+def _circuit(design, vdd_v):
+    vdd = f"{vdd_v:g}"
+    half = f"{vdd_v / 2:g}"
+    load = f"{MIM_MODEL} w={_um(design.load.w)} l={_um(design.load.l)}"
+    return [
         subcircuit("vt_stage", design.stage_devices()),
         subcircuit("vt_buffer", design.buffer_devices()),
         "",
-        "* stage transfer",
+        "* stage transfer, and the buffer transfer below, on one swept input",
+        "vin_s in_s 0 0",
         f"vdd_t sup_t 0 {vdd}",
-        "vin_t in_t 0 0",
-        "xt in_t out_t sup_t 0 vt_stage",
+        "xt in_s out_t sup_t 0 vt_stage",
         "",
         "* stage pull-up with its output held at mid-supply",
         f"vdd_u sup_u 0 {vdd}",
-        "vin_u in_u 0 0",
         f"vout_u out_u 0 {half}",
-        "xu in_u out_u sup_u 0 vt_stage",
+        "xu in_s out_u sup_u 0 vt_stage",
         "",
         "* ring node: driving stage with its input high, next stage's gates, MIM load",
         f"vdd_r sup_r 0 {vdd}",
@@ -154,8 +229,7 @@ def point_deck(design, point, library):
         "",
         "* buffer transfer and supply current",
         f"vdd_f sup_f 0 {vdd}",
-        "vin_f in_f 0 0",
-        "xf in_f out_f sup_f 0 vt_buffer",
+        "xf in_s out_f sup_f 0 vt_buffer",
         "",
         "* buffer output node with its input low",
         f"vdd_o sup_o 0 {vdd}",
@@ -170,10 +244,4 @@ def point_deck(design, point, library):
         "xg gate_g gout_g sup_g 0 vt_buffer",
         f"vmim_m mim_m 0 dc {half} ac 1",
         f"xm mim_m 0 {load}",
-        "",
-        ".control",
-        *control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]

@@ -8,6 +8,7 @@ from vernal_tick import devices
 from vernal_tick.blocks import long_buffer, mim_tile, osc_a_stage
 from vernal_tick.primitives import inverter_cell
 from vernal_tick.primitives.inverter_cell import Size
+from vernal_tick.sizing import wiring as extracted_wiring
 
 # ------------------------------------------------------------------------------
 # Fixed values
@@ -20,9 +21,8 @@ MIM_MIN_UM    = 1.0
 OUT_LOAD_F    = 10e-15
 LOAD_RULE     = 1.5
 
-# Wiring per ring node until the block is extracted: about 60 um of metal2 and
-# metal3 between stages at 0.08 fF/um.
-WIRING_F      = 5e-15
+# Wiring of the ring nodes, from the extracted block's committed table
+WIRING        = extracted_wiring.model_wiring(extracted_wiring.read_table())
 
 # Block area, um2: the limit and the planning budget of each part
 AREA_LIMIT_UM2   = 5000.0
@@ -45,10 +45,6 @@ class Mim:
             if abs(value * 200 - round(value * 200)) > 1e-6:
                 raise devices.SizeError(f"MIM {name} {value} um is off the 5 nm grid")
 
-    @property
-    def tile_um2(self):
-        return (self.w + 2 * MIM_MARGIN_UM) * (self.l + 2 * MIM_MARGIN_UM)
-
 
 @dataclasses.dataclass(frozen=True)
 class Design:
@@ -60,12 +56,18 @@ class Design:
     buffer_up: Size
     buffer_down: Size
     load: Mim
-    wiring_f: float = WIRING_F
+    wiring: extracted_wiring.Wiring = WIRING
 
     def stage_devices(self):
         regions = inverter_cell.regions(self.pull_up, self.pull_down, header=self.header,
                                         starve=self.starve, starved_at="output")
         return [device for region in regions for device in region.devices]
+
+    def ring_wiring_f(self):
+        return self.wiring.ring_f(self.starve.nf)
+
+    def buffer_wiring_f(self):
+        return self.wiring.buffer_node_f(self.starve.nf)
 
     def buffer_devices(self):
         regions = inverter_cell.regions(self.buffer_up, self.buffer_down)

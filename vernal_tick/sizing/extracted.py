@@ -14,6 +14,9 @@ from vernal_tick.sizing import design as sizes, grid
 from vernal_tick.sizing.decks import Point
 
 LIMITS  = pathlib.Path("signoff/wake_osc.limits.toml")
+
+# the model must follow the extracted block this closely in frequency and power
+BAND    = 0.10
 BENCH   = "tran"
 RUNS    = pathlib.Path("build/signoff/wake_osc/spec") / BENCH
 
@@ -130,8 +133,15 @@ def read_log(path):
 # Table
 # ------------------------------------------------------------------------------
 
+def inside(model_value, extracted_value):
+    """Whether a model figure lies within the band of the extracted one; no figure is outside."""
+    if model_value is None:
+        return False
+    return abs(model_value / extracted_value - 1) <= BAND + 1e-12
+
+
 def compare(rows, runs, points):
-    """Lines of the table, one a point."""
+    """Lines of the table, one a point, with a point outside the band marked as a miss."""
     lines = []
     for point in points:
         predicted = grid.find(rows, point).prediction
@@ -144,7 +154,8 @@ def compare(rows, runs, points):
                       "-" if model_p is None else f"{model_p:.4g}", f"{power:.4g}",
                       "-" if model_p is None else f"{model_p / power:.3f}",
                       f"{predicted.gain:.1f}", "-" if predicted.margin is None else f"{predicted.margin * 1e3:.0f}",
-                      ", ".join(predicted.flags) or "none"])
+                      ", ".join(predicted.flags) or "none",
+                      "inside" if inside(model_f, frequency) and inside(model_p, power) else "miss"])
     return lines
 
 
@@ -154,7 +165,10 @@ def write_doc(path, lines, source):
                            "binding points of the tran bench below (ratio model/extracted, gain of one stage at "
                            "its trip point, swing margin in mV).",
                            ["point", "model Hz", "extracted Hz", "ratio", "model nW", "extracted nW", "ratio",
-                            "gain", "margin", "flags"], lines)
+                            "gain", "margin", "flags", f"within {BAND:.0%}"], lines)
+    misses = [line[0] for line in lines if line[-1] == "miss"]
+    text += [f"{len(lines) - len(misses)} of {len(lines)} points lie within {BAND:.0%} of the extracted block in "
+             "frequency and power" + (f", and the others are listed misses ({'; '.join(misses)})." if misses else "."), ""]
     pathlib.Path(path).write_text("\n".join(text))
 
 

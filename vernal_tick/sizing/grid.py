@@ -8,6 +8,7 @@ import pathlib
 import time
 
 from vernal_tick import devices
+from vernal_tick.blocks import osc_a
 from vernal_tick.primitives import inverter_cell
 from vernal_tick.sizing import decks, design as sizes, model, reading, runs
 from vernal_tick.sizing.decks import Point
@@ -64,37 +65,66 @@ def evaluate(design, grid, folder, processes=None, cache=None):
     return evaluate_many([design], grid, [folder], processes, cache)[0]
 
 
+def groups(grid):
+    """Points of the grid by corner, each corner in the order of the grid."""
+    found = {}
+    for point in grid:
+        found.setdefault(decks.group_name(point), []).append(point)
+    return found
+
+
+def point_folder(folder, point):
+    """Folder of one point's tables under a design's run folder."""
+    return pathlib.Path(folder) / decks.group_name(point) / point.name
+
+
 def evaluate_many(designs, grid, folders, processes=None, cache=None):
-    """Rows of each design at every point, a folder each, with all runs in one pool."""
+    """Rows of each design at every point, a folder each, with all runs in one pool.
+
+    The points of one corner share one ngspice run, and each row carries its
+    share of that run's time.
+    """
     for design in designs:
         design.validate(cache=cache)
     library = devices.model_library()
-    jobs = [runs.Job(pathlib.Path(folder) / point.name, decks.point_deck(design, point, library))
-            for design, folder in zip(designs, folders) for point in grid]
+    grouped = groups(grid)
+    jobs = [runs.Job(pathlib.Path(folder) / name, decks.group_deck(design, members, library),
+                     tuple(point.name for point in members))
+            for design, folder in zip(designs, folders) for name, members in grouped.items()]
     outcomes = iter(runs.run_all(jobs, processes))
 
     table = []
     for design in designs:
-        rows = []
-        for point in grid:
+        found = {}
+        for name, members in grouped.items():
             outcome = next(outcomes)
-            started = time.monotonic()
-            data = reading.read_point(outcome.folder, point)
-            prediction = model.predict(data, design.wiring_f)
-            rows.append(Row(point, prediction, outcome.seconds + time.monotonic() - started))
-        table.append(rows)
+            for point in members:
+                started = time.monotonic()
+                section = reading.point_section(outcome.text, point)
+                data = reading.read_point(outcome.folder / point.name, point, section)
+                prediction = model.predict(data, design.ring_wiring_f(), design.buffer_wiring_f())
+                found[point] = Row(point, prediction, outcome.seconds / len(members) + time.monotonic() - started)
+        table.append([found[point] for point in grid])
     return table
 
 
 def area(design, cache="build/footprints"):
-    """Block area estimate from the drawn stage and buffer cells, um2."""
-    scale = 0.005 ** 2
+    """Block area estimate from the drawn stage and buffer cells, um2.
+
+    The block lays each MIM tile over the starved NMOS of its stage, so a tile
+    costs area only where it reaches past its stage.
+    """
+    scale = 0.005
     stage = inverter_cell.layout("sizing_stage", design.pull_up, design.pull_down, header=design.header,
                                  starve=design.starve, starved_at="output", cache=cache).extent()
     buffer = inverter_cell.layout("sizing_buffer", design.buffer_up, design.buffer_down, cache=cache).extent()
-    parts = {"stages_um2": sizes.STAGES * stage.width * stage.height * scale,
-             "loads_um2": sizes.LOADED_NODES * design.load.tile_um2,
-             "buffer_um2": buffer.width * buffer.height * scale,
+    stage_w, stage_h = stage.width * scale, stage.height * scale
+    tile_w = osc_a.TILE_WEST * scale + design.load.w + 2 * sizes.MIM_MARGIN_UM
+    tile_h = design.load.l + 2 * sizes.MIM_MARGIN_UM
+    overhang = max(stage_w, tile_w) * max(stage_h, tile_h) - stage_w * stage_h
+    parts = {"stages_um2": sizes.STAGES * stage_w * stage_h,
+             "loads_um2": sizes.LOADED_NODES * overhang,
+             "buffer_um2": buffer.width * buffer.height * scale * scale,
              "routing_um2": sizes.ROUTING_UM2}
     parts["total_um2"] = sum(parts.values())
     return parts

@@ -198,8 +198,8 @@ def _stage(node, next_node, pull_up, start, next_low, next_target, held):
     return release, delay
 
 
-def predict(data, wiring_f):
-    """Prediction for one point from the tables of reading.read_point."""
+def predict(data, ring_wiring_f, buffer_wiring_f):
+    """Prediction for one point from the tables of reading.read_point, with the wiring of each node."""
     vdd = data.vdd
     sweeps, caps = data.sweeps, data.capacitance
     transfer, buffer = sweeps["transfer"], sweeps["buffer"]
@@ -210,7 +210,7 @@ def predict(data, wiring_f):
     if locks(gain):
         flags.append("lock")
 
-    def node(sweep, capacitance, prefix, gate_charge=None):
+    def node(sweep, capacitance, prefix, wiring_f, gate_charge=None):
         voltage = sweep.voltage
         c = np.interp(voltage, caps["level"], capacitance) + wiring_f
         if gate_charge is not None:
@@ -219,8 +219,8 @@ def predict(data, wiring_f):
             c = c + np.gradient(charge, voltage)
         return Node(voltage, c, -sweep.columns[f"i(vnode_{prefix})"], -sweep.columns[f"i(vdd_{prefix})"])
 
-    ring = node(sweeps["ring_node"], caps["ring"], "r")
-    last = node(sweeps["buffer_node"], caps["buffer_node"], "b", data.buffer_charge)
+    ring = node(sweeps["ring_node"], caps["ring"], "r", ring_wiring_f)
+    last = node(sweeps["buffer_node"], caps["buffer_node"], "b", buffer_wiring_f, data.buffer_charge)
     nodes = [ring] * (STAGES - 1) + [last]
 
     pull_up_sweep = sweeps["pull_up"]

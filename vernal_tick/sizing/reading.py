@@ -7,7 +7,7 @@ import pathlib
 
 import numpy as np
 
-from vernal_tick.sizing.decks import CHARGE_FILE, CHARGE_VECTORS, END_MARKER, SWEEPS
+from vernal_tick.sizing.decks import BEGIN_MARKER, CHARGE_FILE, CHARGE_VECTORS, END_MARKER, SWEEPS
 from vernal_tick.sizing.runs import FATAL_LINE
 
 CAP_FIELDS = ("level", "ring", "buffer_node", "out", "buffer_gate", "mim")
@@ -123,22 +123,31 @@ def read_capacitance(text, levels):
     return {name: table[:, index] for index, name in enumerate(CAP_FIELDS)}
 
 
-def read_point(folder, point):
-    """Every table of a finished run, or ReadError naming the first fault."""
-    folder = pathlib.Path(folder)
-    text = ""
-    for name in ("ngspice.out", "ngspice.err"):
-        path = folder / name
-        if path.is_file():
-            text += path.read_text(errors="replace") + "\n"
+def point_section(text, point):
+    """The lines that one point printed in the output of its corner's run.
+
+    A fatal line anywhere in the run fails every point of it.
+    """
     for line in text.splitlines():
         if FATAL_LINE.search(line):
             raise ReadError(f"ngspice: {line.strip()}")
-    if END_MARKER not in text.split():
-        raise ReadError("output ends before the end marker")
+    lines = [line.strip() for line in text.splitlines()]
+    begin, end = f"{BEGIN_MARKER} {point.name}", f"{END_MARKER} {point.name}"
+    for marker in (begin, end):
+        if lines.count(marker) > 1:
+            raise ReadError(f"{point.name}: {marker.split()[0]} printed {lines.count(marker)} times")
+    if begin not in lines:
+        raise ReadError(f"{point.name}: no begin marker in the run's output")
+    if end not in lines or lines.index(end) < lines.index(begin):
+        raise ReadError(f"{point.name}: output ends before the end marker")
+    return "\n".join(lines[lines.index(begin) + 1:lines.index(end)])
 
-    sweeps = {file: read_sweep(folder / f"{file}.txt", vectors, point.vdd, step)
-              for file, _, step, vectors in SWEEPS}
+
+def read_point(folder, point, text, sweeps=SWEEPS):
+    """Every table of one point: files from its folder, capacitance lines from text."""
+    folder = pathlib.Path(folder)
+    tables = {file: read_sweep(folder / f"{file}.txt", vectors, point.vdd, step)
+              for file, _, step, vectors in sweeps}
     capacitance = read_capacitance(text, point.levels())
     buffer_charge = read_charge(folder / f"{CHARGE_FILE}.txt", point.vdd)
-    return PointData(point.vdd, sweeps, capacitance, buffer_charge)
+    return PointData(point.vdd, tables, capacitance, buffer_charge)

@@ -25,6 +25,7 @@ class RunError(RuntimeError):
 class Job:
     folder: pathlib.Path
     deck: str
+    subfolders: tuple = ()
 
 
 @dataclasses.dataclass
@@ -41,8 +42,10 @@ def default_processes():
 def _run(job, executable):
     folder = pathlib.Path(job.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.txt"):
+    for stale in folder.rglob("*.txt"):
         stale.unlink()
+    for name in job.subfolders:
+        (folder / name).mkdir(exist_ok=True)
     (folder / "deck.spice").write_text(job.deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()

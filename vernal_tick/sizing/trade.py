@@ -36,10 +36,6 @@ POINTS   = [grid.TYPICAL, SLOW] + [Point(corner, temperature, HIGH_VDD)
 
 POWER_FIGURE = "tran.power_nw"
 
-# Wiring on each ring node for the S2 case beside the model's own 5 fF; the
-# extracted block carries about 60 fF a node.
-REVIEW_WIRING_F = (30e-15, 60e-15)
-
 
 class TradeError(ValueError):
     pass
@@ -203,6 +199,7 @@ def main(argv=None):
     parser.add_argument("--processes", type=int, default=None)
     parser.add_argument("--doc", type=pathlib.Path)
     parser.add_argument("--netlists", default="netlist", type=pathlib.Path)
+    parser.add_argument("--source", default="an unnamed run", help="the run named in the document")
     args = parser.parse_args(argv)
 
     limits = power_limits()
@@ -227,10 +224,8 @@ def main(argv=None):
              f"{result.power_nw:.4g}", f"{(chosen.power['total_nw'] / result.power_nw - 1) * 100:+.1f}"]
     print("chosen sizes against the transient: " + "  ".join(check))
 
-    # the review's failing cases, model and transient from the design's own sizes,
-    # and S2 again with the wiring of an extracted ring node
+    # the review's failing cases, model and transient from the design's own sizes
     cases = [("S1", *short_starve_case()), ("S2", *light_buffer_case())]
-    cases += [("S2", dataclasses.replace(cases[1][1], wiring_f=wiring), cases[1][2]) for wiring in REVIEW_WIRING_F]
     predicted = evaluate_many([design for _, design, _ in cases], [grid.FAST_HOT, Point("fs", 0, HIGH_VDD)],
                               args.out / "review", args.processes)
     jobs = []
@@ -238,17 +233,23 @@ def main(argv=None):
         period = grid.find(rows, point).prediction.period
         jobs.append(transient.job(design, point, args.out / "review_transient" / f"case_{index}", None, period))
     review = []
-    for (name, design, point), rows, result in zip(cases, predicted, transient.run_many(jobs, args.processes)):
+    results = transient.run_many(jobs, args.processes, stopped_ok=True)
+    for (name, design, point), rows, result in zip(cases, predicted, results):
         prediction = grid.find(rows, point).prediction
-        review.append([name, design.label(), f"{design.wiring_f * 1e15:g}", grid.where(point),
-                       f"{prediction.frequency:.4g}", f"{result.frequency:.4g}",
-                       f"{prediction.power['total_nw']:.4g}", f"{result.power_nw:.4g}",
-                       f"{prediction.buffer_trip:.3f}", f"{prediction.low[model.BUFFER_NODE]:.3f}",
-                       f"{result.low_v:.3f}", " ".join(flags([grid.find(rows, point)], limits)) or "-"])
+        if isinstance(result, transient.Stopped):
+            stopped = f"OUT stopped ({result.rises:g} {'rise' if result.rises == 1 else 'rises'})"
+            measured = [stopped, stopped, f"{result.settled_low:.3f}"]
+        else:
+            measured = [f"{result.frequency:.4g}", f"{result.power_nw:.4g}", f"{result.low_v:.3f}"]
+        review.append([name, design.label(), f"{design.ring_wiring_f() * 1e15:.1f}", grid.where(point),
+                       f"{prediction.frequency:.4g}", measured[0], f"{prediction.power['total_nw']:.4g}", measured[1],
+                       f"{prediction.buffer_trip:.3f}", f"{prediction.low[model.BUFFER_NODE]:.3f}", measured[2],
+                       " ".join(flags([grid.find(rows, point)], limits)) or "-"])
         print("  ".join(review[-1]), flush=True)
 
     if args.doc:
-        text = [".. written by python3 -m vernal_tick.sizing.trade (make sizing-trade); do not edit", ""]
+        text = [".. written by python3 -m vernal_tick.sizing.trade (make sizing-trade); do not edit", "",
+                f"Tables of {args.source}.", ""]
         text += grid.rst_table("The trade gave the figures below (power and margin from the model, margin the "
                                "least over the 15 points at 1.8 V, flags over all 17 points).", HEADER, lines)
         text += grid.rst_table("The chosen sizes are set beside a schematic transient below (errors in %).",
@@ -256,8 +257,9 @@ def main(argv=None):
                                [check])
         text += grid.rst_table("The failing cases of the design review gave the figures below (model, and a "
                                "schematic transient of the same sizes, with the buffer trip and the lowest level "
-                               "of the buffer input node in V).",
-                               ["case", "sizes", "wiring fF", "point", "model Hz", "transient Hz", "model nW", "transient nW",
+                               "of the buffer input node in V, over the counted periods or, where OUT stopped, "
+                               "over the second half of the run).",
+                               ["case", "sizes", "ring wiring fF", "point", "model Hz", "transient Hz", "model nW", "transient nW",
                                 "buffer trip", "model low", "transient low", "model flags"], review)
         args.doc.write_text("\n".join(text))
         print(f"wrote {args.doc}")
