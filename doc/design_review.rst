@@ -47,8 +47,8 @@ fix, and the test or run that shows it.
        moment after the ramp at which OUT was below 10 % of VDD.
      - ``tests/test_tran_bench.py`` feeds the measurement of the tran bench
        a waveform that starts four periods late, which reads 5, and one that
-       starts at once, which reads 1.0. The startup row reads 0.39 to 1.03
-       periods on the extracted block.
+       starts at once, which reads 1.0. The startup row reads 0.85 to 1.04
+       periods on the extracted block (signoff run of commit b025021).
    * - R2
      - At 1.8 V the ring nodes reach only 0.36 V to 0.77 V, while the buffer
        trips at 0.65 V to 0.75 V. At fs, 0 C, 1.8 V an extra 10 fF to 20 fF
@@ -277,9 +277,9 @@ The table below lists each finding in the same form as section 1.
        VDS 0.6 V). On the first extracted sizes (4 fingers, buffer 10 um,
        170 fF loads) the review found that 0.18 um sped tt only 1.57 times
        and lifted the buffer input's lowest level at fs, 0 C, 1.8 V to
-       34 mV above the buffer trip, so OUT stopped. The model puts that
-       level at 0.695 V and its schematic transient at 0.718 V, against a
-       trip of 0.745 V.
+       34 mV above the buffer trip, so OUT stopped. With the extracted
+       wiring scaled to 4 fingers the model puts that level at 0.765 V
+       against a trip of 0.745 V, and OUT stops in its schematic transient.
      - high
      - The starved length stays at 0.5 um, and the ring is sped by starved
        width (S2).
@@ -288,7 +288,7 @@ The table below lists each finding in the same form as section 1.
        section 8), and ``tests/test_leakage.py`` compares its tt, 27 C row
        with the planning figures. ``tests/test_trade.py`` runs the model on
        the 0.18 um case at fs, 0 C, 1.8 V, where it must raise the swing
-       flag (margin 50 mV).
+       flag.
    * - S2
      - A lighter buffer with lighter loads at the first width broke
        power_ff_hot. With 4 fingers, a 2.5 um buffer and 51 fF loads the
@@ -305,10 +305,10 @@ The table below lists each finding in the same form as section 1.
        area over starved fingers and buffer length, with the power flag
        read from the locked limits (``doc/sizing.rst`` section 9).
        ``tests/test_trade.py`` sets the chosen sizes beside a schematic
-       transient at ff, 60 C, 1.8 V within 30 %. The test that the model
-       flag the review's case is a listed miss. The model reads 45.1 nW and
-       its schematic transient 46.7 nW with 5 fF of wiring a node, and
-       50.4 nW and 52.0 nW with the 60 fF of an extracted node.
+       transient at ff, 60 C, 1.8 V within 30 %, and requires the model to
+       flag the review's case. With the extracted wiring scaled to 4 fingers
+       the model reads 57.4 nW there and its schematic transient
+       59.5 nW.
    * - S3
      - The order of work lays the cells out before the sizing model sizes
        them, and adds the layout check and its faults after the parts
@@ -334,3 +334,35 @@ The table below lists each finding in the same form as section 1.
        row of ``signoff/pending``: a real toggle flop clocked through the
        stage with a 10 mV step on VDD at the crossing, one count per period
        and an edge under 10 us at every corner.
+
+4. Findings on the model repair
+===============================
+
+The plan was read again once ``wake_osc`` was signed off, with schematic runs
+of the committed cells and ``signoff`` runs on a copy of the project. The
+finding on the sizing model's wiring is entered below in the same form as
+section 1. The findings on the rival blocks are entered with those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T2
+     - A wiring term taken from the extracted block moves every model point
+       by about 1.18 and brings 20 of the 21 binding points inside 10 %, but
+       ff, 0 C, 1.8 V read only 1.041 times the extracted figure and would
+       fall to about -10 %.
+     - medium
+     - The wiring comes from the extraction and is not fitted. The point
+       departed because the tran bench counted a trapezoidal ringing on
+       OUT's first rise as two more rises and read 6.035 Hz where the ring
+       ran at 5.281 Hz. The bench now integrates with Gear's method and
+       reads 5.283 Hz there (``doc/sizing.rst`` section 7).
+     - ``make sizing-extracted`` with the wiring of ``make sizing-wiring``
+       on the signoff run of commit b025021: every binding point inside
+       10 % in frequency and power (``doc/sizing_extracted.rst``).

@@ -1,29 +1,31 @@
 .. written by python3 -m vernal_tick.sizing.extracted (make sizing-extracted); do not edit
 
-The model's prediction is set beside the extracted figures of the signoff run of commit 4629da5 at the binding points of the tran bench below (ratio model/extracted, gain of one stage at its trip point, swing margin in mV).
+The model's prediction is set beside the extracted figures of the signoff run of commit b025021 on a clean clone at the binding points of the tran bench below (ratio model/extracted, gain of one stage at its trip point, swing margin in mV).
 
-===============  ========  ============  =====  ========  ============  =====  ======  ======  =====
-point            model Hz  extracted Hz  ratio  model nW  extracted nW  ratio  gain    margin  flags
-===============  ========  ============  =====  ========  ============  =====  ======  ======  =====
-tt, 27 C, 1.2 V  25.25     20.97         1.204  0.09726   0.1008        0.965  -83.5   426     none
-tt, 0 C, 1 V     3.249     2.703         1.202  0.007117  0.007404      0.961  -86.2   335     none
-tt, 60 C, 1 V    187.2     155           1.208  0.3746    0.3886        0.964  -68.6   344     none
-tt, 0 C, 1.8 V   3.809     3.164         1.204  3.914     4.181         0.936  -104.7  425     none
-tt, 60 C, 1.8 V  206.5     172.5         1.197  7.469     7.938         0.941  -82.9   594     none
-ss, 0 C, 1 V     1.973     1.628         1.212  0.004266  0.004358      0.979  -88.3   345     none
-ss, 60 C, 1 V    123.2     101.4         1.215  0.2435    0.2454        0.992  -75.7   347     none
-ss, 0 C, 1.8 V   2.324     1.909         1.217  3.401     3.633         0.936  -106.9  404     none
-ss, 60 C, 1.8 V  136       113.2         1.201  5.65      6.001         0.941  -80.6   586     none
-ff, 0 C, 1 V     5.392     4.53          1.190  0.01168   0.0123        0.950  -85.0   326     none
-ff, 60 C, 1 V    286.2     238.2         1.202  0.5738    0.5997        0.957  -64.7   338     none
-ff, 0 C, 1.8 V   6.281     6.035         1.041  4.619     4.96          0.931  -104.3  444     none
-ff, 60 C, 1.8 V  315.1     264.2         1.193  9.838     10.49         0.938  -78.2   604     none
-sf, 0 C, 1 V     6.876     5.825         1.180  0.01356   0.01443       0.940  -76.4   289     none
-sf, 60 C, 1 V    340.2     284.7         1.195  0.6227    0.6541        0.952  -58.5   297     none
-sf, 0 C, 1.8 V   7.868     6.658         1.182  3.083     3.269         0.943  -101.6  619     none
-sf, 60 C, 1.8 V  368.6     310.3         1.188  7.724     8.089         0.955  -76.4   661     none
-fs, 0 C, 1 V     1.586     1.294         1.225  0.004073  0.004148      0.982  -90.8   382     none
-fs, 60 C, 1 V    107       87.68         1.220  0.2367    0.2399        0.987  -73.5   390     none
-fs, 0 C, 1.8 V   1.905     1.553         1.226  5.274     5.819         0.906  -105.2  209     none
-fs, 60 C, 1.8 V  121.4     100.2         1.211  8.529     9.261         0.921  -86.9   357     none
-===============  ========  ============  =====  ========  ============  =====  ======  ======  =====
+===============  ========  ============  =====  ========  ============  =====  ======  ======  =====  ==========
+point            model Hz  extracted Hz  ratio  model nW  extracted nW  ratio  gain    margin  flags  within 10%
+===============  ========  ============  =====  ========  ============  =====  ======  ======  =====  ==========
+tt, 27 C, 1.2 V  21.08     20.97         1.006  0.09744   0.1008        0.967  -82.8   426     none   inside
+tt, 0 C, 1 V     2.716     2.701         1.005  0.007134  0.007395      0.965  -86.1   335     none   inside
+tt, 60 C, 1 V    156.5     155           1.009  0.3749    0.3885        0.965  -67.9   344     none   inside
+tt, 0 C, 1.8 V   3.159     3.166         0.998  3.976     4.183         0.951  -104.8  380     none   inside
+tt, 60 C, 1.8 V  171.4     172.5         0.994  7.56      7.939         0.952  -82.4   547     none   inside
+ss, 0 C, 1 V     1.657     1.627         1.019  0.004278  0.004355      0.982  -88.2   345     none   inside
+ss, 60 C, 1 V    103.7     101.4         1.023  0.2422    0.2453        0.987  -75.3   347     none   inside
+ss, 0 C, 1.8 V   1.935     1.91          1.013  3.459     3.633         0.952  -106.8  364     none   inside
+ss, 60 C, 1.8 V  113.3     113.2         1.001  5.72      6.001         0.953  -81.8   542     none   inside
+ff, 0 C, 1 V     4.483     4.53          0.990  0.01168   0.0123        0.950  -84.4   326     none   inside
+ff, 60 C, 1 V    238.3     238.2         1.000  0.571     0.5996        0.952  -64.8   338     none   inside
+ff, 0 C, 1.8 V   5.186     5.283         0.981  4.702     4.956         0.949  -104.3  394     none   inside
+ff, 60 C, 1.8 V  260.3     264.2         0.985  9.971     10.49         0.951  -79.2   553     none   inside
+sf, 0 C, 1 V     5.694     5.825         0.977  0.01353   0.01443       0.938  -76.4   289     none   inside
+sf, 60 C, 1 V    281.5     284.7         0.989  0.6243    0.654         0.955  -58.5   297     none   inside
+sf, 0 C, 1.8 V   6.469     6.659         0.972  3.117     3.27          0.953  -101.4  578     none   inside
+sf, 60 C, 1.8 V  303.7     310.3         0.979  7.783     8.09          0.962  -76.1   659     none   inside
+fs, 0 C, 1 V     1.337     1.294         1.033  0.004104  0.004145      0.990  -90.3   382     none   inside
+fs, 60 C, 1 V    90.29     87.68         1.030  0.2354    0.2399        0.981  -73.5   390     none   inside
+fs, 0 C, 1.8 V   1.591     1.554         1.024  5.393     5.823         0.926  -105.1  175     none   inside
+fs, 60 C, 1.8 V  101.4     100.2         1.012  8.692     9.263         0.938  -86.9   321     none   inside
+===============  ========  ============  =====  ========  ============  =====  ======  ======  =====  ==========
+
+21 of 21 points lie within 10% of the extracted block in frequency and power.

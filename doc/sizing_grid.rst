@@ -7,66 +7,66 @@ The model gives the figures below at every grid point.
 ======  ======  =====  =======  ========  ========  =========  ==========  ======  ======  =============  =====  ======  =========  =====
 corner  temp_c  vdd_v  freq_hz  power_nw  ring_nw   buffer_nw  leakage_nw  trip_v  gain    buffer_trip_v  low_v  high_v  margin_mv  flags
 ======  ======  =====  =======  ========  ========  =========  ==========  ======  ======  =============  =====  ======  =========  =====
-tt      0       1      3.249    0.007117  0.005253  0.0004973  0.00137     0.533   -86.2   0.340          0.005  1.000   335        -
-tt      27      1      24.62    0.05093   0.03994   0.001693   0.0093      0.525   -75.7   0.344          0.005  1.000   339        -
-tt      60      1      187.2    0.3746    0.3048    0.006686   0.0631      0.512   -68.6   0.349          0.005  1.000   344        -
-tt      0       1.2    3.358    0.01742   0.007822  0.006365   0.00324     0.731   -93.2   0.426          0.005  1.200   421        -
-tt      27      1.2    25.25    0.09726   0.05912   0.01526    0.0229      0.723   -83.5   0.431          0.005  1.200   426        -
-tt      60      1.2    190.3    0.6454    0.4447    0.03931    0.161       0.709   -71.5   0.439          0.005  1.200   434        -
-tt      0       1.5    3.55     0.2461    0.01203   0.2266     0.00746     1.029   -100.9  0.561          0.010  1.500   551        -
-tt      27      1.5    26.37    0.5276    0.09248   0.3821     0.053       1.020   -89.2   0.568          0.005  1.500   563        -
-tt      60      1.5    196.4    1.728     0.7097    0.641      0.377       1.006   -76.6   0.577          0.005  1.500   572        -
-tt      0       1.8    3.809    3.914     0.01563   3.885      0.013       1.326   -104.7  0.697          0.273  1.800   425        -
-tt      27      1.8    28.08    4.982     0.1207    4.765      0.0964      1.318   -93.2   0.704          0.208  1.800   496        -
-tt      60      1.8    206.5    7.469     0.9408    5.841      0.687       1.303   -82.9   0.712          0.118  1.800   594        -
-ss      0       1      1.973    0.004266  0.0033    0.0003838  0.000582    0.544   -88.3   0.350          0.005  1.000   345        -
-ss      27      1      15.52    0.03136   0.02617   0.001183   0.004       0.534   -79.3   0.351          0.005  1.000   346        -
-ss      60      1      123.2    0.2435    0.2093    0.00446    0.0298      0.520   -75.7   0.352          0.005  1.000   347        -
-ss      0       1.2    2.039    0.01192   0.004909  0.005348   0.00167     0.742   -93.6   0.440          0.005  1.200   435        -
-ss      27      1.2    15.91    0.06237   0.03848   0.01171    0.0122      0.732   -83.3   0.442          0.005  1.200   437        -
-ss      60      1.2    124.9    0.4202    0.3018    0.02752    0.091       0.714   -73.0   0.446          0.005  1.200   441        -
-ss      0       1.5    2.162    0.2074    0.007426  0.1958     0.00416     1.039   -101.5  0.578          0.022  1.500   556        -
-ss      27      1.5    16.65    0.3959    0.05952   0.3057     0.0306      1.029   -90.3   0.581          0.006  1.500   576        -
-ss      60      1.5    129      1.185     0.479     0.4769     0.229       1.011   -77.6   0.586          0.005  1.500   581        -
-ss      0       1.8    2.324    3.401     0.0096    3.383      0.00778     1.337   -106.9  0.712          0.308  1.800   404        -
-ss      27      1.8    17.77    4.083     0.07729   3.947      0.0583      1.327   -94.6   0.716          0.233  1.800   483        -
-ss      60      1.8    136      5.65      0.6315    4.59       0.429       1.309   -80.6   0.721          0.135  1.800   586        -
-ff      0       1      5.392    0.01168   0.008411  0.0006795  0.00259     0.525   -85.0   0.331          0.005  1.000   326        -
-ff      27      1      39.3     0.08125   0.06165   0.002432   0.0172      0.518   -74.3   0.336          0.005  1.000   331        -
-ff      60      1      286.2    0.5738    0.4525    0.01001    0.111       0.506   -64.7   0.343          0.005  1.000   338        -
-ff      0       1.2    5.565    0.0262    0.01249   0.007994   0.00571     0.723   -91.4   0.413          0.005  1.200   408        -
-ff      27      1.2    40.28    0.1503    0.09088   0.02043    0.039       0.716   -81.9   0.421          0.005  1.200   416        -
-ff      60      1.2    291      0.9797    0.6614    0.05581    0.262       0.704   -70.5   0.431          0.005  1.200   426        -
-ff      0       1.5    5.87     0.3076    0.01944   0.2755     0.0127      1.021   -98.0   0.547          0.005  1.500   542        -
-ff      27      1.5    41.98    0.7171    0.1432    0.4869     0.087       1.014   -86.9   0.556          0.005  1.500   551        -
-ff      60      1.5    300.8    2.505     1.047     0.8655     0.592       1.001   -75.1   0.568          0.005  1.500   563        -
-ff      0       1.8    6.281    4.619     0.02543   4.572      0.0213      1.318   -104.3  0.684          0.240  1.800   444        -
-ff      27      1.8    44.59    6.167     0.1882    5.826      0.153       1.311   -92.0   0.693          0.179  1.800   514        -
-ff      60      1.8    315.1    9.838     1.403     7.374      1.06        1.298   -78.2   0.703          0.100  1.800   604        -
-sf      0       1      6.876    0.01356   0.01044   0.000433   0.00268     0.438   -76.4   0.294          0.005  1.000   289        -
-sf      27      1      48.3     0.09194   0.07375   0.001653   0.0165      0.428   -67.1   0.297          0.005  1.000   292        -
-sf      60      1      340.2    0.6227    0.5178    0.007846   0.0971      0.412   -58.5   0.302          0.005  1.000   297        -
-sf      0       1.2    7.078    0.02683   0.01547   0.004905   0.00646     0.636   -86.0   0.380          0.005  1.200   375        -
-sf      27      1.2    49.4     0.1622    0.1078    0.01248    0.0419      0.626   -76.5   0.385          0.005  1.200   380        -
-sf      60      1.2    343.8    1.061     0.761     0.03493    0.265       0.608   -64.9   0.392          0.005  1.200   387        -
-sf      0       1.5    7.448    0.2153    0.02538   0.1749     0.015       0.934   -96.0   0.515          0.005  1.500   510        -
-sf      27      1.5    51.54    0.5739    0.1753    0.3001     0.0985      0.923   -83.8   0.521          0.005  1.500   516        -
-sf      60      1.5    355.8    2.388     1.227     0.5217     0.639       0.905   -72.0   0.530          0.005  1.500   525        -
-sf      0       1.8    7.868    3.083     0.03546   3.02       0.0276      1.231   -101.6  0.651          0.033  1.800   619        -
-sf      27      1.8    53.84    4.208     0.2522    3.776      0.18        1.220   -89.0   0.657          0.006  1.800   652        -
-sf      60      1.8    368.6    7.724     1.789     4.762      1.17        1.202   -76.4   0.666          0.005  1.800   661        -
-fs      0       1      1.586    0.004073  0.002725  0.0006405  0.000708    0.626   -90.8   0.387          0.005  1.000   382        -
-fs      27      1      12.97    0.02973   0.0224    0.001977   0.00536     0.620   -81.7   0.390          0.005  1.000   385        -
-fs      60      1      107      0.2367    0.1861    0.00687    0.0437      0.609   -73.5   0.395          0.005  1.000   390        -
-fs      0       1.2    1.641    0.01392   0.003854  0.008418   0.00165     0.824   -98.2   0.472          0.005  1.200   467        -
-fs      27      1.2    13.29    0.06447   0.03206   0.01968    0.0127      0.818   -88.2   0.478          0.005  1.200   473        -
-fs      60      1.2    108.7    0.4173    0.2676    0.04755    0.102       0.806   -77.5   0.485          0.005  1.200   480        -
-fs      0       1.5    1.769    0.3158    0.005311  0.3067     0.00382     1.122   -101.2  0.607          0.208  1.500   399        -
-fs      27      1.5    14.18    0.5825    0.04454   0.5084     0.0295      1.116   -92.5   0.614          0.159  1.500   455        -
-fs      60      1.5    113.8    1.43      0.3811    0.82       0.229       1.104   -81.8   0.623          0.084  1.500   540        -
-fs      0       1.8    1.905    5.274     0.006813  5.262      0.00562     1.420   -105.2  0.743          0.535  1.800   209        -
-fs      27      1.8    15.21    6.496     0.05689   6.392      0.0471      1.414   -97.4   0.750          0.482  1.800   267        -
-fs      60      1.8    121.4    8.529     0.4848    7.649      0.395       1.401   -86.9   0.758          0.401  1.800   357        -
+tt      0       1      2.716    0.007134  0.005247  0.0005257  0.00136     0.533   -86.1   0.340          0.005  1.000   335        -
+tt      27      1      20.58    0.05093   0.03994   0.001723   0.00927     0.525   -75.9   0.344          0.005  1.000   339        -
+tt      60      1      156.5    0.3749    0.3055    0.006541   0.0629      0.512   -67.9   0.349          0.005  1.000   344        -
+tt      0       1.2    2.803    0.01764   0.007782  0.006635   0.00322     0.731   -93.0   0.426          0.005  1.200   421        -
+tt      27      1.2    21.08    0.09744   0.05879   0.01588    0.0228      0.723   -82.8   0.431          0.005  1.200   426        -
+tt      60      1.2    158.8    0.646     0.4453    0.04012    0.161       0.709   -71.7   0.439          0.005  1.200   434        -
+tt      0       1.5    2.95     0.2492    0.01207   0.2298     0.0074      1.029   -100.8  0.561          0.024  1.500   537        -
+tt      27      1.5    21.93    0.5343    0.09267   0.389      0.0526      1.020   -89.8   0.568          0.009  1.500   559        -
+tt      60      1.5    163.7    1.74      0.7088    0.657      0.374       1.006   -77.3   0.577          0.005  1.500   572        -
+tt      0       1.8    3.159    3.976     0.01562   3.948      0.013       1.326   -104.8  0.697          0.318  1.800   380        -
+tt      27      1.8    23.29    5.066     0.1207    4.849      0.0961      1.318   -93.2   0.704          0.251  1.800   453        -
+tt      60      1.8    171.4    7.56      0.9404    5.939      0.681       1.303   -82.4   0.712          0.165  1.800   547        -
+ss      0       1      1.657    0.004278  0.003294  0.0004045  0.00058     0.544   -88.2   0.350          0.005  1.000   345        -
+ss      27      1      13.05    0.03127   0.02605   0.001227   0.00399     0.534   -79.2   0.351          0.005  1.000   346        -
+ss      60      1      103.7    0.2422    0.2082    0.004384   0.0296      0.520   -75.3   0.352          0.005  1.000   347        -
+ss      0       1.2    1.71     0.01209   0.004881  0.005555   0.00166     0.742   -93.5   0.440          0.005  1.200   435        -
+ss      27      1.2    13.35    0.06264   0.03826   0.01228    0.0121      0.732   -83.6   0.442          0.005  1.200   437        -
+ss      60      1.2    104.8    0.4205    0.3018    0.02811    0.0906      0.714   -72.4   0.446          0.005  1.200   441        -
+ss      0       1.5    1.804    0.2132    0.007438  0.2016     0.00412     1.039   -101.4  0.578          0.046  1.500   532        -
+ss      27      1.5    13.9     0.4022    0.0597    0.3121     0.0304      1.029   -90.9   0.581          0.016  1.500   565        -
+ss      60      1.5    108      1.193     0.4787    0.4865     0.227       1.011   -78.3   0.586          0.005  1.500   581        -
+ss      0       1.8    1.935    3.459     0.009597  3.442      0.00777     1.337   -106.8  0.712          0.348  1.800   364        -
+ss      27      1.8    14.8     4.142     0.07726   4.007      0.0578      1.327   -94.6   0.716          0.276  1.800   440        -
+ss      60      1.8    113.3    5.72      0.6313    4.664      0.424       1.309   -81.8   0.721          0.179  1.800   542        -
+ff      0       1      4.483    0.01168   0.008383  0.0007094  0.00258     0.525   -84.4   0.331          0.005  1.000   326        -
+ff      27      1      32.69    0.081     0.06141   0.002476   0.0171      0.518   -74.3   0.336          0.005  1.000   331        -
+ff      60      1      238.3    0.571     0.4505    0.009771   0.111       0.506   -64.8   0.343          0.005  1.000   338        -
+ff      0       1.2    4.62     0.02654   0.01244   0.008412   0.00569     0.723   -91.2   0.413          0.005  1.200   408        -
+ff      27      1.2    33.45    0.1505    0.09042   0.02126    0.0388      0.716   -81.1   0.421          0.005  1.200   416        -
+ff      60      1.2    241.8    0.9753    0.6576    0.05676    0.261       0.704   -70.0   0.431          0.005  1.200   426        -
+ff      0       1.5    4.853    0.3141    0.01954   0.2819     0.0126      1.021   -98.4   0.547          0.015  1.500   532        -
+ff      27      1.5    34.75    0.729     0.1437    0.499      0.0863      1.014   -87.7   0.556          0.006  1.500   550        -
+ff      60      1.5    249.2    2.519     1.05      0.8818     0.588       1.001   -75.7   0.568          0.005  1.500   563        -
+ff      0       1.8    5.186    4.702     0.02542   4.656      0.0214      1.318   -104.3  0.684          0.290  1.800   394        -
+ff      27      1.8    36.82    6.279     0.1881    5.938      0.153       1.311   -92.8   0.693          0.231  1.800   462        -
+ff      60      1.8    260.3    9.971     1.403     7.515      1.05        1.298   -79.2   0.703          0.150  1.800   553        -
+sf      0       1      5.694    0.01353   0.01041   0.0004452  0.00268     0.438   -76.4   0.294          0.005  1.000   289        -
+sf      27      1      40.02    0.09164   0.07351   0.00165    0.0165      0.428   -67.1   0.297          0.005  1.000   292        -
+sf      60      1      281.5    0.6243    0.5203    0.007315   0.0967      0.412   -58.5   0.302          0.005  1.000   297        -
+sf      0       1.2    5.854    0.02701   0.01541   0.005177   0.00643     0.636   -86.1   0.380          0.005  1.200   375        -
+sf      27      1.2    40.83    0.1625    0.1079    0.01288    0.0416      0.626   -76.0   0.385          0.005  1.200   380        -
+sf      60      1.2    284.6    1.055     0.7569    0.03509    0.263       0.608   -64.6   0.392          0.005  1.200   387        -
+sf      0       1.5    6.146    0.2181    0.02525   0.178      0.0149      0.934   -95.1   0.515          0.005  1.500   510        -
+sf      27      1.5    42.5     0.5797    0.1753    0.3067     0.0977      0.923   -83.3   0.521          0.005  1.500   516        -
+sf      60      1.5    293.8    2.385     1.218     0.5329     0.634       0.905   -71.7   0.530          0.005  1.500   525        -
+sf      0       1.8    6.469    3.117     0.03549   3.055      0.0274      1.231   -101.4  0.651          0.073  1.800   578        -
+sf      27      1.8    44.25    4.241     0.253     3.81       0.179       1.220   -88.6   0.657          0.025  1.800   633        -
+sf      60      1.8    303.7    7.783     1.788     4.832      1.16        1.202   -76.1   0.666          0.007  1.800   659        -
+fs      0       1      1.337    0.004104  0.002711  0.0006872  0.000706    0.626   -90.3   0.387          0.005  1.000   382        -
+fs      27      1      10.94    0.0297    0.02228   0.002082   0.00534     0.620   -81.7   0.390          0.005  1.000   385        -
+fs      60      1      90.29    0.2354    0.1851    0.006871   0.0435      0.609   -73.5   0.395          0.005  1.000   390        -
+fs      0       1.2    1.379    0.01443   0.003873  0.008915   0.00164     0.824   -98.4   0.472          0.006  1.200   466        -
+fs      27      1.2    11.18    0.06526   0.03216   0.02044    0.0127      0.818   -88.2   0.478          0.005  1.200   473        -
+fs      60      1.2    91.51    0.4184    0.2678    0.04872    0.102       0.806   -77.5   0.485          0.005  1.200   480        -
+fs      0       1.5    1.482    0.3261    0.005311  0.317      0.00379     1.122   -101.1  0.607          0.251  1.500   356        -
+fs      27      1.5    11.89    0.5926    0.04453   0.5187     0.0293      1.116   -92.5   0.614          0.202  1.500   413        -
+fs      60      1.5    95.45    1.448     0.3807    0.8399     0.227       1.104   -81.8   0.623          0.125  1.500   498        -
+fs      0       1.8    1.591    5.393     0.006812  5.38       0.00562     1.420   -105.1  0.743          0.568  1.800   175        -
+fs      27      1.8    12.7     6.625     0.05689   6.521      0.0471      1.414   -97.4   0.750          0.517  1.800   233        -
+fs      60      1.8    101.4    8.692     0.4847    7.812      0.395       1.401   -86.9   0.758          0.437  1.800   321        -
 ======  ======  =====  =======  ========  ========  =========  ==========  ======  ======  =============  =====  ======  =========  =====
 
 The goals of the centred sizes are checked against the grid below.
@@ -74,18 +74,18 @@ The goals of the centred sizes are checked against the grid below.
 =====================  ===============  ==========  =================  ======
 goal                   where            figure      bound              status
 =====================  ===============  ==========  =================  ======
-frequency at tt        tt, 27 C, 1.2 V  25.25 Hz    25 to 50 Hz        met
-slowest frequency      fs, 0 C, 1 V     1.586 Hz    at least 1.5 Hz    met
-fastest frequency      sf, 60 C, 1.8 V  368.6 Hz    at most 6666.7 Hz  met
-power at tt            tt, 27 C, 1.2 V  0.09726 nW  at most 0.1 nW     met
-power at ff hot        ff, 60 C, 1.8 V  9.838 nW    at most 10 nW      met
+frequency at tt        tt, 27 C, 1.2 V  21.08 Hz    25 to 50 Hz        missed
+slowest frequency      fs, 0 C, 1 V     1.337 Hz    at least 1.5 Hz    missed
+fastest frequency      sf, 60 C, 1.8 V  303.7 Hz    at most 6666.7 Hz  met
+power at tt            tt, 27 C, 1.2 V  0.09744 nW  at most 0.1 nW     met
+power at ff hot        ff, 60 C, 1.8 V  9.971 nW    at most 10 nW      met
 stage gain magnitude   sf, 60 C, 1 V    58.54       above 2            met
-swing margin           fs, 0 C, 1.8 V   208.6 mV    at least 150 mV    met
+swing margin           fs, 0 C, 1.8 V   175 mV      at least 150 mV    met
 load over buffer gate  fs, 0 C, 1.8 V   1.509       at least 1.5       met
 stage area             layout estimate  1984 um2    at most 2300 um2   met
-load area              layout estimate  493 um2     at most 200 um2    missed
+load area              layout estimate  0 um2       at most 200 um2    met
 buffer area            layout estimate  492 um2     at most 300 um2    missed
-block area             layout estimate  3969 um2    at most 5000 um2   met
+block area             layout estimate  3476 um2    at most 5000 um2   met
 =====================  ===============  ==========  =================  ======
 
 The area estimate is built from the drawn cells as below.
@@ -94,10 +94,10 @@ The area estimate is built from the drawn cells as below.
 part     um2
 =======  ====
 stages   1984
-loads    493
+loads    0
 buffer   492
 routing  1000
-total    3969
+total    3476
 =======  ====
 
 The schematic transients are set beside the model below (errors in %, lowest level of node 5 in V).
@@ -105,12 +105,12 @@ The schematic transients are set beside the model below (errors in %, lowest lev
 ===============  ========  ============  =====  ========  ============  =====  ===========  ===============
 point            model Hz  transient Hz  error  model nW  transient nW  error  model low V  transient low V
 ===============  ========  ============  =====  ========  ============  =====  ===========  ===============
-tt, 27 C, 1.2 V  25.25     25.25         -0.0   0.09726   0.0997        -2.4   0.005        0.000
-fs, 0 C, 1 V     1.586     1.587         -0.1   0.004073  0.004181      -2.6   0.005        0.000
-ss, 0 C, 1 V     1.973     1.966         +0.3   0.004266  0.004401      -3.1   0.005        0.000
-fs, 0 C, 1.8 V   1.905     1.922         -0.9   5.274     5.519         -4.4   0.535        0.568
-ff, 60 C, 1.8 V  315.1     318.6         -1.1   9.838     10.18         -3.3   0.100        0.148
-sf, 60 C, 1.8 V  368.6     370.6         -0.5   7.724     7.868         -1.8   0.005        0.004
+tt, 27 C, 1.2 V  21.08     21.09         -0.0   0.09744   0.09962       -2.2   0.005        0.000
+fs, 0 C, 1 V     1.337     1.338         -0.1   0.004104  0.004189      -2.0   0.005        0.000
+ss, 0 C, 1 V     1.657     1.653         +0.3   0.004278  0.004385      -2.4   0.005        0.000
+fs, 0 C, 1.8 V   1.591     1.605         -0.8   5.393     5.659         -4.7   0.568        0.599
+ff, 60 C, 1.8 V  260.3     263.2         -1.1   9.971     10.3          -3.2   0.150        0.198
+sf, 60 C, 1.8 V  303.7     305           -0.4   7.783     7.909         -1.6   0.007        0.010
 ===============  ========  ============  =====  ========  ============  =====  ===========  ===============
 
-Run time at tt, 27 C, 1.2 V: model 9.3 s, transient 11.5 s, ratio transient/model 1.23 (164 s for the 60 model points).
+Cost at tt, 27 C, 1.2 V: model point 1.69 s (its share of one ngspice run of 12 points), transient 9.7 s, ratio transient/model 5.8, met against at least 5 (44 s for the 60 model points).

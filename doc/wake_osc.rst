@@ -89,7 +89,11 @@ of its own.
 ``xschem/bench.sh``. VDD ramps from 0 V to its corner value in 100 us, every
 node starts at 0 V (``uic``) and no source kicks the ring. OUT drives a
 10 fF load that stands for a counter's clock pin. ngspice runs one thread
-with ``gmin=1e-18``.
+with ``gmin=1e-18`` and integrates with Gear's method. With the trapezoidal
+rule and a step of 1/2000 of the period, OUT rang from step to step on its
+first rise at ff, 0 C, 1.8 V, where the buffer's gain is about 780, and the
+ringing crossed VDD/2 twice more. Eight periods were then counted where
+seven had passed (``doc/sizing.rst`` section 7).
 
 The stop time follows a count of periods. A probe run, first 10 ms long
 and four times longer at each retry (six retries at most), finds the period
@@ -132,8 +136,8 @@ one period, and one that starts four periods late reads five.
 ==========
 
 The figures below are those of ``signoff run`` on the extracted layout at
-commit 4629da5, which ended in SIGNOFF PASS. Each binding row holds at every
-point of the specification.
+commit b025021 on a clean clone, which ended in SIGNOFF PASS. Each binding
+row holds at every point of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -168,17 +172,17 @@ point of the specification.
      - at most 10 %
      - 0.00 %
      - fs, 0 C, 1.8 V
-     - -0.47 % to 0.00 %
+     - -0.13 % to 0.00 %
    * - voh
      - at least 90 %
      - 99.65 %
      - fs, 0 C, 1.8 V
-     - 99.65 % to 102.35 %
+     - 99.65 % to 102.32 %
    * - startup
      - at most 3 periods
-     - 1.03
-     - fs, 60 C, 1.8 V
-     - 0.39 to 1.03
+     - 1.04
+     - tt, 0 C, 1.0 V
+     - 0.85 to 1.04
    * - area
      - at most 5000 um2
      - 3710.8 um2
@@ -186,9 +190,13 @@ point of the specification.
      -
 
 OUT overshoots both rails slightly at its edges, so vol reads slightly
-negative and voh above 100 % at some points. Start-up reads under one period at most points, because OUT
-falls as soon as the ring starts after the ramp and rises within the first
-period.
+negative and voh above 100 % at some points. Start-up reads about one
+period, because OUT falls as soon as the ring starts after the ramp and rises
+within the first period. The earlier run with the trapezoidal rule (commit
+ec93cb2) read start-up down to 0.39 periods and vol down to -0.47 % at the
+0 C points, and 6.035 Hz at ff, 0 C, 1.8 V where Gear's method reads
+5.283 Hz. The other frequencies moved by at most 0.07 % and the powers by at
+most 0.13 %.
 
 The stretch rows are printed from the same runs. The duty cycle is 11.7 % to
 39.6 % over the 20 corner points, least at fs, 0 C, 1.8 V, and misses the

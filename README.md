@@ -15,7 +15,7 @@ The sign-off command `signoff` is a tool that the project needs on the machine, 
 
 The package asks PyPI only for what it imports: numpy and scipy for the sizing model, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
 
-`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, and writes the tables of `doc/sizing.rst`. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes on 7 processes).
+`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, prints the cost of a model point against one transient, and writes the tables of `doc/sizing.rst`. `make sizing-wiring`, after `make`, sums the parasitic capacitance on each ring node of the extracted `wake_osc` netlist into `vernal_tick/sizing/wiring.txt`, the wiring that the model reads. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes on 7 processes).
 
 ## 2. Cells
 
@@ -52,13 +52,14 @@ The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 | Module | Contents |
 |--------|----------|
 | `design.py` | the sizes of a ring and buffer, and the centred sizes that the cells carry |
-| `decks.py`, `runs.py`, `reading.py` | the ngspice deck of one point, parallel runs with one thread each, and the strict reading of their tables |
+| `decks.py`, `runs.py`, `reading.py` | the ngspice deck of the points of one corner, parallel runs with one thread each, and the strict reading of their tables |
 | `model.py` | stage trip and gain, delays, node levels, swing margin and power of one point |
 | `grid.py` | the grid, the goals of the centred sizes, the table and its CSV |
 | `transient.py` | the schematic transient of the ring with its buffer, for the cross-checks |
 | `extracted.py` | the model at the binding points of the tran bench, set beside the extracted figures of the last signoff run |
 | `leakage.py` | off-current of the starved NMOS against its length |
 | `trade.py` | the trade over starved fingers and buffer length, with loads by the load rule, and the review's failing cases |
+| `wiring.py`, `wiring.txt` | the ring node wiring summed from the extracted netlist, and the committed table that the model reads |
 
 ## 4. Layout
 
@@ -78,4 +79,4 @@ A test case that fails is kept as a listed miss: a strict `xfail` whose reason h
 
 | Test | Miss |
 |------|------|
-| `tests/test_trade.py::test_light_buffer_flags_power` | the model reads 45.1 nW for the review's case S2 at ff, 60 C, 1.8 V, under the 50 nW of power_ff_hot, where the review read 52.1 nW. With the 60 fF of wiring of an extracted node it reads 50.4 nW (`doc/sizing.rst` section 9) |
+| `tests/test_sizing.py::test_grouped_gain_equals_per_point_deck[tt_27c_1p2v]` | the stage gain of the grouped run reads 0.89 % under the earlier deck of one point at tt, 27 C, 1.2 V, outside the 0.1 % that the grouping was held to. The gain is a 1 mV difference of the transfer at gains of 60 to 100, and sharing the sweep moves each sample within the solver's tolerance (`doc/sizing.rst` section 4) |
