@@ -265,8 +265,8 @@ much (at fs, 0 C, 1.8 V, where the margin is least, 0.568 V against
 The cost of one model point is printed beside that of one transient at tt,
 27 C, 1.2 V, measured in the same run. A model point's cost is its share of
 its corner's ngspice run (12 points in the grid), and the goal is a transient
-costing at least five model points. The run of this table gave 1.69 s
-against 9.7 s, a ratio of 5.8. With one deck a point, the last run of the
+costing at least five model points. The run of this table gave 1.50 s
+against 8.8 s, a ratio of 5.9. With one deck a point, the last run of the
 earlier model gave 9.3 s against 11.5 s, because the kit's models took about
 5 s of every run.
 

@@ -1,6 +1,6 @@
 .. written by python3 -m vernal_tick.sizing.extracted (make sizing-extracted); do not edit
 
-The model's prediction is set beside the extracted figures of the signoff run of commit b025021 on a clean clone at the binding points of the tran bench below (ratio model/extracted, gain of one stage at its trip point, swing margin in mV).
+The model's prediction is set beside the extracted figures of the signoff run of commit b025021 on a clean clone, with the model of commit 4540b46 at the binding points of the tran bench below (ratio model/extracted, gain of one stage at its trip point, swing margin in mV).
 
 ===============  ========  ============  =====  ========  ============  =====  ======  ======  =====  ==========
 point            model Hz  extracted Hz  ratio  model nW  extracted nW  ratio  gain    margin  flags  within 10%

@@ -1,6 +1,6 @@
 .. written by python3 -m vernal_tick.sizing (make sizing); do not edit
 
-Design: starve 28x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/17.5 N 2x0.42/17.5, load 9.1x9.1 um.
+Design: starve 28x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/17.5 N 2x0.42/17.5, load 9.1x9.1 um. Tables of make sizing, the run of commit 4540b46.
 
 The model gives the figures below at every grid point.
 
@@ -113,4 +113,4 @@ ff, 60 C, 1.8 V  260.3     263.2         -1.1   9.971     10.3          -3.2   0
 sf, 60 C, 1.8 V  303.7     305           -0.4   7.783     7.909         -1.6   0.007        0.010
 ===============  ========  ============  =====  ========  ============  =====  ===========  ===============
 
-Cost at tt, 27 C, 1.2 V: model point 1.69 s (its share of one ngspice run of 12 points), transient 9.7 s, ratio transient/model 5.8, met against at least 5 (44 s for the 60 model points).
+Cost at tt, 27 C, 1.2 V: model point 1.50 s (its share of one ngspice run of 12 points), transient 8.8 s, ratio transient/model 5.9, met against at least 5 (40 s for the 60 model points).
