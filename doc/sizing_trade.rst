@@ -1,5 +1,7 @@
 .. written by python3 -m vernal_tick.sizing.trade (make sizing-trade); do not edit
 
+Tables of make sizing-trade, the run of commit af2d476.
+
 The trade gave the figures below (power and margin from the model, margin the least over the 15 points at 1.8 V, flags over all 17 points).
 
 ===========  ===========  ======  =======  =====  ===============  ================  =========  =========  ===============  ========  ===========
@@ -38,9 +40,9 @@ ff, 60 C, 1.8 V  260.3     263.2         -1.1   9.971     10.3          -3.2
 
 The failing cases of the design review gave the figures below (model, and a schematic transient of the same sizes, with the buffer trip and the lowest level of the buffer input node in V, over the counted periods or, where OUT stopped, over the second half of the run).
 
-====  =================================================================================================  ==============  ===============  ========  =====================  ========  =====================  ===========  =========  =============  ===========
-case  sizes                                                                                              ring wiring fF  point            model Hz  transient Hz           model nW  transient nW           buffer trip  model low  transient low  model flags
-====  =================================================================================================  ==============  ===============  ========  =====================  ========  =====================  ===========  =========  =============  ===========
-S1    starve 4x10/0.18, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/10 N 2x0.42/10, load 9.06x9.06 um   37.8            fs, 0 C, 1.8 V   1.095     OUT stopped (1 rises)  7.469     OUT stopped (1 rises)  0.745        0.765      0.784          swing
-S2    starve 4x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/2.5 N 2x0.42/2.5, load 4.89x4.89 um  37.8            ff, 60 C, 1.8 V  155.5     157.2                  57.4      59.52                  0.714        0.332      0.381          power
-====  =================================================================================================  ==============  ===============  ========  =====================  ========  =====================  ===========  =========  =============  ===========
+====  =================================================================================================  ==============  ===============  ========  ====================  ========  ====================  ===========  =========  =============  ===========
+case  sizes                                                                                              ring wiring fF  point            model Hz  transient Hz          model nW  transient nW          buffer trip  model low  transient low  model flags
+====  =================================================================================================  ==============  ===============  ========  ====================  ========  ====================  ===========  =========  =============  ===========
+S1    starve 4x10/0.18, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/10 N 2x0.42/10, load 9.06x9.06 um   37.8            fs, 0 C, 1.8 V   1.095     OUT stopped (1 rise)  7.469     OUT stopped (1 rise)  0.745        0.765      0.784          swing
+S2    starve 4x10/0.5, switch P 0.42/1 N 0.42/0.15, buffer P 1x0.42/2.5 N 2x0.42/2.5, load 4.89x4.89 um  37.8            ff, 60 C, 1.8 V  155.5     157.2                 57.4      59.52                 0.714        0.332      0.381          power
+====  =================================================================================================  ==============  ===============  ========  ====================  ========  ====================  ===========  =========  =============  ===========

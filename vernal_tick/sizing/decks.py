@@ -39,11 +39,11 @@ SHARED_LAST   = "buffer"
 # file, swept source, step, vectors written after the sweep value; the stage
 # transfer, the pull-up and the buffer transfer share one input and one sweep
 SWEEPS = (
-    ("transfer",    "vin_s",   TRANSFER_STEP, ("v(out_t)", "i(vdd_t)")),
-    ("pull_up",     "vin_s",   TRANSFER_STEP, ("i(vout_u)",)),
-    ("buffer",      "vin_s",   TRANSFER_STEP, ("v(out_f)", "i(vdd_f)")),
-    ("ring_node",   "vnode_r", NODE_STEP,     ("i(vnode_r)", "i(vdd_r)")),
-    ("buffer_node", "vnode_b", NODE_STEP,     ("i(vnode_b)", "i(vdd_b)")),
+    ("transfer",    SHARED_SOURCE, TRANSFER_STEP, ("v(out_t)", "i(vdd_t)")),
+    ("pull_up",     SHARED_SOURCE, TRANSFER_STEP, ("i(vout_u)",)),
+    ("buffer",      SHARED_SOURCE, TRANSFER_STEP, ("v(out_f)", "i(vdd_f)")),
+    ("ring_node",   "vnode_r",     NODE_STEP,     ("i(vnode_r)", "i(vdd_r)")),
+    ("buffer_node", "vnode_b",     NODE_STEP,     ("i(vnode_b)", "i(vdd_b)")),
 )
 
 
