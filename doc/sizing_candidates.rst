@@ -1,5 +1,7 @@
 .. written by python3 -m vernal_tick.sizing.candidates (make sizing-candidates); do not edit
 
+Table of make sizing-candidates, the run of commit e264417.
+
 The candidates gave the figures below (slowest point and worst margin over the grid).
 
 ==============  ==================================================================================================  =====  ==========  ======  =========  =========  ========

@@ -15,7 +15,7 @@ The sign-off command `signoff` is a tool that the project needs on the machine, 
 
 The package asks PyPI only for what it imports: numpy and scipy for the sizing model, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
 
-`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, prints the cost of a model point against one transient, and writes the tables of `doc/sizing.rst`. `make sizing-wiring`, after `make`, sums the parasitic capacitance on each ring node of the extracted `wake_osc` netlist into `vernal_tick/sizing/wiring.txt`, the wiring that the model reads. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about half an hour on 8 cores). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes on 7 processes).
+`make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, prints the cost of a model point against one transient, and writes the tables of `doc/sizing.rst`. `make sizing-wiring`, after `make`, sums the parasitic capacitance on each ring node of the extracted `wake_osc` netlist into `vernal_tick/sizing/wiring.txt`, the wiring that the model reads. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about 7 minutes with `VT_JOBS=8`). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes with `VT_JOBS=4` beside another run). `VT_JOBS` sets how many ngspice processes the sizing runs start at once, 4 unless set, and never more than the cores.
 
 ## 2. Cells
 
