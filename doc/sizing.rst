@@ -280,22 +280,28 @@ the lowest capacitance at 0 V. Against those decks the same comparison run
 gave the following.
 
 * At the 41 points where the earlier deck took the higher 0 V reading, the
-  frequency moves by at most 0.016 %, the total power by at most 0.13 % and
-  the swing margin by at most 0.18 % (both at tt, 0 C, 1.5 V).
-* At the other 19 points the frequency moves by up to 0.22 % and the power
-  by up to 0.71 % (sf, 60 C, 1.0 V), because the bottom capacitance of the
-  ring node is now read on the side of a falling node.
-* The stage gain moves by up to 1.5 % at 40 points, and the buffer's share
-  of the power by up to 2 % at points where it is under 0.002 nW. The gain is
-  the difference of two transfer samples 1 mV apart at gains of 60 to 100, so
-  the solver's tolerance on each sample carries into it, and sharing the
-  sweep with two other sections moves each sample within that tolerance.
+  frequency moves by at most 0.016 %, and the total power and the swing
+  margin by more than 0.1 % only at tt, 0 C, 1.5 V (0.13 % and 0.18 %).
+* At the other 19 points the frequency moves by up to 0.22 %, the power by
+  up to 0.71 % (sf, 60 C, 1.0 V) and the swing margin by up to 0.47 %
+  (sf, 27 C, 1.8 V). There the bottom capacitance of the ring node is now
+  read on the side of a falling node. At tt, 60 C, 1.0 V and sf, 60 C,
+  1.0 V the earlier tables with only the new capacitances gave the whole
+  move in frequency and power.
+* The stage gain moves by more than 0.1 % at 40 points, by up to 1.5 %. The
+  gain is the difference of two transfer samples 1 mV apart at gains of 60
+  to 100, so the solver's tolerance on each sample carries into it, and
+  sharing the sweep with two other sections moves each sample within that
+  tolerance.
+* The buffer's share of the power moves by more than 0.1 % at 26 points, by
+  up to 2.0 % where it is under 0.01 nW and by up to 0.27 % where it is over
+  0.1 nW.
 
 The grouping was to move no reading by more than 0.1 %, so the gain, the
-small buffer shares and the 19 points above miss that bound.
-``tests/test_sizing.py`` compares the committed decks of one point of the
-earlier model (``tests/cases/sizing_point_*.spice``) with the grouped run at
-tt, 27 C, 1.2 V and ff, 0 C, 1.8 V within 0.1 %. Every figure passes but the
+buffer shares and the points above miss that bound. ``tests/test_sizing.py``
+compares the committed decks of one point of the earlier model
+(``tests/cases/sizing_point_*.spice``) with the grouped run at tt, 27 C,
+1.2 V and ff, 0 C, 1.8 V within 0.1 %. Every figure passes but the
 gain at tt, 27 C, 1.2 V, which reads 0.89 % lower and is a listed miss
 (``README.md`` section 5).
 
@@ -341,8 +347,8 @@ of them.
 With the extracted wiring of section 2 the model reads the frequency 2.8 %
 low to 3.3 % high and the power 1 % to 7.4 % low, so every point is inside
 10 %. The power reads low most at 1.8 V (7.4 % at fs, 0 C, 1.8 V), as it does
-against the schematic transient (section 4). With 5 fF a node the model had read
-the frequency 18 % to 23 % high at 20 points. The stage gain magnitude is
+against the schematic transient (section 4). With 5 fF a node the model had
+read the frequency 18 % to 23 % high at 20 points. The stage gain magnitude is
 above 58 at every point, so the lock flag is clear wherever signoff runs the
 bench, and ``tests/test_extracted.py`` runs the model at those points to
 hold it there.
@@ -366,7 +372,9 @@ written out and recounting every VDD/2 rise that follows a fall of OUT under
 10 % of VDD (the same waveforms give signoff's figures at the other 20
 points), and by running the extracted netlist with Gear integration and with
 a tenth of the step, where the oscillation is gone and the frequency reads
-5.278 Hz to 5.284 Hz. No other point showed it.
+5.278 Hz to 5.284 Hz. No other point counted an extra rise, though the
+start-up and vol figures of the 0 C points moved with the change of method
+(``doc/wake_osc.rst`` section 4).
 
 The bench now integrates with Gear's method (``xschem/tran_tb.sch``, commit
 b025021), and its signoff run reads 5.283 Hz at ff, 0 C, 1.8 V. Every other
