@@ -5,10 +5,11 @@
 PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
-CELLS  := osc_a_stage long_buffer mim_tile osc_a wake_osc
+CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer mim_tile \
+          osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader
 
 .PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
-	signoff test venv clean
+	study signoff test venv clean
 
 all: signoff
 
@@ -73,6 +74,16 @@ sizing-wiring: venv
 sizing-extracted: venv
 	$(PY) -m vernal_tick.sizing.extracted --out build/sizing/extracted --doc doc/sizing_extracted.rst \
 		--source "the signoff run of commit $$(git describe --always --dirty)"
+
+# ------------------------------------------------------------------------------
+# Studies
+# ------------------------------------------------------------------------------
+
+# the Letter's comparisons on the extracted rivals, over supply; after make on
+# the same commit, whose tt figures of wake_osc the study must equal
+study: layouts venv
+	$(PY) -m vernal_tick.studies --out build/study --doc doc/studies.rst --plot doc/studies_supply.png \
+		--source "make study, $(RUN_OF)" --signoff-source "the signoff run of commit $$(git describe --always --dirty)"
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -32,6 +32,13 @@ let probe_growth = 4
 let probe_tries  = 6
 let extend_tries = 6
 
+* A ring that runs while OUT stays put gives no figures. Probing stops once
+* the buffer input (ring) has risen through its own mid-level ring_enough
+* times over the second half of a probe while OUT has risen fewer than three
+* times, because longer probes of a fast ring cost minutes and find nothing.
+let ring_enough  = 10
+let least_swing  = 0.05
+
 let estimate     = 0
 let start_rise   = 0
 let tries        = 0
@@ -80,6 +87,17 @@ while (const.estimate eq 0) and (const.tries lt probe_tries)
     meas tran rise_last when v(out)=$&half rise=$&rises td=$&low_from > /dev/null
     let const.estimate = rise_last - rise_before
     let const.start_rise = rise_one
+  end
+
+  let ring_from = ramp + 0.5 * (probe - ramp)
+  meas tran ring_low min v(xdut.ring) from=$&ring_from to=$&probe > /dev/null
+  meas tran ring_high max v(xdut.ring) from=$&ring_from to=$&probe > /dev/null
+  let ring_mid = 0.5 * (ring_low + ring_high)
+  let ring_earlier = v(xdut.ring)[0, n - 2]
+  let ring_later = v(xdut.ring)[1, n - 1]
+  let ring_rises = floor(mean((ring_earlier lt ring_mid) and (ring_later ge ring_mid) and (since ge ring_from)) * (n - 1) + 0.5)
+  if (const.estimate eq 0) and ((ring_high - ring_low) ge least_swing * supply) and (ring_rises ge ring_enough)
+    let const.tries = probe_tries
   end
   destroy all
   let probe = probe * probe_growth

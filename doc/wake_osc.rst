@@ -104,6 +104,17 @@ through VDD/2 from the moment after the ramp at which OUT is under 10 % of
 VDD, because OUT follows VDD up the ramp. The figures are taken over the
 eight periods from rise 2 to rise 10.
 
+Each probe also counts the rises of the buffer input node (``ring``) through
+its own mid-level over the probe's second half. Where the node has risen ten
+times there, with a swing of at least 5 % of VDD, while OUT has risen fewer
+than three times, probing stops and no figures are printed. A ring whose
+buffer never switches (Osc B at every supply) then costs about 10 s on its
+extracted netlist in place of about 170 s for all six probes, and the
+figures of a block whose OUT follows its ring are untouched. The first
+signoff run with this deck (on the working tree of this change) wrote every
+``wake_osc`` value of its ``values.csv``, at the 21 binding points and the
+30 mismatch samples, identical to the signoff run of commit b025021.
+
 The bench prints the figures below. Where too few edges are found, it prints
 none of them and signoff fails the rows.
 
@@ -130,7 +141,23 @@ One run on the extracted netlist at fs, 0 C, 1.0 V, the slowest point, took
 28.9 s on this machine (the deck of the signoff run of commit 4629da5, rerun
 alone with ``ngspice -b``). ``tests/test_tran_bench.py`` runs the deck's own
 measurement on synthetic waveforms. A ring that starts at once reads about
-one period, and one that starts four periods late reads five.
+one period, and one that starts four periods late reads five. A ring node
+that runs while OUT stays low ends the probing after the second probe, and
+one that moves by only 4 % of VDD does not.
+
+``benches/ring.sp``, from ``xschem/ring_tb.sch``, reads the ring itself at
+the buffer input node with the same supply ramp and load. Its probe finds
+the node's lowest and highest levels over the probe's second half and the
+period from rises through their mid-level. The counted window opens half a
+period after the probe's last rise, and its eight periods are counted
+through the mid-level of the node's levels over the run from there. It
+prints ``ring_freq_hz``, ``ring_power_nw`` (the block's total power over
+those periods), ``ring_low_v`` and ``ring_high_v``, or none of them where
+the node swings by less than 5 % of VDD or too few rises are found
+(``tests/test_ring_bench.py``). At ``wake_osc``, whose OUT follows the ring,
+it agrees with the tran bench (``doc/studies.rst`` section 1.2). Each rival
+block is read by the same two benches with the block under test swapped
+(``benches/tran_b.sp``, ``benches/ring_b.sp`` and so on).
 
 4. Figures
 ==========

@@ -16,6 +16,8 @@ from vernal_tick.primitives.wiring import CAPM_TO_METAL3, WIRE, Wiring
 from vernal_tick.sizing import design
 
 FIXTURES = pathlib.Path(__file__).parent / "fixtures"
+RINGS    = {"osc_a": "osc_a_stage", "osc_b": "osc_b_stage", "osc_noheader": "noheader_stage"}
+BLOCKS   = {"wake_osc": "osc_a", "wake_osc_b": "osc_b", "wake_osc_noheader": "osc_noheader"}
 GENERATED = (FIXTURES / "cap_mim_m3_1_w9.1_l9.1.mag").read_text()
 
 
@@ -140,6 +142,8 @@ def test_block_with_devices_refused():
 
 def test_children_built_first():
     assert build.descendants("wake_osc") == ["osc_a_stage", "mim_tile", "osc_a", "long_buffer"]
+    assert build.descendants("wake_osc_b") == ["osc_b_stage", "mim_tile", "osc_b", "long_buffer"]
+    assert build.descendants("wake_osc_noheader") == ["noheader_stage", "mim_tile", "osc_noheader", "long_buffer"]
     order = build.CELLS
     for name in build.CELLS:
         for child in build.descendants(name):
@@ -151,9 +155,10 @@ def test_block_needs_built_children(tmp_path):
         build.build_cell("osc_a", tmp_path)
 
 
-def test_ring_loads_four_nodes(cells):
-    ring = cells["osc_a"]
-    stages = [i for i in ring.instances if i.cell == "osc_a_stage"]
+@pytest.mark.parametrize("name", RINGS)
+def test_ring_loads_four_nodes(cells, name):
+    ring = cells[name]
+    stages = [i for i in ring.instances if i.cell == RINGS[name]]
     tiles = [i for i in ring.instances if i.cell == "mim_tile"]
     assert len(stages) == osc_a.STAGES and len(tiles) == osc_a.LOADED
     for k, stage in enumerate(sorted(stages, key=lambda i: i.y), start=1):
@@ -161,9 +166,10 @@ def test_ring_loads_four_nodes(cells):
         assert len(over) == (1 if k <= osc_a.LOADED else 0), f"stage {k}"
 
 
-def test_ring_nodes_reach_their_loads(cells):
+@pytest.mark.parametrize("name", RINGS)
+def test_ring_nodes_reach_their_loads(cells, name):
     """Each tile's top plate is wired on metal4 to the stage output it loads."""
-    ring = cells["osc_a"]
+    ring = cells[name]
     tiles = sorted((i for i in ring.instances if i.cell == "mim_tile"), key=lambda i: i.y)
     for k, tile in enumerate(tiles, start=1):
         top = cells["mim_tile"].footprint.top.moved(tile.x, tile.y)
@@ -171,25 +177,38 @@ def test_ring_nodes_reach_their_loads(cells):
         assert nets == {osc_a.node(k)}
 
 
-def test_ports_on_metal(cells):
-    for name, ports in (("osc_a", {"OUT", "VDD", "VSS"}), ("wake_osc", {"VDD", "VSS", "OUT"})):
-        layout = cells[name]
-        assert {label.text for label in layout.labels} == ports
-        for label in layout.labels:
-            assert any(layer == label.layer and rect == label.rect for layer, rect in layout.shapes), label
+@pytest.mark.parametrize("name", [*RINGS, *BLOCKS])
+def test_ports_on_metal(cells, name):
+    layout = cells[name]
+    assert {label.text for label in layout.labels} == {"OUT", "VDD", "VSS"}
+    for label in layout.labels:
+        assert any(layer == label.layer and rect == label.rect for layer, rect in layout.shapes), label
 
 
-def test_block_pins_at_edges(cells):
-    block = cells["wake_osc"]
+@pytest.mark.parametrize("name", BLOCKS)
+def test_block_pins_at_edges(cells, name):
+    block = cells[name]
     box = block.extent()
     pins = {label.text: label.rect for label in block.labels}
     assert pins["OUT"].y1 == box.y1
     assert pins["VDD"].y0 == box.y0 and pins["VSS"].y0 == box.y0
 
 
-def test_block_area_estimate(cells):
-    box = cells["wake_osc"].extent()
+@pytest.mark.parametrize("name", BLOCKS)
+def test_block_area_estimate(cells, name):
+    box = cells[name].extent()
     assert box.width * box.height * (0.005 ** 2) < design.AREA_LIMIT_UM2
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_rival_placed_as_wake_osc(cells, name):
+    """The rivals come from the same block code, so their instances sit where wake_osc's do."""
+    own = sorted((i.name, i.x, i.y) for i in cells["wake_osc"].instances)
+    rival = sorted((i.name, i.x, i.y) for i in cells[name].instances)
+    assert [item[0] for item in rival] == [item[0] for item in own]
+    assert {i.cell for i in cells[name].instances} == {BLOCKS[name], "long_buffer"}
+    if name != "wake_osc_noheader":
+        assert rival == own
 
 
 def test_close_jog_refused(cells, monkeypatch):

@@ -134,13 +134,13 @@ def check_mim_tile(cells):
     assert float(mim.params.get("mf", 1)) == 1
 
 
-def check_osc_a(cells):
-    cell = cells["osc_a"]
+def check_osc_a(cells, name="osc_a", stage_cell="osc_a_stage"):
+    cell = cells[name]
     assert cell.ports == ["OUT", "VDD", "VSS"]
     instances = subcircuit_instances(cell)
-    stages = [pins(cells, item) for item in instances if item.cell == "osc_a_stage"]
+    stages = [pins(cells, item) for item in instances if item.cell == stage_cell]
     loads = [pins(cells, item) for item in instances if item.cell == "mim_tile"]
-    others = [item.name for item in instances if item.cell not in ("osc_a_stage", "mim_tile")]
+    others = [item.name for item in instances if item.cell not in (stage_cell, "mim_tile")]
     assert not others, f"unexpected instances {others}"
     assert len(stages) == STAGES
     assert len(loads) == LOADED_NODES
@@ -173,12 +173,12 @@ def check_osc_a(cells):
     assert all(load["VSS"] == "VSS" for load in loads)
 
 
-def check_wake_osc(cells):
-    cell = cells["wake_osc"]
+def check_wake_osc(cells, name="wake_osc", ring_cell="osc_a"):
+    cell = cells[name]
     assert cell.ports == ["VDD", "VSS", "OUT"]
     instances = subcircuit_instances(cell)
-    assert sorted(item.cell for item in instances) == ["long_buffer", "osc_a"]
-    ring = pins(cells, next(item for item in instances if item.cell == "osc_a"))
+    assert sorted(item.cell for item in instances) == sorted(["long_buffer", ring_cell])
+    ring = pins(cells, next(item for item in instances if item.cell == ring_cell))
     buffer = pins(cells, next(item for item in instances if item.cell == "long_buffer"))
     assert ring["OUT"] == buffer["IN"], "the buffer is not fed from the ring"
     assert ring["OUT"] not in cell.ports
@@ -187,7 +187,45 @@ def check_wake_osc(cells):
         assert (part["VDD"], part["VSS"]) == ("VDD", "VSS")
 
 
-CHECKS = {"mim_tile": check_mim_tile, "osc_a": check_osc_a, "wake_osc": check_wake_osc}
+def devices(cell):
+    return {item.name: item for item in cell.instances}
+
+
+def check_stage(cells, name, starved_at, header):
+    """A stage's devices, wired for Osc A or Osc B, with or without the header, at the Osc A sizes."""
+    own = devices(cells[name])
+    reference = devices(read(NETLISTS / "osc_a_stage.spice")["osc_a_stage"])
+    assert cells[name].ports == ["IN", "OUT", "VDD", "VSS"]
+    assert sorted(own) == sorted(reference) if header else sorted(own) == sorted(set(reference) - {"XMHEAD"})
+    for device in own:
+        assert own[device].cell == reference[device].cell, device
+        assert own[device].params == reference[device].params, f"{device} is not sized as in osc_a_stage"
+
+    # terminals in the order drain, gate, source, body
+    pull_up_source = "headp" if header else "VDD"
+    assert own["XMPSW"].nets == ["OUT", "IN", pull_up_source, "VDD"]
+    if header:
+        assert own["XMHEAD"].nets == ["headp", "VSS", "VDD", "VDD"]
+    if starved_at == "output":
+        assert own["XMSTARVE"].nets == ["OUT", "VSS", "foot", "VSS"]
+        assert own["XMNSW"].nets == ["foot", "IN", "VSS", "VSS"]
+    else:
+        assert own["XMNSW"].nets == ["OUT", "IN", "foot", "VSS"], "the switching NMOS is not at the output"
+        assert own["XMSTARVE"].nets == ["foot", "VSS", "VSS", "VSS"], "the starved NMOS is not at VSS"
+
+
+CHECKS = {
+    "mim_tile":          check_mim_tile,
+    "osc_a_stage":       lambda cells: check_stage(cells, "osc_a_stage", "output", True),
+    "osc_b_stage":       lambda cells: check_stage(cells, "osc_b_stage", "vss", True),
+    "noheader_stage":    lambda cells: check_stage(cells, "noheader_stage", "output", False),
+    "osc_a":             check_osc_a,
+    "osc_b":             lambda cells: check_osc_a(cells, "osc_b", "osc_b_stage"),
+    "osc_noheader":      lambda cells: check_osc_a(cells, "osc_noheader", "noheader_stage"),
+    "wake_osc":          check_wake_osc,
+    "wake_osc_b":        lambda cells: check_wake_osc(cells, "wake_osc_b", "osc_b"),
+    "wake_osc_noheader": lambda cells: check_wake_osc(cells, "wake_osc_noheader", "osc_noheader"),
+}
 
 
 # ==============================================================================
@@ -201,7 +239,7 @@ def test_committed_netlist(name):
     CHECKS[name](read(path))
 
 
-@pytest.mark.parametrize("parent", ["osc_a", "wake_osc"])
+@pytest.mark.parametrize("parent", ["osc_a", "wake_osc", "osc_b", "wake_osc_b", "osc_noheader", "wake_osc_noheader"])
 def test_child_copies_equal_their_own_netlists(parent):
     # ngspice keeps the first definition of a repeated subckt, so a stale copy
     # inside a parent would hide the child's own netlist.
@@ -221,6 +259,8 @@ def test_child_copies_equal_their_own_netlists(parent):
     ("netlist_osc_a_ideal_cap.spice",         "osc_a",    "not subcircuits"),
     ("netlist_mim_tile_plates_swapped.spice", "mim_tile", "top plate first"),
     ("netlist_wake_osc_buffer_open.spice",    "wake_osc", "not fed from the ring"),
+    ("netlist_osc_b_stage_starved_at_output.spice", "osc_b_stage", "not at the output"),
+    ("netlist_noheader_stage_resized.spice",  "noheader_stage", "not sized as in osc_a_stage"),
 ])
 def test_faulty_netlist_is_refused(case, cell, message):
     with pytest.raises((AssertionError, ValueError), match=message):

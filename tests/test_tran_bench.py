@@ -3,146 +3,26 @@
 # ==============================================================================
 
 import os
-import pathlib
-import re
 import shutil
 import subprocess
 
 import pytest
 
-ROOT        = pathlib.Path(__file__).resolve().parents[1]
-DECK        = ROOT / "benches" / "tran.sp"
-DUT_LINE    = re.compile(r"(?m)^xdut VDD 0 OUT wake_osc[ \t]*\n")
-END_LINE    = re.compile(r"(?m)^\.end[ \t]*\n?\Z")
-FIGURES     = ("freq_hz", "power_nw", "vol_pct", "voh_pct", "duty_pct", "start_periods")
-# the lines that signoff reads as figures
-VALUE_LINE  = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)")
-NO_FIGURES  = "tran bench: too few edges on OUT"
+import synthetic
+from synthetic import DEFAULT_VDD, PERIOD_S, ROOT, expected_power_nw, shape
 
-RAMP_S      = 100e-6
-PERIOD_S    = 1e-3
-EDGE_S      = 1e-6
-DEFAULT_VDD = 1.2
-DRAW_A      = 1e-9
-
-# signoff's ngspice start-up file, less its source path
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+DECK       = "tran.sp"
+FIGURES    = ("freq_hz", "power_nw", "vol_pct", "voh_pct", "duty_pct", "start_periods")
+NO_FIGURES = "tran bench: too few edges on OUT"
+RIVALS     = {"b": "wake_osc_b", "noheader": "wake_osc_noheader"}
 
 
-# ------------------------------------------------------------------------------
-# Synthetic circuit
-# ------------------------------------------------------------------------------
-
-def shape(periods, duty=0.5, delay=0.0, low=0.0, high=1.0, start=None, end_low=False, period=PERIOD_S):
-    """OUT over VDD as PWL points, with each edge EDGE_S wide and centred on its crossing.
-
-    OUT sits at start (high unless given) up the ramp and until the first period
-    begins, delay after the ramp. A period that begins high falls at duty of it.
-    """
-    start = high if start is None else start
-    points = [(0.0, start)]
-    begin = RAMP_S + delay
-
-    def edge(centre, before, after):
-        points.extend([(centre - EDGE_S / 2, before), (centre + EDGE_S / 2, after)])
-
-    if start == high:
-        for k in range(periods):
-            edge(begin + (k + duty) * period, high, low)
-            edge(begin + (k + 1) * period, low, high)
-        if end_low:
-            edge(begin + (periods + duty) * period, high, low)
-    else:
-        for k in range(periods):
-            edge(begin + (k + 1 - duty) * period, low, high)
-            edge(begin + (k + 1) * period, high, low)
-    return points
+def figures(tmp_path, points, vdd=None, ring=None):
+    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring)
 
 
-def circuit(points):
-    """OUT driven to VDD times the shape, and 1 nA plus 1 nA times the shape drawn from VDD.
-
-    An ideal source drives OUT, so the 10 fF load draws nothing from VDD.
-    """
-    pairs = [f"{time:.12g} {level:g}" for time, level in points]
-    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
-    return "\n".join([
-        "vshape shape 0 pwl(" + rows[0],
-        *("+ " + row for row in rows[1:]),
-        "+ )",
-        "bout OUT 0 v = v(VDD) * v(shape)",
-        f"bdraw VDD 0 i = {DRAW_A:g} * (1 + v(shape))",
-    ]) + "\n"
-
-
-def expected_power_nw(vdd, duty, low=0.0, high=1.0):
-    mean_shape = low + (high - low) * duty
-    return vdd * DRAW_A * (1 + mean_shape) * 1e9
-
-
-# ------------------------------------------------------------------------------
-# Runs of the committed deck
-# ------------------------------------------------------------------------------
-
-def bench_deck(points, vdd=None):
-    """The committed deck with the synthetic circuit in place of the block, and vdd appended as signoff does."""
-    text = DECK.read_text()
-    text, count = DUT_LINE.subn(lambda match: circuit(points), text)
-    assert count == 1, f"{DECK} must hold exactly one 'xdut VDD 0 OUT wake_osc' line"
-    text, count = END_LINE.subn("", text)
-    assert count == 1, f"{DECK} must end with .end"
-    if vdd is not None:
-        text += f".param vdd={vdd}\n"
-    return text + ".end\n"
-
-
-def run(tmp_path, points, vdd=None):
-    """ngspice's output, after checking that nothing in it would void the run in signoff."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the tran bench cannot be checked")
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    (tmp_path / "tran.sp").write_text(bench_deck(points, vdd))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")
-    done = subprocess.run([ngspice, "-b", "tran.sp"], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True, timeout=300)
-    output = done.stdout + done.stderr
-    (tmp_path / "tran.log").write_text(output)
-    assert done.returncode == 0, output[-2000:]
-    for line in output.splitlines():
-        assert not re.match(r"\s*(Error|ERROR|Fatal)\b|.*failed!|.*no such vector", line), line
-    return output
-
-
-def printed(output):
-    """{name: [values]} of every line that signoff would read as a figure."""
-    found = {}
-    for line in output.splitlines():
-        match = VALUE_LINE.match(line)
-        if match:
-            found.setdefault(match[1].lower(), []).append(match[2])
-    return found
-
-
-def figures(tmp_path, points, vdd=None):
-    values = printed(run(tmp_path, points, vdd))
-    assert sorted(values) == sorted(FIGURES), f"printed {sorted(values)}"
-    for name in FIGURES:
-        assert len(values[name]) == 1, f"{name} printed {len(values[name])} times"
-    return {name: float(values[name][0]) for name in FIGURES}
-
-
-def assert_no_figures(tmp_path, points):
-    output = run(tmp_path, points)
-    values = printed(output)
-    assert not set(values) & set(FIGURES), f"printed {sorted(values)}"
-    assert NO_FIGURES in output
+def assert_no_figures(tmp_path, points, ring=None):
+    return synthetic.assert_no_figures(tmp_path, DECK, FIGURES, NO_FIGURES, points, ring)
 
 
 # ------------------------------------------------------------------------------
@@ -208,6 +88,18 @@ def test_no_figures_with_too_few_rises(tmp_path):
     assert_no_figures(tmp_path, shape(5))
 
 
+def test_probing_stops_when_the_ring_runs_and_out_stays_low(tmp_path):
+    # ten ring rises over the second half of the 40 ms probe end the probing
+    output = assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(400, start=0.0))
+    assert output.count("No. of Data Rows") == 2
+
+
+def test_probing_goes_on_when_the_ring_swings_under_five_percent(tmp_path):
+    # a ring node that moves by 4 % of VDD is taken as stopped, so all six probes run
+    output = assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(2000, start=0.5, low=0.48, high=0.52))
+    assert output.count("No. of Data Rows") == 6
+
+
 # ------------------------------------------------------------------------------
 # Supply from a later .param
 # ------------------------------------------------------------------------------
@@ -228,13 +120,29 @@ def test_later_vdd_param_wins(tmp_path):
 # Committed deck
 # ------------------------------------------------------------------------------
 
-def test_deck_matches_schematic(tmp_path):
+def test_decks_match_schematics(tmp_path):
     for tool in ("xschem", "bash"):
         if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so benches/tran.sp cannot be compared with its schematic")
+            pytest.fail(f"{tool} is not on PATH, so the benches cannot be compared with their schematics")
     if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set, so xschem cannot write the deck")
+        pytest.fail("PDK_ROOT is not set, so xschem cannot write the decks")
     done = subprocess.run(["bash", str(ROOT / "xschem" / "bench.sh"), str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert (tmp_path / "tran.sp").read_text() == DECK.read_text(), "benches/tran.sp is stale: run xschem/bench.sh"
+    written = sorted(path.name for path in tmp_path.glob("*.sp"))
+    committed = sorted(path.name for path in synthetic.BENCHES.glob("*.sp"))
+    assert written == committed
+    for name in written:
+        assert (tmp_path / name).read_text() == (synthetic.BENCHES / name).read_text(), \
+            f"benches/{name} is stale: run xschem/bench.sh"
+
+
+@pytest.mark.parametrize("bench", ["tran", "ring"])
+@pytest.mark.parametrize("suffix", RIVALS)
+def test_rival_deck_differs_only_in_block(bench, suffix):
+    own = (synthetic.BENCHES / f"{bench}.sp").read_text().splitlines()
+    rival = (synthetic.BENCHES / f"{bench}_{suffix}.sp").read_text().splitlines()
+    assert len(own) == len(rival)
+    changed = [(mine, theirs) for mine, theirs in zip(own[1:], rival[1:]) if mine != theirs]
+    assert changed == [("xdut VDD 0 OUT wake_osc", f"xdut VDD 0 OUT {RIVALS[suffix]}")]
+    assert rival[0].startswith(f"** {bench} bench of {RIVALS[suffix]}, written by xschem")

@@ -11,7 +11,8 @@ import sys
 from vernal_tick import magic
 
 # children before the blocks that place them
-CELLS = ["osc_a_stage", "long_buffer", "mim_tile", "osc_a", "wake_osc"]
+CELLS = ["osc_a_stage", "osc_b_stage", "noheader_stage", "long_buffer", "mim_tile",
+         "osc_a", "osc_b", "osc_noheader", "wake_osc", "wake_osc_b", "wake_osc_noheader"]
 
 
 def module(name):

@@ -4,7 +4,13 @@
 # ==============================================================================
 set -euo pipefail
 
-benches=(tran)
+benches=(tran ring)
+
+# rival tops, each measured by the same testbenches with the block swapped
+declare -A rivals=(
+    [b]=wake_osc_b
+    [noheader]=wake_osc_noheader
+)
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 cd "$root"
@@ -65,4 +71,17 @@ for bench in "${benches[@]}"; do
     fi
 
     echo "bench.sh: wrote $out"
+
+    for suffix in "${!rivals[@]}"; do
+        rival=${rivals[$suffix]}
+        swapped="$folder/${bench}_$suffix.sp"
+        sed -e "1s|.*|** $bench bench of $rival, written by xschem from $schematic via xschem/bench.sh, block under test swapped|" \
+            -e "s|^xdut VDD 0 OUT wake_osc[[:space:]]*\$|xdut VDD 0 OUT $rival|" \
+            "$out" > "$swapped"
+        if [[ $(grep -Ec "^xdut VDD 0 OUT $rival\$" "$swapped") != 1 ]]; then
+            echo "bench.sh: $swapped lacks the one line 'xdut VDD 0 OUT $rival'" >&2
+            exit 1
+        fi
+        echo "bench.sh: wrote $swapped"
+    done
 done

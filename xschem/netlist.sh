@@ -4,13 +4,20 @@
 # ==============================================================================
 set -euo pipefail
 
-cells=(osc_a_stage long_buffer mim_tile osc_a wake_osc)
+cells=(osc_a_stage osc_b_stage noheader_stage long_buffer mim_tile
+       osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader)
 declare -A ports=(
     [osc_a_stage]="IN OUT VDD VSS"
+    [osc_b_stage]="IN OUT VDD VSS"
+    [noheader_stage]="IN OUT VDD VSS"
     [long_buffer]="IN OUT VDD VSS"
     [mim_tile]="TOP VSS"
     [osc_a]="OUT VDD VSS"
+    [osc_b]="OUT VDD VSS"
+    [osc_noheader]="OUT VDD VSS"
     [wake_osc]="VDD VSS OUT"
+    [wake_osc_b]="VDD VSS OUT"
+    [wake_osc_noheader]="VDD VSS OUT"
 )
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

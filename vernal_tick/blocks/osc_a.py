@@ -29,9 +29,16 @@ def node(k):
 
 
 def layout(children):
-    """Stages stacked from the south, each of the first four under the MIM tile that loads its output."""
-    stage, tile = children["osc_a_stage"], children["mim_tile"]
-    ring = Layout(NAME)
+    return ring_layout(NAME, CHILDREN[0], children)
+
+
+def ring_layout(name, stage_name, children):
+    """Stages stacked from the south, each of the first four under the MIM tile that loads its output.
+
+    Every ring of the library is drawn here, with its own stage cell.
+    """
+    stage, tile = children[stage_name], children["mim_tile"]
+    ring = Layout(name)
     wires, fixed, caps = Wiring(), [], []
 
     extent = stage.extent()

@@ -19,9 +19,16 @@ PIN_MARGIN = units(0.60)
 
 
 def layout(children):
-    """The buffer above the ring, joined by metal4 jogs, with VDD, VSS and OUT brought to the block's edges."""
-    ring, buffer = children["osc_a"], children["long_buffer"]
-    block = Layout(NAME)
+    return block_layout(NAME, CHILDREN[0], children)
+
+
+def block_layout(name, ring_name, children):
+    """The buffer above the ring, joined by metal4 jogs, with VDD, VSS and OUT brought to the block's edges.
+
+    Every ring with the long buffer is drawn here, with its own ring cell.
+    """
+    ring, buffer = children[ring_name], children["long_buffer"]
+    block = Layout(name)
     wires, fixed = Wiring(), []
 
     ring_at = placement.place(block, ring, "xring", 0, 0)

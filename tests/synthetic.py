@@ -1,0 +1,152 @@
+# ==============================================================================
+# synthetic.py  committed bench decks run on synthetic waveforms
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT        = pathlib.Path(__file__).resolve().parents[1]
+BENCHES     = ROOT / "benches"
+DUT_LINE    = re.compile(r"(?m)^xdut VDD 0 OUT wake_osc[ \t]*\n")
+END_LINE    = re.compile(r"(?m)^\.end[ \t]*\n?\Z")
+# the lines that signoff reads as figures
+VALUE_LINE  = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+RAMP_S      = 100e-6
+PERIOD_S    = 1e-3
+EDGE_S      = 1e-6
+DEFAULT_VDD = 1.2
+DRAW_A      = 1e-9
+
+# signoff's ngspice start-up file, less its source path
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+# ------------------------------------------------------------------------------
+# Synthetic block
+# ------------------------------------------------------------------------------
+
+def shape(periods, duty=0.5, delay=0.0, low=0.0, high=1.0, start=None, end_low=False, period=PERIOD_S):
+    """A node over VDD as PWL points, with each edge EDGE_S wide and centred on its crossing.
+
+    The node sits at start (high unless given) up the ramp and until the first
+    period begins, delay after the ramp. A period that begins high falls at
+    duty of it.
+    """
+    start = high if start is None else start
+    points = [(0.0, start)]
+    begin = RAMP_S + delay
+
+    def edge(centre, before, after):
+        points.extend([(centre - EDGE_S / 2, before), (centre + EDGE_S / 2, after)])
+
+    if start == high:
+        for k in range(periods):
+            edge(begin + (k + duty) * period, high, low)
+            edge(begin + (k + 1) * period, low, high)
+        if end_low:
+            edge(begin + (periods + duty) * period, high, low)
+    else:
+        for k in range(periods):
+            edge(begin + (k + 1 - duty) * period, low, high)
+            edge(begin + (k + 1) * period, high, low)
+    return points
+
+
+def pwl(name, points):
+    pairs = [f"{time:.12g} {level:g}" for time, level in points]
+    rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return [f"{name} pwl(" + rows[0], *("+ " + row for row in rows[1:]), "+ )"]
+
+
+def circuit(points, ring=None):
+    """A block with OUT at VDD times the shape, a ring node, and 1 nA plus 1 nA times OUT's shape drawn from VDD.
+
+    The ring node (the buffer input) is VDD times one less OUT's shape, or
+    VDD times its own shape where ring points are given. Ideal sources drive
+    both, so the 10 fF load draws nothing from VDD.
+    """
+    lines = [".subckt synthetic VDD VSS OUT", *pwl("vshape shape VSS", points),
+             "bout OUT VSS v = v(VDD) * v(shape)", f"bdraw VDD VSS i = {DRAW_A:g} * (1 + v(shape))"]
+    if ring is None:
+        lines.append("bring ring VSS v = v(VDD) * (1 - v(shape))")
+    else:
+        lines += [*pwl("vringshape ringshape VSS", ring), "bring ring VSS v = v(VDD) * v(ringshape)"]
+    lines += [".ends", "xdut VDD 0 OUT synthetic"]
+    return "\n".join(lines) + "\n"
+
+
+def expected_power_nw(vdd, duty, low=0.0, high=1.0):
+    mean_shape = low + (high - low) * duty
+    return vdd * DRAW_A * (1 + mean_shape) * 1e9
+
+
+# ------------------------------------------------------------------------------
+# Runs of a committed deck
+# ------------------------------------------------------------------------------
+
+def bench_deck(deck, points, vdd=None, ring=None):
+    """The committed deck with the synthetic block in place of wake_osc, and vdd appended as signoff does."""
+    text = (BENCHES / deck).read_text()
+    text, count = DUT_LINE.subn(lambda match: circuit(points, ring), text)
+    assert count == 1, f"{deck} must hold exactly one 'xdut VDD 0 OUT wake_osc' line"
+    text, count = END_LINE.subn("", text)
+    assert count == 1, f"{deck} must end with .end"
+    if vdd is not None:
+        text += f".param vdd={vdd}\n"
+    return text + ".end\n"
+
+
+def run(tmp_path, deck, points, vdd=None, ring=None):
+    """ngspice's output, after checking that nothing in it would void the run in signoff."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH, so the bench cannot be checked")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / deck).write_text(bench_deck(deck, points, vdd, ring))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")
+    done = subprocess.run([ngspice, "-b", deck], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    (tmp_path / "bench.log").write_text(output)
+    assert done.returncode == 0, output[-2000:]
+    for line in output.splitlines():
+        assert not re.match(r"\s*(Error|ERROR|Fatal)\b|.*failed!|.*no such vector", line), line
+    return output
+
+
+def printed(output):
+    """{name: [values]} of every line that signoff would read as a figure."""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            found.setdefault(match[1].lower(), []).append(match[2])
+    return found
+
+
+def figures(tmp_path, deck, names, points, vdd=None, ring=None):
+    values = printed(run(tmp_path, deck, points, vdd, ring))
+    assert sorted(values) == sorted(names), f"printed {sorted(values)}"
+    for name in names:
+        assert len(values[name]) == 1, f"{name} printed {len(values[name])} times"
+    return {name: float(values[name][0]) for name in names}
+
+
+def assert_no_figures(tmp_path, deck, names, line, points, ring=None):
+    output = run(tmp_path, deck, points, ring=ring)
+    values = printed(output)
+    assert not set(values) & set(names), f"printed {sorted(values)}"
+    assert line in output
+    return output

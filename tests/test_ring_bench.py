@@ -1,0 +1,73 @@
+# ==============================================================================
+# test_ring_bench.py  ring bench measurement on synthetic ring waveforms
+# ==============================================================================
+
+import pytest
+
+import synthetic
+from synthetic import DEFAULT_VDD, PERIOD_S, expected_power_nw, shape
+
+DECK       = "ring.sp"
+FIGURES    = ("ring_freq_hz", "ring_power_nw", "ring_low_v", "ring_high_v")
+NO_FIGURES = "ring bench: the buffer input node did not oscillate"
+
+
+def figures(tmp_path, points, vdd=None, ring=None):
+    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring)
+
+
+def assert_no_figures(tmp_path, points, ring=None):
+    return synthetic.assert_no_figures(tmp_path, DECK, FIGURES, NO_FIGURES, points, ring)
+
+
+# ------------------------------------------------------------------------------
+# Frequency, power and levels
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("period", [PERIOD_S, 1.37e-3])
+def test_frequency(tmp_path, period):
+    measured = figures(tmp_path, shape(60, period=period))
+    assert measured["ring_freq_hz"] == pytest.approx(1 / period, rel=0.005)
+
+
+def test_power_over_whole_ring_periods(tmp_path):
+    # 1 nA plus 1 nA while OUT is high, and OUT is high for 30 % of each period
+    measured = figures(tmp_path, shape(60, duty=0.3))
+    assert measured["ring_power_nw"] == pytest.approx(expected_power_nw(DEFAULT_VDD, 0.3), rel=0.005)
+
+
+def test_full_swing_levels(tmp_path):
+    measured = figures(tmp_path, shape(60))
+    assert measured["ring_low_v"] == pytest.approx(0.0, abs=1e-3)
+    assert measured["ring_high_v"] == pytest.approx(DEFAULT_VDD, abs=1e-3)
+
+
+def test_counts_at_its_own_mid_level(tmp_path):
+    # the node never reaches VDD/2, so only a count at its own mid-level finds the periods
+    ring = shape(60, low=0.65, high=0.95, period=1.37e-3)
+    measured = figures(tmp_path, shape(0, start=0.0), ring=ring)
+    assert measured["ring_freq_hz"] == pytest.approx(1 / 1.37e-3, rel=0.005)
+    assert measured["ring_low_v"] == pytest.approx(0.65 * DEFAULT_VDD, abs=1e-3)
+    assert measured["ring_high_v"] == pytest.approx(0.95 * DEFAULT_VDD, abs=1e-3)
+
+
+def test_later_vdd_param_wins(tmp_path):
+    measured = figures(tmp_path, shape(60, duty=0.3), vdd=1.8)
+    assert measured["ring_high_v"] == pytest.approx(1.8, abs=1e-3)
+    assert measured["ring_power_nw"] == pytest.approx(expected_power_nw(1.8, 0.3), rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# A ring that does not run
+# ------------------------------------------------------------------------------
+
+def test_no_figures_when_the_node_never_crosses(tmp_path):
+    assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(0, start=0.7, high=0.7))
+
+
+def test_no_figures_when_the_node_swings_under_five_percent(tmp_path):
+    assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(2000, start=0.52, low=0.48, high=0.52))
+
+
+def test_no_figures_when_the_ring_stops(tmp_path):
+    assert_no_figures(tmp_path, shape(5))

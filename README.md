@@ -13,9 +13,11 @@ Two commands set up and run everything on a fresh machine, from the repository r
 
 The sign-off command `signoff` is a tool that the project needs on the machine, beside Magic, Netgen, KLayout, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of what is unmet or not built yet. `.ci/run` runs `make test` and prints that list.
 
-The package asks PyPI only for what it imports: numpy and scipy for the sizing model, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
+The package asks PyPI only for what it imports: numpy and scipy for the sizing model, matplotlib for the plot of the studies, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
 
 `make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, prints the cost of a model point against one transient, and writes the tables of `doc/sizing.rst`. `make sizing-wiring`, after `make`, sums the parasitic capacitance on each ring node of the extracted `wake_osc` netlist into `vernal_tick/sizing/wiring.txt`, the wiring that the model reads. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about 7 minutes with `VT_JOBS=8`). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes with `VT_JOBS=4` beside another run). `VT_JOBS` sets how many ngspice processes the sizing runs start at once, 4 unless set, and never more than the cores.
+
+`make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b` and `wake_osc_noheader` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. `VT_JOBS` sets how many calls run at once.
 
 ## 2. Cells
 
@@ -28,8 +30,14 @@ Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xs
 | `mim_tile` | one `cap_mim_m3_1` of 9.1 x 9.1 um, bottom plate on VSS |
 | `osc_a` | five `osc_a_stage` cells in a ring, with a `mim_tile` over each of the first four stages loading its output |
 | `wake_osc` | `osc_a` with `long_buffer` above it |
+| `osc_b_stage` | the `osc_a_stage` devices with the starved NMOS between the switching NMOS and VSS (Osc B) |
+| `noheader_stage` | the `osc_a_stage` devices without the always-on PMOS, the switching PMOS's source at VDD |
+| `osc_b`, `osc_noheader` | the `osc_a` ring and loads around `osc_b_stage` or `noheader_stage` |
+| `wake_osc_b`, `wake_osc_noheader` | the rivals of `wake_osc`: `osc_b` or `osc_noheader` with `long_buffer`, placed as in `wake_osc` |
 
-The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well, in each cell. The tile has TOP and VSS on metal4. The blocks place the built cells as subcells and wire them on metal3 and metal4. `osc_a` has the ports OUT, VDD and VSS, and `wake_osc` has VDD, VSS and OUT, labelled on metal3 at its edges. `doc/wake_osc.rst` describes the block and its figures.
+The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well, in each cell. The tile has TOP and VSS on metal4. The blocks place the built cells as subcells and wire them on metal3 and metal4. `osc_a` has the ports OUT, VDD and VSS, and `wake_osc` has VDD, VSS and OUT, labelled on metal3 at its edges. `doc/wake_osc.rst` describes the block and its figures. The rivals are drawn by the same block code (`osc_a.ring_layout`, `wake_osc.block_layout`) and judged by drc, lvs and pex on every run. The specification binds `wake_osc` alone, so the rivals carry stretch rows that print their figures and gate nothing.
+
+The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`).
 
 ## 3. Primitives
 
@@ -61,6 +69,16 @@ The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 | `trade.py` | the trade over starved fingers and buffer length, with loads by the load rule, and the review's failing cases |
 | `wiring.py`, `wiring.txt` | the ring node wiring summed from the extracted netlist, and the committed table that the model reads |
 
+The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
+
+| Module | Contents |
+|--------|----------|
+| `values.py` | strict reading of the `values.csv` and run logs that `signoff sim` leaves |
+| `sweep.py` | the designs, their benches and rows, and one `signoff sim` call a supply |
+| `figures.py` | swing status, energy per cycle, savings and the picked extremes |
+| `header.py` | the schematic sweep of the header width |
+| `document.py`, `plot.py` | the tables and text of `doc/studies.rst`, and its plot |
+
 ## 4. Layout
 
 | Folder | Contents |
@@ -71,7 +89,7 @@ The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 | `benches/` | ngspice decks that signoff runs, written from xschem testbenches |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest suite, with own inputs in `cases/` and files from elsewhere in `fixtures/` |
-| `doc/` | design review table, sizing model and its figures |
+| `doc/` | design review table, block datasheet, sizing model, studies and their figures |
 
 ## 5. Listed misses
 
