@@ -288,7 +288,7 @@ def test_benches_agree_on_osc_a():
 def test_benches_that_disagree_fail(freq, power):
     found = readings_of()
     found[OSC_A.cell, 1.2].ring.update(freq=freq, power=power)
-    with pytest.raises(StudyError, match="outside 2%"):
+    with pytest.raises(StudyError, match="outside 2 %"):
         document.bench_agreement(found, (1.0, 1.2))
 
 
@@ -427,7 +427,7 @@ def test_study_equal_to_signoff(tmp_path):
 
 @pytest.mark.parametrize("freq, power", [(20.41, 0.1), (19.59, 0.1), (20.0, 0.1021), (20.0, 0.0979)])
 def test_study_past_two_percent_of_signoff_fails(tmp_path, freq, power):
-    with pytest.raises(StudyError, match="outside 2%"):
+    with pytest.raises(StudyError, match="outside 2 %"):
         study.against_signoff(typical(freq, power), signoff_values(tmp_path))
 
 
@@ -487,3 +487,9 @@ def test_percent_has_no_negative_zero(value, text):
 ])
 def test_supplies_in_words(supplies, text):
     assert document.listing(supplies, sweep.SUPPLIES) == text
+
+
+@pytest.mark.parametrize("value, text", [(20.0, "20"), (0.5, "0.5"), (300.0, ""), (0.07, "")])
+def test_plot_labels_two_and_five_of_a_decade(value, text):
+    from vernal_tick.studies import plot
+    assert plot.minor_label(value, None) == text

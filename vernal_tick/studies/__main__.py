@@ -28,7 +28,7 @@ def against_signoff(readings, path):
             raise StudyError(f"{path} holds no {row} at {TYPICAL.where}")
         if not figures.within(study[name], rows[row], AGREEMENT):
             raise StudyError(f"study {name} {study[name]:.6g} against signoff {row} {rows[row]:.6g}, "
-                             f"outside {AGREEMENT:.0%}")
+                             f"outside {AGREEMENT * 100:g} %")
         found.append(f"{row} {rows[row]:.4g} against {study[name]:.4g}")
     return found
 
@@ -68,7 +68,7 @@ def main(argv=None):
     if args.doc:
         plot_path = args.plot or args.doc.with_suffix(".png")
         plot.write(plot_path, readings, sweep.SUPPLIES)
-        checked = (f"The study's ``wake_osc`` figures at tt, 27 C, 1.2 V lie within {AGREEMENT:.0%} of "
+        checked = (f"The study's ``wake_osc`` figures at tt, 27 C, 1.2 V lie within {AGREEMENT * 100:g} % of "
                    f"{args.signoff_source} ({'; '.join(agreement)}).")
         source = f"{args.source}, one signoff sim call a supply"
         document.write(args.doc, readings, sweep.SUPPLIES, source, plot_path.name, swept,

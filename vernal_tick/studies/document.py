@@ -2,13 +2,18 @@
 # document.py  tables and text of doc/studies.rst
 # ==============================================================================
 
+import textwrap
+
 from vernal_tick.sizing.grid import rst_table
 from vernal_tick.studies import figures, header
 from vernal_tick.studies.figures import NO_FULL_SWING, NO_OSCILLATION
 from vernal_tick.studies.sweep import NOHEADER, OSC_A, OSC_B
 from vernal_tick.studies.values import StudyError
 
-LETTER = "Starved picowatt oscillator for remote sensor wake-up timer"
+LETTER = "The Letter"
+TITLE  = ("*Starved picowatt oscillator for remote sensor wake-up timer* (J.A. Kitchener and B.J. Phillips, "
+          "Electronics Letters, 2012)")
+WIDTH  = 78
 
 # Osc A's ring and tran benches read the same ring, so they must agree this closely
 BENCH_AGREEMENT = 0.02
@@ -16,6 +21,14 @@ BENCH_AGREEMENT = 0.02
 # a header whose removal changes frequency and power by less than this gets the width sweep
 SWEEP_BELOW_PCT = 2.0
 LETTER_SAVING_PCT = 20.0
+
+
+def table(title, header, rows):
+    return rst_table(fill(title), header, rows)
+
+
+def fill(text):
+    return textwrap.fill(text, WIDTH, break_long_words=False, break_on_hyphens=False)
 
 
 def number(value):
@@ -83,7 +96,7 @@ def bench_agreement(readings, supplies):
             ring, out = reading.ring[name], reading.out[name]
             if not figures.within(ring, out, BENCH_AGREEMENT):
                 raise StudyError(f"Osc A at {volts(vdd)}: ring bench {name} {ring:.6g} against tran bench "
-                                 f"{out:.6g}, outside {BENCH_AGREEMENT:.0%}")
+                                 f"{out:.6g}, outside {BENCH_AGREEMENT * 100:g} %")
             worst.append(((name, vdd), abs(figures.difference_pct(ring, out))))
     return figures.extreme(worst)
 
@@ -102,16 +115,16 @@ def ring_ratios(readings, supplies):
 
 def section_osc_b(readings, supplies, source):
     lines = ["1. Osc A against Osc B", "----------------------", "",
-             "Osc B is the Osc A ring with the starved NMOS of every stage moved to the VSS side of the switching "
+             fill("Osc B is the Osc A ring with the starved NMOS of every stage moved to the VSS side of the switching "
              "NMOS, with the same devices, MIM loads and long buffer (``wake_osc_b``). When the switching NMOS "
              "turns on, the output shares its charge with the foot node, which carries the starved device's drain, "
              "so each fall starts with a step. Both blocks were run at tt, 27 C, from 1.0 V to 1.8 V on their "
-             f"extracted netlists, {source}.", ""]
+             f"extracted netlists, {source}."), ""]
 
     rows = [[volts(vdd)] + out_cells(readings[OSC_A.cell, vdd]) + out_cells(readings[OSC_B.cell, vdd])
             for vdd in supplies]
     lines += ["1.1 Figures at OUT", "~~~~~~~~~~~~~~~~~~", ""]
-    lines += rst_table("The table below gives the tran bench's frequency, total power and energy per cycle at OUT "
+    lines += table("The table below gives the tran bench's frequency, total power and energy per cycle at OUT "
                        "(Hz, nW, pJ). A step where OUT does not swing from under 10 % to over 90 % of VDD is marked "
                        f"{NO_FULL_SWING}, and one where neither OUT nor the ring node runs is marked {NO_OSCILLATION}.",
                        ["VDD", "Osc A Hz", "Osc A nW", "Osc A pJ", "Osc B Hz", "Osc B nW", "Osc B pJ"], rows)
@@ -119,16 +132,16 @@ def section_osc_b(readings, supplies, source):
     rows = [[volts(vdd)] + ring_cells(readings[OSC_A.cell, vdd]) + ring_cells(readings[OSC_B.cell, vdd])
             for vdd in supplies]
     lines += ["1.2 Figures at the ring", "~~~~~~~~~~~~~~~~~~~~~~~", ""]
-    lines += rst_table("The ring bench reads each ring at the buffer input node (``ring``) in the table below: "
+    lines += table("The ring bench reads each ring at the buffer input node (``ring``) in the table below: "
                        "its frequency counted at the node's own mid-level, the block's total power over those "
                        "periods, "
                        "the energy per cycle, and the node's lowest and highest levels (Hz, nW, pJ, V).",
                        ["VDD", "A Hz", "A nW", "A pJ", "A low", "A high",
                         "B Hz", "B nW", "B pJ", "B low", "B high"], rows)
     (name, vdd), worst = bench_agreement(readings, supplies)
-    lines += ["Osc A's OUT follows its ring, so its two benches read the same periods over different windows. "
+    lines += [fill("Osc A's OUT follows its ring, so its two benches read the same periods over different windows. "
               f"Their frequency and power agree within {worst:.3f} % at every supply (the largest difference in "
-              f"{'frequency' if name == 'freq' else 'power'} at {volts(vdd)}).", ""]
+              f"{'frequency' if name == 'freq' else 'power'} at {volts(vdd)})."), ""]
 
     swing = {design.cell: [vdd for vdd in supplies if figures.full_swing(readings[design.cell, vdd])]
              for design in (OSC_A, OSC_B)}
@@ -170,7 +183,7 @@ def section_osc_b(readings, supplies, source):
     else:
         text.append("No supply gives full swing with both blocks, so the Letter's saving for Osc B cannot be "
                     "read at OUT in this kit.")
-    lines += [" ".join(text), ""]
+    lines += [fill(" ".join(text)), ""]
     return lines
 
 
@@ -207,9 +220,9 @@ def sweep_cells(found, width, vdd):
 
 def section_header(readings, supplies, source, swept=None, sweep_source=""):
     lines = ["2. With and without the wide PMOS", "---------------------------------", "",
-             "The header-less rival drops the always-on 2/0.15 um PMOS from every stage and puts the switching "
+             fill("The header-less rival drops the always-on 2/0.15 um PMOS from every stage and puts the switching "
              "PMOS's source at VDD, with every other size unchanged (``wake_osc_noheader``). Both blocks were run "
-             f"at tt, 27 C, from 1.0 V to 1.8 V on their extracted netlists, {source}.", ""]
+             f"at tt, 27 C, from 1.0 V to 1.8 V on their extracted netlists, {source}."), ""]
     rows = []
     pairs = {vdd: (freq, saving) for vdd, freq, saving in header_pairs(readings, supplies)}
     for vdd in supplies:
@@ -217,7 +230,7 @@ def section_header(readings, supplies, source, swept=None, sweep_source=""):
         cells += [percent(pairs[vdd][0]), percent(pairs[vdd][1])] if vdd in pairs else ["", ""]
         rows.append([volts(vdd)] + cells)
     lines += ["2.1 Figures at OUT", "~~~~~~~~~~~~~~~~~~", ""]
-    lines += rst_table("The table below sets ``wake_osc`` beside the header-less rival (Hz, nW), with the frequency "
+    lines += table("The table below sets ``wake_osc`` beside the header-less rival (Hz, nW), with the frequency "
                        "difference and the power saved by the header in percent of the rival's power.",
                        ["VDD", "with Hz", "with nW", "without Hz", "without nW", "freq diff %", "saving %"], rows)
 
@@ -232,20 +245,20 @@ def section_header(readings, supplies, source, swept=None, sweep_source=""):
                     + ("reproduced." if best[1] >= LETTER_SAVING_PCT else "not reproduced by this pair."))
     else:
         text.append("No supply gave full swing with both blocks, so no saving was read.")
-    lines += ["2.2 Comparison with the Letter", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "", " ".join(text), ""]
+    lines += ["2.2 Comparison with the Letter", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "", fill(" ".join(text)), ""]
 
     if swept is not None:
         lines += ["2.3 Header width", "~~~~~~~~~~~~~~~~", "",
-                  f"The extracted pair differs by less than {SWEEP_BELOW_PCT:g} % in frequency and power at every "
+                  fill(f"The extracted pair differs by less than {SWEEP_BELOW_PCT:g} % in frequency and power at every "
                   "supply, so the header width was swept on the schematic of ``wake_osc`` (none, then 0.42 um to "
                   f"8 um at 0.15 um) at tt, 27 C, {sweep_source}. Without a header the header-less rival's own "
-                  "schematic was run.", ""]
+                  "schematic was run."), ""]
         volts_run = sorted({vdd for _, vdd in swept})
         rows = [[header.label(width)] + [cell for vdd in volts_run for cell in sweep_cells(swept, width, vdd)]
                 for width in header.WIDTHS]
         columns = ["header"] + [name for vdd in volts_run
                                 for name in (f"{vdd:.1f} V Hz", f"{vdd:.1f} V nW", "saving %")]
-        lines += rst_table("The table below gives frequency, total power and the power saved against no header, "
+        lines += table("The table below gives frequency, total power and the power saved against no header, "
                            "in percent, at each width (Hz, nW).", columns, rows)
         savings = [((width, vdd), figures.saving_pct(swept[width, vdd]["power"], swept[None, vdd]["power"]))
                    for width in header.WIDTHS[1:] for vdd in volts_run
@@ -260,7 +273,7 @@ def section_header(readings, supplies, source, swept=None, sweep_source=""):
                          "width run, so the header barely moves the current that a stage draws. The Letter's "
                          "figure rests on its own process (0.35 um) and sizes, which its text does not give, and "
                          "is not reproduced by this ring in this kit.")
-            lines += [text, ""]
+            lines += [fill(text), ""]
         else:
             lines += ["No width gave figures beside a run without a header, so no saving was read.", ""]
     return lines
@@ -269,8 +282,8 @@ def section_header(readings, supplies, source, swept=None, sweep_source=""):
 def write(path, readings, supplies, source, plot_name, swept=None, sweep_source="", checked=""):
     text = [".. written by python3 -m vernal_tick.studies (make study); do not edit", "",
             "Studies of wake_osc and its rivals", "==================================", "",
-            "Each rival changes one thing in ``wake_osc`` and is drawn by the same block code, so that the "
-            f"comparisons of {LETTER} can be run in this kit. {checked}", ""]
+            fill("Each rival changes one thing in ``wake_osc`` and is drawn by the same block code, so that the "
+                 f"comparisons of {TITLE}, the Letter below, can be run in this kit. {checked}"), ""]
     text += section_osc_b(readings, supplies, source)
     text += [f".. figure:: {plot_name}", "",
              "   Frequency and total power against supply at tt, 27 C, at OUT where it gives full swing "

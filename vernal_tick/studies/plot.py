@@ -2,6 +2,8 @@
 # plot.py  frequency and power against supply
 # ==============================================================================
 
+import math
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -28,6 +30,12 @@ def series(readings, cell, supplies, part):
     return [list(column) for column in zip(*found)] if found else [[], [], []]
 
 
+def minor_label(value, _):
+    """Labels on the minor ticks of 2 and 5 of each decade."""
+    leading = round(value / 10 ** math.floor(math.log10(value)))
+    return f"{value:g}" if leading in (2, 5) else ""
+
+
 def write(path, readings, supplies):
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.5, 3.2), dpi=100)
     for design in DESIGNS:
@@ -36,6 +44,8 @@ def write(path, readings, supplies):
             if style is None:
                 continue
             vdd, freq, power = series(readings, design.cell, supplies, part)
+            if not vdd:
+                continue
             name = f"{design.title}, {'OUT' if part == 'out' else 'ring'}"
             left.plot(vdd, freq, style, color=colour, markersize=3, label=name)
             right.plot(vdd, power, style, color=colour, markersize=3, label=name)
@@ -44,7 +54,7 @@ def write(path, readings, supplies):
     for axes in (left, right):
         axes.grid(True, which="both", linewidth=0.3)
         axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
-        axes.yaxis.set_minor_formatter(ticker.NullFormatter())
+        axes.yaxis.set_minor_formatter(ticker.FuncFormatter(minor_label))
     right.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
