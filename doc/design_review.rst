@@ -366,3 +366,74 @@ section 1. The findings on the rival blocks are entered with those blocks.
      - ``make sizing-extracted`` with the wiring of ``make sizing-wiring``
        on the signoff run of commit b025021: every binding point inside
        10 % in frequency and power (``doc/sizing_extracted.rst``).
+
+5. Findings on the rivals
+=========================
+
+The same reading of the plan ran ``wake_osc_b`` and a Schmitt-trigger
+buffer on the schematic with the committed cells. Its two findings on the
+rivals are entered below. The finding on the model repair that it raised
+with them (T2) is in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - ``wake_osc_b`` with the Osc A devices, loads and long buffer gave
+       full swing at OUT at 1.0 V only of 1.0, 1.2, 1.5 and 1.8 V on the
+       schematic. Each fall of an Osc B stage starts with a step, because
+       the output shares its charge with the foot node and the starved
+       drain on it, so the ring ran about 7 times faster than Osc A (173 Hz
+       against 25.6 Hz at tt, 27 C, 1.2 V), the foot no longer leaked to
+       VSS between falls, and the buffer input stayed between 0.51 V and
+       1.20 V at 1.2 V. A block whose buffer never switches drew 0.257 nW
+       against 5.13 nW for Osc A at tt, 27 C, 1.8 V, which a table of OUT
+       figures alone would show as a saving.
+     - high
+     - Osc B is not re-sized. The ``ring`` bench reads each ring at the
+       buffer input node (frequency at the node's own mid-level, lowest
+       and highest levels, the block's power over those periods), and the
+       study prints it beside the OUT result at every supply, with "no full
+       swing" where OUT gives no clock and the energy per cycle of each
+       ring. Extracted, Osc B gives no full swing at any supply from 1.0 V
+       to 1.8 V, because its buffer input falls no lower than 0.345 V at
+       1.0 V and 1.145 V at 1.8 V, and its ring runs 7.07 to 7.84 times as
+       fast as Osc A's.
+     - ``make study`` of commit 976f87f: ``doc/studies.rst`` section 1.
+       The ring rows
+       ``osc_a_ring_*`` and ``osc_b_ring_*`` of every signoff run at tt,
+       27 C, 1.2 V. ``tests/test_studies.py`` (a point without OUT figures
+       prints as no full swing, never as a number) and
+       ``tests/test_ring_bench.py``.
+   * - T3
+     - A Schmitt trigger with 0.42/5 um input and feedback devices on the
+       Osc A ring gave extra OUT rises at every point run: 42 against 27
+       ring periods at fs, 0 C, 1.0 V, 73 against 65 at tt, 27 C, 1.2 V and
+       309 against 283 at ff, 60 C, 1.8 V. The OUT edge couples back
+       through the input gates into the slow ring node (1.905 V on it at
+       ff, 60 C, 1.8 V, above VDD) and carries it back across the trip
+       point, so an edge count read 5.06 Hz where the ring ran at 1.69 Hz.
+     - high
+     - The benches that report a frequency at OUT count the ring's periods
+       at the buffer input node over the same window and print OUT rises
+       per ring period, a project row holds ``wake_osc`` at exactly one,
+       and the Schmitt trigger is sized for one OUT rise per ring period
+       with fs, 0 C, 1.0 V in view. Not built yet: the ring bench exists,
+       the count and the row come with the Schmitt-trigger buffer.
+     - Open, on the pending rows ``vernal_tick:block:schmitt_buffer`` and
+       ``vernal_tick:study:long_buffer_vs_schmitt``.
+
+The reading's other cases held on the extracted blocks. The header-less
+ring runs within 0.09 % of Osc A's frequency and 0.02 % of its power at
+every supply from 1.0 V to 1.8 V, so the study adds the header-width sweep
+(``doc/studies.rst`` section 2). The tran bench at first ran all six of its
+probes at each Osc B point without an OUT figure, about 170 s on the
+extracted netlist, which would have taken most of the rivals' CI share. It
+now stops probing a ring whose OUT stays put, after about 10 s
+(``doc/wake_osc.rst`` section 3).
