@@ -19,12 +19,12 @@ WIDTH  = 78
 BENCH_AGREEMENT = 0.02
 
 # a header whose removal changes frequency and power by less than this gets the width sweep
-SWEEP_BELOW_PCT = 2.0
+SWEEP_BELOW_PCT   = 2.0
 LETTER_SAVING_PCT = 20.0
 
 
-def table(title, header, rows):
-    return rst_table(fill(title), header, rows)
+def table(title, columns, rows):
+    return rst_table(fill(title), columns, rows)
 
 
 def fill(text):

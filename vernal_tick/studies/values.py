@@ -101,7 +101,7 @@ def check_run(folder, bench, kind, point, rows):
     """Whether a bench printed its figures at a point, from its run log.
 
     A run that printed figures must have them in values.csv (rows not empty).
-    A run without figures must end with the bench's own line saying so, so
+    A run without figures must hold the bench's own line saying so, so
     that a run that broke is never read as no oscillation.
     """
     runs = pathlib.Path(folder) / "spec" / bench
