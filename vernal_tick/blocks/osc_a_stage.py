@@ -17,6 +17,7 @@ STARVE    = Size(w=10.0, l=0.5, nf=28)
 PULL_DOWN = Size(w=0.42, l=0.15)
 
 
-def layout(cache="build/footprints"):
-    return inverter_cell.layout(NAME, PULL_UP, PULL_DOWN, header=HEADER, starve=STARVE,
-                                starved_at="output", cache=cache)
+def layout(cache="build/footprints", name=NAME, header=HEADER, starved_at="output"):
+    """The stage, or a rival of it with the header left out or the starved NMOS moved to VSS."""
+    return inverter_cell.layout(name, PULL_UP, PULL_DOWN, header=header, starve=STARVE,
+                                starved_at=starved_at, cache=cache)

@@ -4,11 +4,11 @@
 
 import concurrent.futures
 import dataclasses
-import os
 import pathlib
 import re
 import subprocess
 
+from vernal_tick.sizing import runs
 from vernal_tick.studies import values
 from vernal_tick.studies.values import Point, StudyError
 
@@ -126,7 +126,7 @@ def run_call(call, config=CONFIG):
 def run_calls(calls, config=CONFIG, processes=None):
     """The results of the calls in their order, run side by side."""
     if processes is None:
-        processes = max(1, min(os.cpu_count() or 1, int(os.environ.get("VT_JOBS", "4"))))
+        processes = runs.default_processes()
     with concurrent.futures.ThreadPoolExecutor(processes) as pool:
         return list(pool.map(lambda call: run_call(call, config), calls))
 
