@@ -5,8 +5,8 @@
 PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
-CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer mim_tile \
-          osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader
+CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_tile \
+          osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt
 
 .PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
 	study signoff test venv clean

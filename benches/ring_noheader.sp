@@ -134,6 +134,34 @@ if done gt 0
   print ring_power_nw
   print ring_low_v
   print ring_high_v
+
+  * OUT rises per ring period
+  let half = 0.5 * supply
+  let out_earlier = v(out)[0, n - 2]
+  let out_later = v(out)[1, n - 1]
+  let out_rises = (out_earlier lt half) and (out_later ge half)
+  let bound = rise_first
+  let least = 0
+  let greatest = 0
+  let k = 1
+  while k lt wanted
+    let following = k + 1
+    meas tran next_bound when v(xdut.ring)=$&mid rise=$&following td=$&from > /dev/null
+    let edges = floor(mean(out_rises and (since ge bound) and (since lt next_bound)) * (n - 1) + 0.5)
+    if (k eq 1) or (edges lt least)
+      let least = edges
+    end
+    if (k eq 1) or (edges gt greatest)
+      let greatest = edges
+    end
+    let bound = next_bound
+    let k = k + 1
+  end
+
+  let edges_per_period = least
+  print edges_per_period
+  let edges_per_period = greatest
+  print edges_per_period
 else
   echo ring bench: the buffer input node did not oscillate and no figures were printed
 end

@@ -191,6 +191,60 @@ if done gt 0
   print voh_pct
   print duty_pct
   print start_periods
+
+  * OUT rises per ring period
+  * A rise of the buffer input through its mid-level opens a ring period only
+  * if the node has been under arm since the last one opened, because a
+  * Schmitt buffer kicks its input through the gate capacitance as OUT switches.
+  let from = $&rise_first
+  let until = $&rise_final
+  meas tran ring_low min v(xdut.ring) from=$&from to=$&until > /dev/null
+  meas tran ring_high max v(xdut.ring) from=$&from to=$&until > /dev/null
+  let ring_mid = 0.5 * (ring_low + ring_high)
+  let ring_mid = $&ring_mid
+  let ring_arm = ring_low + 0.25 * (ring_high - ring_low)
+  let ring_earlier = v(xdut.ring)[0, n - 2]
+  let ring_later = v(xdut.ring)[1, n - 1]
+  let ring_rises = 0
+  if (ring_high - ring_low) ge least_swing * supply
+    let ring_rises = floor(mean((ring_earlier lt ring_mid) and (ring_later ge ring_mid) and (since ge from) and (since lt until)) * (n - 1) + 0.5)
+  end
+  let out_rises = (earlier lt half) and (later ge half)
+
+  let bounds = 0
+  let armed_from = from
+  let least = 0
+  let greatest = 0
+  let k = 1
+  while k le ring_rises
+    meas tran ring_rise when v(xdut.ring)=$&ring_mid rise=$&k td=$&from > /dev/null
+    let rise_at = $&ring_rise
+    meas tran ring_dip min v(xdut.ring) from=$&armed_from to=$&rise_at > /dev/null
+    if ring_dip lt ring_arm
+      if bounds gt 0
+        let edges = floor(mean(out_rises and (since ge bound) and (since lt ring_rise)) * (n - 1) + 0.5)
+        if (bounds eq 1) or (edges lt least)
+          let least = edges
+        end
+        if (bounds eq 1) or (edges gt greatest)
+          let greatest = edges
+        end
+      end
+      let bound = ring_rise
+      let armed_from = rise_at
+      let bounds = bounds + 1
+    end
+    let k = k + 1
+  end
+
+  if bounds ge 2
+    let edges_per_period = least
+    print edges_per_period
+    let edges_per_period = greatest
+    print edges_per_period
+  else
+    echo tran bench: the buffer input node gave no whole period in the window and edges_per_period was not printed
+  end
 else
   echo tran bench: too few edges on OUT and no figures printed
 end

@@ -136,6 +136,21 @@ none of them and signoff fails the rows.
    * - ``start_periods``
      - time from the end of the ramp to the first rise through 90 % of VDD
        after OUT was under 10 %, times ``freq_hz``
+   * - ``edges_per_period``
+     - OUT rises through VDD/2 in each whole ring period inside the window
+       of the other figures, printed twice, least first and then greatest
+
+The ring periods of ``edges_per_period`` start where the buffer input node
+rises through the mid-level of its lowest and highest levels over the
+window. A rise opens a period only if the node has fallen under a quarter of
+its swing since the last one opened, so that a kick of the node by an OUT
+edge is not read as a period. Both values must be exactly one at every
+point of the specification (project rows ``edges_per_period`` and
+``edges_per_period_tt``), because a buffer that gave OUT two rises in one
+ring period would clock a counter twice (``doc/design_review.rst``, T3).
+Where the node swings by less than 5 % of VDD or gives no whole period in
+the window, the bench prints the other figures and echoes that
+``edges_per_period`` was not printed, so the rows fail.
 
 One run on the extracted netlist at fs, 0 C, 1.0 V, the slowest point, took
 28.9 s on this machine (the deck of the signoff run of commit 4629da5, rerun
@@ -155,9 +170,12 @@ prints ``ring_freq_hz``, ``ring_power_nw`` (the block's total power over
 those periods), ``ring_low_v`` and ``ring_high_v``, or none of them where
 the node swings by less than 5 % of VDD or too few rises are found
 (``tests/test_ring_bench.py``). At ``wake_osc``, whose OUT follows the ring,
-it agrees with the tran bench (``doc/studies.rst`` section 1.2). Each rival
+it agrees with the tran bench (``doc/studies.rst`` section 1.2). It also
+prints ``edges_per_period`` over its own eight periods, without the quarter
+rule, so that a rival whose OUT stays put reads 0. Each rival
 block is read by the same two benches with the block under test swapped
-(``benches/tran_b.sp``, ``benches/ring_b.sp`` and so on).
+(``benches/tran_b.sp``, ``benches/ring_b.sp``, ``benches/tran_schmitt.sp``
+and so on).
 
 4. Figures
 ==========

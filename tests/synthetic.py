@@ -64,6 +64,29 @@ def shape(periods, duty=0.5, delay=0.0, low=0.0, high=1.0, start=None, end_low=F
     return points
 
 
+def pulse(points, at, level, width):
+    """The shape with a pulse to level that starts at the time given and lasts width.
+
+    The pulse returns to the level that the shape holds there, and no edge of
+    the shape may fall within it.
+    """
+    begin, end = at - EDGE_S / 2, at + width + EDGE_S / 2
+    before = [point for point in points if point[0] < begin]
+    after = [point for point in points if point[0] > end]
+    assert len(before) + len(after) == len(points), "the pulse overlaps an edge of the shape"
+    standing = before[-1][1]
+    return [*before, (begin, standing), (at + EDGE_S / 2, level),
+            (at + width - EDGE_S / 2, level), (end, standing), *after]
+
+
+def steps(start, edges):
+    """A node over VDD that sits at start and steps to each (centre, level) in turn, each step EDGE_S wide."""
+    points = [(0.0, start)]
+    for centre, level in edges:
+        points += [(centre - EDGE_S / 2, points[-1][1]), (centre + EDGE_S / 2, level)]
+    return points
+
+
 def pwl(name, points):
     pairs = [f"{time:.12g} {level:g}" for time, level in points]
     rows = [" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
@@ -136,12 +159,21 @@ def printed(output):
     return found
 
 
-def figures(tmp_path, deck, names, points, vdd=None, ring=None):
-    values = printed(run(tmp_path, deck, points, vdd, ring))
-    assert sorted(values) == sorted(names), f"printed {sorted(values)}"
+def read_figures(output, names, pairs=()):
+    """{name: value} of the names, and {name: (least, greatest)} of the pairs, which are printed twice, least first."""
+    values = printed(output)
+    assert sorted(values) == sorted([*names, *pairs]), f"printed {sorted(values)}"
     for name in names:
         assert len(values[name]) == 1, f"{name} printed {len(values[name])} times"
-    return {name: float(values[name][0]) for name in names}
+    for name in pairs:
+        assert len(values[name]) == 2, f"{name} printed {len(values[name])} times"
+    found = {name: float(values[name][0]) for name in names}
+    found.update({name: tuple(float(value) for value in values[name]) for name in pairs})
+    return found
+
+
+def figures(tmp_path, deck, names, points, vdd=None, ring=None, pairs=()):
+    return read_figures(run(tmp_path, deck, points, vdd, ring), names, pairs)
 
 
 def assert_no_figures(tmp_path, deck, names, line, points, ring=None):

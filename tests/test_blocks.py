@@ -17,7 +17,8 @@ from vernal_tick.sizing import design
 
 FIXTURES = pathlib.Path(__file__).parent / "fixtures"
 RINGS    = {"osc_a": "osc_a_stage", "osc_b": "osc_b_stage", "osc_noheader": "noheader_stage"}
-BLOCKS   = {"wake_osc": "osc_a", "wake_osc_b": "osc_b", "wake_osc_noheader": "osc_noheader"}
+BLOCKS   = {"wake_osc": ("osc_a", "long_buffer"), "wake_osc_b": ("osc_b", "long_buffer"),
+            "wake_osc_noheader": ("osc_noheader", "long_buffer"), "wake_osc_schmitt": ("osc_a", "schmitt_buffer")}
 GENERATED = (FIXTURES / "cap_mim_m3_1_w9.1_l9.1.mag").read_text()
 
 
@@ -144,6 +145,7 @@ def test_children_built_first():
     assert build.descendants("wake_osc") == ["osc_a_stage", "mim_tile", "osc_a", "long_buffer"]
     assert build.descendants("wake_osc_b") == ["osc_b_stage", "mim_tile", "osc_b", "long_buffer"]
     assert build.descendants("wake_osc_noheader") == ["noheader_stage", "mim_tile", "osc_noheader", "long_buffer"]
+    assert build.descendants("wake_osc_schmitt") == ["osc_a_stage", "mim_tile", "osc_a", "schmitt_buffer"]
     order = build.CELLS
     for name in build.CELLS:
         for child in build.descendants(name):
@@ -202,13 +204,32 @@ def test_block_area_estimate(cells, name):
 
 @pytest.mark.parametrize("name", BLOCKS)
 def test_rival_placed_as_wake_osc(cells, name):
-    """The rivals come from the same block code, so their instances sit where wake_osc's do."""
-    own = sorted((i.name, i.x, i.y) for i in cells["wake_osc"].instances)
-    rival = sorted((i.name, i.x, i.y) for i in cells[name].instances)
-    assert [item[0] for item in rival] == [item[0] for item in own]
-    assert {i.cell for i in cells[name].instances} == {BLOCKS[name], "long_buffer"}
-    if name != "wake_osc_noheader":
-        assert rival == own
+    """The rivals come from the same block code, so their instances sit where wake_osc's do.
+
+    The header-less ring is narrower, and the Schmitt buffer has its own extent, so only
+    the parts of wake_osc's size are compared.
+    """
+    own = {i.name: (i.cell, i.x, i.y) for i in cells["wake_osc"].instances}
+    rival = {i.name: (i.cell, i.x, i.y) for i in cells[name].instances}
+    ring, buffer = BLOCKS[name]
+    assert sorted(rival) == sorted(own)
+    assert (rival["xring"][0], rival["xbuf"][0]) == (ring, buffer)
+    if ring != "osc_noheader":
+        assert rival["xring"][1:] == own["xring"][1:]
+        if buffer == "long_buffer":
+            assert rival["xbuf"][1:] == own["xbuf"][1:]
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_buffer_above_ring(cells, name):
+    """The buffer's west edge is on the ring's, unless it had to move to be jogged to."""
+    block = {i.name: i for i in cells[name].instances}
+    ring, buffer = block["xring"].box, block["xbuf"].box
+    assert buffer.y0 >= ring.y1 + 2 * placement.HALO
+    if BLOCKS[name][1] == "long_buffer":
+        assert buffer.x0 == ring.x0
+    else:
+        assert abs(buffer.x0 - ring.x0) <= wake_osc.BUFFER_SHIFT
 
 
 def test_close_jog_refused(cells, monkeypatch):

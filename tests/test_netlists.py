@@ -173,13 +173,14 @@ def check_osc_a(cells, name="osc_a", stage_cell="osc_a_stage"):
     assert all(load["VSS"] == "VSS" for load in loads)
 
 
-def check_wake_osc(cells, name="wake_osc", ring_cell="osc_a"):
+def check_wake_osc(cells, name="wake_osc", ring_cell="osc_a", buffer_cell="long_buffer"):
     cell = cells[name]
     assert cell.ports == ["VDD", "VSS", "OUT"]
     instances = subcircuit_instances(cell)
-    assert sorted(item.cell for item in instances) == sorted(["long_buffer", ring_cell])
+    placed = sorted(item.cell for item in instances)
+    assert placed == sorted([buffer_cell, ring_cell]), f"{name} places {placed}, not {ring_cell} and {buffer_cell}"
     ring = pins(cells, next(item for item in instances if item.cell == ring_cell))
-    buffer = pins(cells, next(item for item in instances if item.cell == "long_buffer"))
+    buffer = pins(cells, next(item for item in instances if item.cell == buffer_cell))
     assert ring["OUT"] == buffer["IN"], "the buffer is not fed from the ring"
     assert ring["OUT"] not in cell.ports
     assert buffer["OUT"] == "OUT"
@@ -214,6 +215,83 @@ def check_stage(cells, name, starved_at, header):
         assert own["XMSTARVE"].nets == ["foot", "VSS", "VSS", "VSS"], "the starved NMOS is not at VSS"
 
 
+# ------------------------------------------------------------------------------
+# Schmitt trigger buffer
+# ------------------------------------------------------------------------------
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+# each device of the Schmitt trigger: model, the nets at its two ends, gate
+SCHMITT = {
+    "XMP1": (PFET, "pmid", "VDD",  "IN"),
+    "XMP2": (PFET, "OUT",  "pmid", "IN"),
+    "XMN2": (NFET, "OUT",  "nmid", "IN"),
+    "XMN1": (NFET, "nmid", "VSS",  "IN"),
+    "XMPF": (PFET, "VSS",  "pmid", "OUT"),
+    "XMNF": (NFET, "VDD",  "nmid", "OUT"),
+}
+
+
+def gate_area(cell, net):
+    """Sum of W * L, in um2, of the devices gated by net."""
+    return sum(float(item.params["w"]) * float(item.params["l"]) for item in cell.instances if item.nets[1] == net)
+
+
+def column(own, name):
+    """A device drawn alone, or as a column name_1 on with its dummies name_D1 and name_D2."""
+    if name in own:
+        return [own[name]], []
+    numbered = sorted((int(match.group(1)), key) for key in own if (match := re.fullmatch(rf"{name}_(\d+)", key)))
+    assert numbered, f"{name} is missing"
+    assert [index for index, _ in numbered] == list(range(1, len(numbered) + 1)), f"{name} has a gap in its column"
+    dummies = sorted(key for key in own if re.fullmatch(rf"{name}_D\d+", key))
+    assert dummies == [f"{name}_D1", f"{name}_D2"], f"the column of {name} has dummies {dummies}, not one at each end"
+    return [own[key] for _, key in numbered], [own[key] for key in dummies]
+
+
+def check_schmitt_buffer(cells, name="schmitt_buffer"):
+    cell = cells[name]
+    assert cell.ports == ["IN", "OUT", "VDD", "VSS"]
+    own = {item.name: item for item in subcircuit_instances(cell)}
+
+    found, chained = set(), {}
+    for device, (model, top, bottom, gate) in SCHMITT.items():
+        active, dummies = column(own, device)
+        rail = "VDD" if model == PFET else "VSS"
+        found |= {item.name for item in active + dummies}
+        for item in active:
+            assert item.cell == model, f"{item.name} is a {item.cell}"
+            assert item.nets[1] == gate, f"{item.name} has its gate at {item.nets[1]}, not {gate}"
+            assert item.nets[3] == rail, f"{item.name} has its body at {item.nets[3]}"
+
+        # source and drain from one end to the other, in either orientation
+        node = top
+        for item in active:
+            ends = [item.nets[0], item.nets[2]]
+            assert node in ends, f"{item.name} does not continue {device} from {node}"
+            ends.remove(node)
+            node = ends[0]
+            if item is not active[-1]:
+                chained[node] = device
+        assert node == bottom, f"{device} ends at {node}, not {bottom}"
+
+        for item in dummies:
+            assert item.cell == model and item.nets == [rail] * 4, f"{item.name} is not a dummy on {rail}"
+            assert (item.params["w"], item.params["l"]) == (active[0].params["w"], active[0].params["l"]), \
+                f"{item.name} is not sized as {device}"
+
+    assert found == set(own), f"unexpected devices {sorted(set(own) - found)}"
+    for node, device in chained.items():
+        touching = [item.name for item in cell.instances if node in item.nets]
+        assert len(touching) == 2, f"{node} inside {device} also reaches {touching}"
+
+    # the ring sees no more input gate than with the long buffer
+    area = gate_area(cell, "IN")
+    reference = gate_area(read(NETLISTS / "long_buffer.spice")["long_buffer"], "IN")
+    assert area <= reference + 1e-9, f"input gate area {area:.2f} um2 is over the long buffer's {reference:.2f} um2"
+
+
 CHECKS = {
     "mim_tile":          check_mim_tile,
     "osc_a_stage":       lambda cells: check_stage(cells, "osc_a_stage", "output", True),
@@ -225,6 +303,8 @@ CHECKS = {
     "wake_osc":          check_wake_osc,
     "wake_osc_b":        lambda cells: check_wake_osc(cells, "wake_osc_b", "osc_b"),
     "wake_osc_noheader": lambda cells: check_wake_osc(cells, "wake_osc_noheader", "osc_noheader"),
+    "schmitt_buffer":    check_schmitt_buffer,
+    "wake_osc_schmitt":  lambda cells: check_wake_osc(cells, "wake_osc_schmitt", "osc_a", "schmitt_buffer"),
 }
 
 
@@ -239,7 +319,8 @@ def test_committed_netlist(name):
     CHECKS[name](read(path))
 
 
-@pytest.mark.parametrize("parent", ["osc_a", "wake_osc", "osc_b", "wake_osc_b", "osc_noheader", "wake_osc_noheader"])
+@pytest.mark.parametrize("parent", ["osc_a", "wake_osc", "osc_b", "wake_osc_b", "osc_noheader", "wake_osc_noheader",
+                                    "wake_osc_schmitt"])
 def test_child_copies_equal_their_own_netlists(parent):
     # ngspice keeps the first definition of a repeated subckt, so a stale copy
     # inside a parent would hide the child's own netlist.
@@ -261,6 +342,9 @@ def test_child_copies_equal_their_own_netlists(parent):
     ("netlist_wake_osc_buffer_open.spice",    "wake_osc", "not fed from the ring"),
     ("netlist_osc_b_stage_starved_at_output.spice", "osc_b_stage", "not at the output"),
     ("netlist_noheader_stage_resized.spice",  "noheader_stage", "not sized as in osc_a_stage"),
+    ("netlist_schmitt_buffer_feedback_at_in.spice", "schmitt_buffer", "gate at IN, not OUT"),
+    ("netlist_schmitt_buffer_input_area.spice", "schmitt_buffer", "over the long buffer"),
+    ("netlist_wake_osc_schmitt_long_buffer.spice", "wake_osc_schmitt", "not osc_a and schmitt_buffer"),
 ])
 def test_faulty_netlist_is_refused(case, cell, message):
     with pytest.raises((AssertionError, ValueError), match=message):

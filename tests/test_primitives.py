@@ -2,12 +2,14 @@
 # test_primitives.py  layout primitives and cell plans
 # ==============================================================================
 
+import dataclasses
 import pathlib
 
 import pytest
 
 from vernal_tick import devices, magic
-from vernal_tick.primitives import device_column, floorplan, geometry, guard_rings, inverter_cell, mos, rows
+from vernal_tick.primitives import (device_column, floorplan, geometry, guard_rings, inverter_cell, mos, rows,
+                                    schmitt_cell)
 from vernal_tick.primitives.floorplan import Plan
 from vernal_tick.primitives.geometry import Layout, Rect, units
 from vernal_tick.primitives.inverter_cell import Size
@@ -204,6 +206,14 @@ def test_row_count_refused(count):
         rows.expand(rows.Region("n", [_starve(4)]), count)
 
 
+def test_region_row_limit():
+    region = rows.Region("n", [_starve(8)], max_rows=8)
+    assert [d.nf for d in rows.expand(region, 8)] == [1] * 8
+    with pytest.raises(ValueError, match="choose 1 to 8"):
+        rows.expand(region, 9)
+    assert len(list(floorplan.all_plans([region]))) == 8
+
+
 def test_more_rows_than_devices():
     single = rows.Region("p", [always_on("MH", 2.0, 0.15, 1, drain="headp", source="VDD")])
     assert rows.expand(single, 2) is None
@@ -215,6 +225,44 @@ def test_channels_between_rows():
     channels = rows.channel_nets([column[:2], column[2:]], "VSS")
     # the supply leaves the channels next to the ring and is shared between the rows
     assert channels == [["mid", "OUT"], ["IN", "VSS", "mid"], ["IN"]]
+
+
+# ------------------------------------------------------------------------------
+# dense rows
+# ------------------------------------------------------------------------------
+
+def _chain(count):
+    return device_column.column("MN", "nfet_01v8", 0.42, 5.0, count, "OUT", "VSS", "IN")[1:-1]
+
+
+def test_turned_faces_neighbours():
+    row = _chain(3)
+    nets = [nets for _, nets in rows.turned(row, snake=False)]
+    assert all(west[-1] == east[0] for west, east in zip(nets, nets[1:]))
+    assert {nets[0][0], nets[-1][-1]} == {"OUT", "VSS"}
+
+    # a snake row runs the other way
+    snake = rows.turned(row, snake=True)
+    assert [device.name for device, _ in snake] == ["MN3", "MN2", "MN1"]
+    assert all(west[1][-1] == east[1][0] for west, east in zip(snake, snake[1:]))
+
+
+def test_strapped_nets_need_no_track():
+    row = rows.turned(_chain(3), snake=False)
+    assert rows.strapped([row]) == {"mid1", "mid2"}
+
+    # a net split over two rows, or reaching a gate, keeps its track
+    assert rows.strapped([row[:2], row[2:]]) == {"mid1"}
+    gated = [(dataclasses.replace(device, g="mid2"), nets) for device, nets in row]
+    assert rows.strapped([gated]) == {"mid1"}
+
+
+def test_shared_slots():
+    space = rows.SPACING["metal2"]
+    spans = {"a": (0, 100), "b": (100 + space, 200), "c": (150, 300), "d": (400, 500)}
+    assert rows.shared_slots(["a", "b", "c", "d"], spans) == {"a": 0, "b": 0, "c": 1, "d": 0}
+    spans["b"] = (100 + space - 1, 200)
+    assert rows.shared_slots(["a", "b"], spans) == {"a": 0, "b": 1}
 
 
 def test_spacing_limit():
@@ -311,6 +359,34 @@ def test_plans_keep_rings_and_ports(plan):
     assert sorted(label.text for label in layout.labels) == ["IN", "OUT", "VDD", "VSS"]
     assert {label.layer for label in layout.labels} == {"metal3"}
     assert sum(d.parameters["nf"] for d in layout.devices if d.name.startswith("MSTARVE")) == 8
+
+    wells = [rect for layer, rect in layout.shapes if layer == "nwell"]
+    taps = geometry.bounds(rect for layer, rect in layout.shapes if layer == "psubdiff")
+    assert len(wells) == 1
+    for device in layout.devices:
+        box = Rect(device.x, device.y, device.x + device.box.width, device.y + device.box.height)
+        if device.generator.endswith("pfet_01v8"):
+            assert _inside(box, wells[0])
+        else:
+            assert _inside(box, taps) and not box.touches(wells[0])
+
+
+def test_dense_cell_keeps_rings_and_ports():
+    from vernal_tick.blocks import schmitt_buffer as cell
+    sizes = (cell.OUTER_UP, cell.INNER_UP, cell.INNER_DOWN, cell.OUTER_DOWN, cell.FEEDBACK_UP, cell.FEEDBACK_DOWN)
+    plan = Plan((7, 7))
+    layout = schmitt_cell.layout("schmitt", *sizes, plans=[plan])
+    assert layout.plan == plan
+    expected = {device.name for region in schmitt_cell.regions(*sizes) for device in region.devices}
+    assert {device.name for device in layout.devices} == expected
+
+    # ports on metal3 over the cell, each on its own x
+    labels = {label.text: label for label in layout.labels}
+    assert sorted(labels) == ["IN", "OUT", "VDD", "VSS"] and {label.layer for label in labels.values()} == {"metal3"}
+    box = layout.extent()
+    xs = sorted(label.rect.xc for label in labels.values())
+    assert box.x0 < xs[0] and xs[-1] < box.x1
+    assert all(b - a >= floorplan.VERTICAL_PITCH for a, b in zip(xs, xs[1:]))
 
     wells = [rect for layer, rect in layout.shapes if layer == "nwell"]
     taps = geometry.bounds(rect for layer, rect in layout.shapes if layer == "psubdiff")

@@ -9,15 +9,16 @@ from synthetic import DEFAULT_VDD, PERIOD_S, expected_power_nw, shape
 
 DECK       = "ring.sp"
 FIGURES    = ("ring_freq_hz", "ring_power_nw", "ring_low_v", "ring_high_v")
+PAIRS      = ("edges_per_period",)
 NO_FIGURES = "ring bench: the buffer input node did not oscillate"
 
 
 def figures(tmp_path, points, vdd=None, ring=None):
-    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring)
+    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring, PAIRS)
 
 
 def assert_no_figures(tmp_path, points, ring=None):
-    return synthetic.assert_no_figures(tmp_path, DECK, FIGURES, NO_FIGURES, points, ring)
+    return synthetic.assert_no_figures(tmp_path, DECK, FIGURES + PAIRS, NO_FIGURES, points, ring)
 
 
 # ------------------------------------------------------------------------------
@@ -55,6 +56,26 @@ def test_later_vdd_param_wins(tmp_path):
     measured = figures(tmp_path, shape(60, duty=0.3), vdd=1.8)
     assert measured["ring_high_v"] == pytest.approx(1.8, abs=1e-3)
     assert measured["ring_power_nw"] == pytest.approx(expected_power_nw(1.8, 0.3), rel=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Edges per ring period
+# ------------------------------------------------------------------------------
+
+def test_one_edge_per_ring_period(tmp_path):
+    assert figures(tmp_path, shape(60))["edges_per_period"] == (1, 1)
+
+
+def test_no_edges_when_out_never_rises(tmp_path):
+    measured = figures(tmp_path, shape(0, start=0.0), ring=shape(60, start=0.0))
+    assert measured["edges_per_period"] == (0, 0)
+
+
+def test_two_out_periods_in_each_ring_period(tmp_path):
+    # the ring is delayed by an eighth of its period, so no OUT rise meets a ring rise
+    out = shape(120, period=PERIOD_S / 2)
+    ring = shape(60, start=0.0, delay=PERIOD_S / 8)
+    assert figures(tmp_path, out, ring=ring)["edges_per_period"] == (2, 2)
 
 
 # ------------------------------------------------------------------------------

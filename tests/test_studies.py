@@ -7,8 +7,8 @@ import subprocess
 
 import pytest
 
-from vernal_tick.studies import __main__ as study, document, figures, header, sweep, values
-from vernal_tick.studies.sweep import NOHEADER, OSC_A, OSC_B, Reading
+from vernal_tick.studies import __main__ as study, document, figures, header, integration, sweep, values
+from vernal_tick.studies.sweep import NOHEADER, OSC_A, OSC_B, SCHMITT, Reading
 from vernal_tick.studies.values import Point, StudyError
 
 ROOT     = pathlib.Path(__file__).resolve().parents[1]
@@ -453,7 +453,8 @@ def test_header_width_set_in_the_stage_only():
 
 def test_header_netlists_written(tmp_path):
     changed = header.write_netlists(ROOT / "netlist", tmp_path, 8)
-    assert changed == 3
+    # osc_a_stage itself and its copies in osc_a, wake_osc and wake_osc_schmitt
+    assert changed == 4
     assert "L=0.15 W=8 nf=1" in (tmp_path / "osc_a_stage.spice").read_text()
     assert "L=0.15 W=2 nf=1" in (tmp_path / "osc_b_stage.spice").read_text()
 
@@ -493,3 +494,249 @@ def test_supplies_in_words(supplies, text):
 def test_plot_labels_two_and_five_of_a_decade(value, text):
     from vernal_tick.studies import plot
     assert plot.minor_label(value, None) == text
+
+
+# ==============================================================================
+# Long buffer against Schmitt trigger
+# ==============================================================================
+
+EDGES_LOG = TRAN_LOG + "edges_per_period = 1.0e+00\n"
+
+
+@pytest.mark.parametrize("first, second", [("1", "2"), ("2", "1")])
+def test_edges_read_as_least_and_greatest_in_both_orders(tmp_path, first, second):
+    path = csv(tmp_path, f"schmitt_edges,tt temp=27.0 vdd=1.0,{first},rises,layout",
+               f"schmitt_edges,tt temp=27.0 vdd=1.0,{second},rises,layout")
+    assert values.read_values(path, [LOW], "layout", ranges=("schmitt_edges",))[LOW] == {"schmitt_edges": (1, 2)}
+
+
+def test_edges_printed_equal_read_as_one_line(tmp_path):
+    path = csv(tmp_path, "schmitt_edges,tt temp=27.0 vdd=1.0,1,rises,layout")
+    assert values.read_values(path, [LOW], "layout", ranges=("schmitt_edges",))[LOW] == {"schmitt_edges": (1, 1)}
+
+
+def test_edges_twice_without_ranges_fail(tmp_path):
+    line = "schmitt_edges,tt temp=27.0 vdd=1.0,1,rises,layout"
+    with pytest.raises(StudyError, match="twice"):
+        values.read_values(csv(tmp_path, line, line.replace(",1,", ",2,")), [LOW], "layout")
+
+
+def test_every_edges_row_is_read_as_a_range():
+    assert set(sweep.RANGE_ROWS) == {"edges_per_period", "schmitt_edges"}
+
+
+def schmitt_rows(edges=(1, 1), start=0.98, power=0.13, vol=0.0, voh=100.0, freq=21.0):
+    rows = {"schmitt_freq": freq, "schmitt_power": power, "schmitt_vol": vol, "schmitt_voh": voh,
+            "schmitt_startup": start}
+    if edges is not None:
+        rows["schmitt_edges"] = edges
+    return rows
+
+
+def test_schmitt_figures_with_edges_and_start(tmp_path):
+    run_log(tmp_path, "tran_schmitt", EDGES_LOG)
+    out = sweep.out_figures(SCHMITT, schmitt_rows((1, 2)), tmp_path, LOW)
+    assert out["edges"] == (1, 2) and out["start"] == 0.98 and out["power"] == 0.13
+
+
+def test_edges_not_printed_with_the_bench_line_is_none(tmp_path):
+    run_log(tmp_path, "tran_schmitt", TRAN_LOG + values.NO_EDGES + "\n")
+    assert sweep.out_figures(SCHMITT, schmitt_rows(None), tmp_path, LOW)["edges"] is None
+
+
+@pytest.mark.parametrize("text, edges, message", [
+    (TRAN_LOG, None, "without edges_per_period"),
+    (EDGES_LOG + values.NO_EDGES + "\n", (1, 1), "both found"),
+])
+def test_edges_against_the_run_log(tmp_path, text, edges, message):
+    run_log(tmp_path, "tran_schmitt", text)
+    with pytest.raises(StudyError, match=message):
+        sweep.out_figures(SCHMITT, schmitt_rows(edges), tmp_path, LOW)
+
+
+def test_schmitt_figures_without_start_fail(tmp_path):
+    run_log(tmp_path, "tran_schmitt", EDGES_LOG)
+    rows = schmitt_rows()
+    del rows["schmitt_startup"]
+    with pytest.raises(StudyError, match="no schmitt_startup"):
+        sweep.out_figures(SCHMITT, rows, tmp_path, LOW)
+
+
+def test_edges_without_out_figures_fail(tmp_path):
+    run_log(tmp_path, "tran_schmitt", values.NO_FIGURES["tran"] + "\n")
+    with pytest.raises(StudyError, match="schmitt_edges without"):
+        sweep.out_figures(SCHMITT, {"schmitt_edges": (1, 1)}, tmp_path, LOW)
+
+
+def test_no_out_figures_at_a_corner_is_none(tmp_path):
+    run_log(tmp_path, "tran_schmitt", values.NO_FIGURES["tran"] + "\n")
+    assert sweep.out_figures(SCHMITT, {}, tmp_path, LOW) is None
+
+
+def test_corner_calls_pin_their_point(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(sweep, "run_calls", lambda calls, config, processes: seen.extend(calls) or [{}] * len(calls))
+    monkeypatch.setattr(sweep, "out_figures", lambda design, rows, folder, point: None)
+    found = sweep.corner_sweep(tmp_path)
+    assert len(seen) == 20 and len(found) == 40
+    call = next(call for call in seen if call.point == Point(1.8, 60, "ff"))
+    assert call.benches == ("tran", "tran_schmitt") and call.folder.name == "ff_60c_1.8v"
+    words = sweep.command(call)
+    for pair in (["--corner", "ff"], ["--at", "temp=60"], ["--at", "vdd=1.8"], ["--samples", "0"]):
+        assert any(words[index:index + 2] == pair for index in range(len(words)))
+
+
+def clock(power, edges=(1, 1), start=1.0, freq=20.0, vol=0.0, voh=100.0):
+    return {"freq": freq, "power": power, "vol": vol, "voh": voh, "edges": edges, "start": start}
+
+
+def test_extra_edges_print_power_and_never_a_frequency():
+    cells = document.buffer_cells(clock(0.2, (1, 3), freq=60.0))
+    assert cells == [document.EXTRA_EDGES, "0.2", "", "1 to 3"]
+    assert "60" not in " ".join(cells)
+
+
+def test_clean_clock_cells():
+    # 0.1 nW at 20 Hz is 5 pJ a cycle
+    assert document.buffer_cells(clock(0.1)) == ["20", "0.1", "5", "1"]
+
+
+@pytest.mark.parametrize("out, status", [
+    (None, figures.NO_OSCILLATION),
+    (clock(0.1, vol=10.01), figures.NO_FULL_SWING),
+    (clock(0.1, voh=89.99), figures.NO_FULL_SWING),
+    (clock(0.1, (0, 1)), document.EXTRA_EDGES),
+    (clock(0.1, None), document.EXTRA_EDGES),
+    (clock(0.1, vol=10.0, voh=90.0), "full swing"),
+])
+def test_buffer_status(out, status):
+    assert document.buffer_status(out) == status
+
+
+@pytest.mark.parametrize("start, inside", [(3.0, True), (3.01, False)])
+def test_range_needs_start_within_three_periods(start, inside):
+    assert document.in_range(clock(0.1, start=start)) == inside
+
+
+def buffer_readings(long_powers, schmitt_powers):
+    found = {}
+    for vdd, long_power, schmitt_power in zip((1.0, 1.2), long_powers, schmitt_powers):
+        found[OSC_A.cell, vdd] = Reading(clock(long_power), ring(20.0, long_power))
+        found[SCHMITT.cell, vdd] = Reading(clock(schmitt_power), ring(20.0, schmitt_power, high=1.25))
+    return found
+
+
+def test_buffer_saving_by_hand():
+    # the long buffer at 0.1 nW against the Schmitt trigger at 0.2 nW saves half of 0.2 nW
+    savings = document.buffer_savings(buffer_readings((0.1, 0.3), (0.2, 0.2)), (1.0, 1.2))
+    assert savings == [(1.0, pytest.approx(50.0)), (1.2, pytest.approx(-50.0))]
+    assert document.mean(savings) == pytest.approx(0.0)
+
+
+def test_no_saving_where_either_has_extra_edges():
+    found = buffer_readings((0.1, 0.1), (0.2, 0.2))
+    found[SCHMITT.cell, 1.2] = Reading(clock(0.2, (1, 2)), ring(20.0, 0.2))
+    assert [vdd for vdd, _ in document.buffer_savings(found, (1.0, 1.2))] == [1.0]
+
+
+def corner_set(long_out, schmitt_out, points=sweep.CORNER_POINTS):
+    found = {}
+    for point in points:
+        found[OSC_A.cell, point] = long_out(point)
+        found[SCHMITT.cell, point] = schmitt_out(point)
+    return found
+
+
+@pytest.mark.parametrize("long_everywhere, wider", [(True, "long buffer has the wider"),
+                                                    (False, "Schmitt trigger has the wider")])
+def test_wider_range_in_both_orders(long_everywhere, wider):
+    cold_only = lambda point: clock(0.1) if point.temp == 0 else None
+    everywhere = lambda point: clock(0.1)
+    corners = (corner_set(everywhere, cold_only) if long_everywhere else corner_set(cold_only, everywhere))
+    text = " ".join(document.buffer_verdict(buffer_readings((0.1, 0.1), (0.2, 0.2)), (1.0, 1.2), corners,
+                                            sweep.CORNER_POINTS))
+    assert wider in text
+    assert ("at 20, and the Schmitt trigger at 10" if long_everywhere else "at 10, and the Schmitt trigger at 20") in text
+
+
+def test_corner_without_figures_prints_as_no_oscillation():
+    corners = corner_set(lambda point: clock(0.1), lambda point: None if point.corner == "fs" else clock(0.2))
+    lines = document.section_buffers(buffer_readings((0.1, 0.1), (0.2, 0.2)), (1.0, 1.2), corners,
+                                     sweep.CORNER_POINTS, "a test run", "a test run", [])
+    rows = [line for line in lines if line.startswith("fs, ")]
+    assert len(rows) == 4 and all("no oscillation" in row for row in rows)
+    assert not any("no oscillation" in line for line in lines if line.startswith(("tt, ", "ss, ", "ff, ", "sf, ")))
+
+
+def test_schmitt_cheaper_at_a_corner_is_said():
+    corners = corner_set(lambda point: clock(1.0), lambda point: clock(0.5 if point.vdd == 1.8 else 2.0))
+    text = " ".join(document.buffer_verdict(buffer_readings((0.1, 0.1), (0.2, 0.2)), (1.0, 1.2), corners,
+                                            sweep.CORNER_POINTS))
+    assert "draws less at 10 of 20 points, by up to 50.0 %" in text
+
+
+# ==============================================================================
+# Integration method
+# ==============================================================================
+
+def test_review_cell_replaces_the_built_one(tmp_path):
+    source = tmp_path / "netlist"
+    source.mkdir()
+    (source / "schmitt_buffer.spice").write_text(".subckt schmitt_buffer IN OUT VDD VSS\nXMP1 a b c d x\n.ends\n")
+    (source / "other.spice").write_text(".subckt other A\n.ends\n")
+    assert integration.write_netlists(source, tmp_path / "out") == 1
+    text = (tmp_path / "out" / "schmitt_buffer.spice").read_text()
+    assert "XMP1 a b" not in text and text.count("L=5 W=0.42") == 6
+    assert (tmp_path / "out" / "other.spice").read_text() == ".subckt other A\n.ends\n"
+
+
+def test_review_cell_needs_the_built_one(tmp_path):
+    (tmp_path / "other.spice").write_text(".subckt other A\n.ends\n")
+    with pytest.raises(StudyError, match="no schmitt_buffer"):
+        integration.write_netlists(tmp_path, tmp_path / "out")
+
+
+def test_trapezoidal_bench_drops_only_the_gear_line(tmp_path):
+    source = ROOT / "benches" / "tran_schmitt.sp"
+    integration.write_bench(source, tmp_path / "trap", "trap")
+    integration.write_bench(source, tmp_path / "gear", "gear")
+    trap = (tmp_path / "trap" / "tran_schmitt.sp").read_text()
+    assert (tmp_path / "gear" / "tran_schmitt.sp").read_text() == source.read_text()
+    assert "method=gear" not in trap and trap == source.read_text().replace(".option method=gear\n", "")
+
+
+def test_bench_without_its_gear_line_fails(tmp_path):
+    source = tmp_path / "tran_schmitt.sp"
+    source.write_text("* deck\n.option gmin=1e-18\n.end\n")
+    with pytest.raises(StudyError, match="no single"):
+        integration.write_bench(source, tmp_path / "out", "trap")
+
+
+def methods_of(trap_at_fs=None):
+    found = {}
+    for point in integration.POINTS:
+        found["gear", point] = clock(1.0)
+        found["trap", point] = clock(0.4)
+    found["trap", integration.POINTS[2]] = trap_at_fs
+    return found
+
+
+def test_method_without_figures_is_marked_so():
+    lines = document.section_methods(methods_of(), "a test run")
+    row = next(line for line in lines if line.startswith("fs, 0 C, 1.8 V"))
+    assert "no figures" in row and "no oscillation" not in row
+
+
+def test_method_verdict_counts_and_power_ratio():
+    # 1.0 nW with Gear against 0.4 nW with the trapezoidal rule is 2.5 times
+    text = " ".join(document.method_verdict(methods_of(clock(0.4, (1, 3))), integration.POINTS))
+    assert "Gear integration the cell gives one OUT rise per ring period at 4 of 4 points." in text
+    assert "at 3 of 4 points, other counts at fs, 0 C, 1.8 V." in text
+    assert "by up to 2.50 times" in text and "not reproduced" in text
+
+
+def test_method_verdict_keeps_extra_edges_under_gear():
+    found = methods_of(clock(0.4))
+    found["gear", integration.POINTS[0]] = clock(1.0, (1, 2))
+    text = " ".join(document.method_verdict(found, integration.POINTS))
+    assert "at 3 of 4 points, other counts at fs, 0 C, 1.0 V" in text and "not reproduced" not in text

@@ -9,20 +9,50 @@ import subprocess
 import pytest
 
 import synthetic
-from synthetic import DEFAULT_VDD, PERIOD_S, ROOT, expected_power_nw, shape
+from synthetic import DEFAULT_VDD, PERIOD_S, RAMP_S, ROOT, expected_power_nw, pulse, shape, steps
 
 DECK       = "tran.sp"
 FIGURES    = ("freq_hz", "power_nw", "vol_pct", "voh_pct", "duty_pct", "start_periods")
+PAIRS      = ("edges_per_period",)
 NO_FIGURES = "tran bench: too few edges on OUT"
+NO_EDGES   = "tran bench: the buffer input node gave no whole period in the window and edges_per_period was not printed"
 RIVALS     = {"b": "wake_osc_b", "noheader": "wake_osc_noheader"}
+
+# slow shapes, whose high phase holds a glitch 2 ms after the rise
+SLOW_S     = 10e-3
+GLITCH_S   = 200e-6
 
 
 def figures(tmp_path, points, vdd=None, ring=None):
-    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring)
+    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring, PAIRS)
 
 
 def assert_no_figures(tmp_path, points, ring=None):
-    return synthetic.assert_no_figures(tmp_path, DECK, FIGURES, NO_FIGURES, points, ring)
+    return synthetic.assert_no_figures(tmp_path, DECK, FIGURES + PAIRS, NO_FIGURES, points, ring)
+
+
+def edges(tmp_path, points, ring=None):
+    return figures(tmp_path, points, ring=ring)["edges_per_period"]
+
+
+# The slow shapes start one period late. The 40 ms probe then holds two rises
+# of OUT, and the 160 ms probe holds any glitch well before the two last rises,
+# which set the period estimate.
+def out_rise(number):
+    """OUT's rise of that number in a slow shape, where rise 2 opens the window."""
+    return RAMP_S + (number + 1) * SLOW_S
+
+
+def slow_out(glitch_after=None, level=0.0):
+    points = shape(12, period=SLOW_S, delay=SLOW_S)
+    if glitch_after is not None:
+        points = pulse(points, out_rise(glitch_after) + 2e-3, level, GLITCH_S)
+    return points
+
+
+def slow_ring():
+    # the node rises half a period after each OUT rise
+    return shape(12, start=0.0, period=SLOW_S, delay=SLOW_S)
 
 
 # ------------------------------------------------------------------------------
@@ -98,6 +128,51 @@ def test_probing_goes_on_when_the_ring_swings_under_five_percent(tmp_path):
     # a ring node that moves by 4 % of VDD is taken as stopped, so all six probes run
     output = assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(2000, start=0.5, low=0.48, high=0.52))
     assert output.count("No. of Data Rows") == 6
+
+
+# ------------------------------------------------------------------------------
+# Edges per ring period
+# ------------------------------------------------------------------------------
+
+def test_one_edge_per_ring_period(tmp_path):
+    assert edges(tmp_path, shape(30)) == (1, 1)
+
+
+# The glitch's rise moves the window's end back to OUT's rise 9, so the ring
+# periods counted open half a period after OUT's rises 2 to 7.
+@pytest.mark.parametrize("glitch_after", [3, 5, 8], ids=["first", "middle", "last"])
+def test_glitch_adds_an_edge_to_its_ring_period(tmp_path, glitch_after):
+    assert edges(tmp_path, slow_out(glitch_after), ring=slow_ring()) == (1, 2)
+
+
+@pytest.mark.parametrize(("level", "expected"), [(0.49, (1, 2)), (0.51, (1, 1))])
+def test_dip_counts_only_below_half_vdd(tmp_path, level, expected):
+    assert edges(tmp_path, slow_out(5, level), ring=slow_ring()) == expected
+
+
+def test_two_out_periods_in_each_ring_period(tmp_path):
+    # the ring is delayed by an eighth of its period, so no OUT rise meets a ring rise
+    out = shape(60, period=PERIOD_S / 2)
+    ring = shape(30, start=0.0, delay=PERIOD_S / 8)
+    assert edges(tmp_path, out, ring=ring) == (2, 2)
+
+
+def test_kick_of_the_ring_node_is_no_ring_period(tmp_path):
+    # the node falls to 0.4 before each OUT rise, is kicked to 0.7 across mid, and falls under arm 1 ms later
+    edges_of_ring = []
+    for number in range(1, 13):
+        rise = out_rise(number)
+        edges_of_ring += [(rise - 0.5 * SLOW_S, 1.0), (rise - 0.5e-3, 0.4), (rise + 0.1e-3, 0.7),
+                          (rise + 0.3e-3, 0.4), (rise + 1e-3, 0.0)]
+    assert edges(tmp_path, slow_out(), ring=steps(0.0, edges_of_ring)) == (1, 1)
+
+
+@pytest.mark.parametrize("ring", [shape(0, start=0.7, high=0.7), shape(60, start=0.52, low=0.48, high=0.52)],
+                         ids=["flat", "under_five_percent"])
+def test_no_edges_when_the_ring_node_never_crosses(tmp_path, ring):
+    output = synthetic.run(tmp_path, DECK, shape(30), ring=ring)
+    synthetic.read_figures(output, FIGURES)
+    assert NO_EDGES in output
 
 
 # ------------------------------------------------------------------------------

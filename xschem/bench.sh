@@ -10,6 +10,7 @@ benches=(tran ring)
 declare -A rivals=(
     [b]=wake_osc_b
     [noheader]=wake_osc_noheader
+    [schmitt]=wake_osc_schmitt
 )
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

@@ -4,13 +4,14 @@
 # ==============================================================================
 set -euo pipefail
 
-cells=(osc_a_stage osc_b_stage noheader_stage long_buffer mim_tile
-       osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader)
+cells=(osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_tile
+       osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt)
 declare -A ports=(
     [osc_a_stage]="IN OUT VDD VSS"
     [osc_b_stage]="IN OUT VDD VSS"
     [noheader_stage]="IN OUT VDD VSS"
     [long_buffer]="IN OUT VDD VSS"
+    [schmitt_buffer]="IN OUT VDD VSS"
     [mim_tile]="TOP VSS"
     [osc_a]="OUT VDD VSS"
     [osc_b]="OUT VDD VSS"
@@ -18,6 +19,7 @@ declare -A ports=(
     [wake_osc]="VDD VSS OUT"
     [wake_osc_b]="VDD VSS OUT"
     [wake_osc_noheader]="VDD VSS OUT"
+    [wake_osc_schmitt]="VDD VSS OUT"
 )
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

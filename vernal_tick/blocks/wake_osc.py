@@ -3,7 +3,8 @@
 # ==============================================================================
 
 from vernal_tick.primitives import placement
-from vernal_tick.primitives.geometry import Layout, Rect, units
+from vernal_tick.primitives.geometry import UNIT_UM, Layout, units
+from vernal_tick.primitives.rows import RoutingConflict
 from vernal_tick.primitives.wiring import WIRE, Wiring
 
 NAME     = "wake_osc"
@@ -13,21 +14,37 @@ CHILDREN = ("osc_a", "long_buffer")
 # Pitches (um)
 # ------------------------------------------------------------------------------
 
-JOG_PITCH  = units(0.80)
-BUFFER_GAP = units(0.60)
-PIN_MARGIN = units(0.60)
+JOG_PITCH    = units(0.80)
+BUFFER_GAP   = units(0.60)
+PIN_MARGIN   = units(0.60)
+BUFFER_SHIFT = units(4.00)
+SHIFT_STEP   = units(0.05)
 
 
 def layout(children):
     return block_layout(NAME, CHILDREN[0], children)
 
 
-def block_layout(name, ring_name, children):
+def block_layout(name, ring_name, children, buffer_name="long_buffer"):
     """The buffer above the ring, joined by metal4 jogs, with VDD, VSS and OUT brought to the block's edges.
 
-    Every ring with the long buffer is drawn here, with its own ring cell.
+    Every ring with its buffer is drawn here, with its own ring and buffer cells.
+    The buffer's west edge is put on the ring's. Where one of its columns then
+    lands too near a column of the ring to be jogged to, the buffer is moved
+    the least distance east or west that routes.
     """
-    ring, buffer = children[ring_name], children["long_buffer"]
+    ring, buffer = children[ring_name], children[buffer_name]
+    last = None
+    for shift in sorted(range(-BUFFER_SHIFT, BUFFER_SHIFT + 1, SHIFT_STEP), key=lambda shift: (abs(shift), shift)):
+        try:
+            return joined(name, ring, buffer, shift)
+        except RoutingConflict as conflict:
+            last = conflict
+    raise RoutingConflict(f"{name}: no place of {buffer.name} within {BUFFER_SHIFT * UNIT_UM:g} um routes ({last})")
+
+
+def joined(name, ring, buffer, shift):
+    """The block with the buffer moved east by shift from the ring's west edge."""
     block = Layout(name)
     wires, fixed = Wiring(), []
 
@@ -41,7 +58,7 @@ def block_layout(name, ring_name, children):
     levels["VSS"] = levels["VDD"] + JOG_PITCH
     extent = buffer.extent()
     buffer_y = levels["VSS"] + WIRE // 2 + BUFFER_GAP + 2 * placement.HALO - extent.y0
-    buffer_at = placement.place(block, buffer, "xbuf", ring.extent().x0 - extent.x0, buffer_y)
+    buffer_at = placement.place(block, buffer, "xbuf", ring.extent().x0 - extent.x0 + shift, buffer_y)
     columns = placement.ports(buffer, buffer_at)
     fixed += placement.shapes(buffer, buffer_at, {"IN": "ring", "OUT": "OUT", "VDD": "VDD", "VSS": "VSS"})
 

@@ -36,10 +36,10 @@ class Plan:
     arrangement: str = "stacked"
 
 
-def all_plans(count):
-    arrangements = ARRANGEMENTS if count == 2 else ("stacked",)
+def all_plans(regions):
+    arrangements = ARRANGEMENTS if len(regions) == 2 else ("stacked",)
     for arrangement in arrangements:
-        for counts in itertools.product(range(1, rows.MAX_ROWS + 1), repeat=count):
+        for counts in itertools.product(*(range(1, region.max_rows + 1) for region in regions)):
             yield Plan(counts, arrangement)
 
 
@@ -66,10 +66,14 @@ def check_plan(name, plan, count):
 # Choice of plan
 # ==============================================================================
 
-def build(name, regions, ports, cache="build/footprints", plans=None):
-    """The smallest layout over the plans that route, labelled on metal3."""
+def build(name, regions, ports, cache="build/footprints", plans=None, dense=False):
+    """The smallest layout over the plans that route, labelled on metal3.
+
+    A dense cell draws its regions dense (rows.draw) and runs its metal3
+    verticals over them instead of beside them (vertical_xs).
+    """
     check_regions(name, regions)
-    plans = list(all_plans(len(regions)) if plans is None else plans)
+    plans = list(all_plans(regions) if plans is None else plans)
     if not plans:
         raise ValueError(f"{name}: no plan to try")
     for plan in plans:
@@ -90,7 +94,7 @@ def build(name, regions, ports, cache="build/footprints", plans=None):
             reasons.append(f"{plan}: more rows than devices")
             continue
         try:
-            layout = assemble(name, regions, ports, plan, items, prints)
+            layout = assemble(name, regions, ports, plan, items, prints, dense)
             layout.plan = plan
         except RoutingConflict as conflict:
             reasons.append(f"{plan}: {conflict}")
@@ -113,25 +117,50 @@ def rank(box, plan):
 # One plan
 # ==============================================================================
 
-def assemble(name, regions, ports, plan, items, prints):
+def assemble(name, regions, ports, plan, items, prints, dense=False):
     groups = [rows.partition(items[index, count], count, prints) for index, count in enumerate(plan.rows)]
 
+    # nets that leave a region keep their tracks
+    keep = []
+    for index, region in enumerate(regions):
+        others = {net for other in regions[:index] + regions[index + 1:] for device in other.devices
+                  for net in device.nets().values()}
+        keep.append(set(ports) | others)
+
+    # ring widths and the shift of each region across
+    widest = [max(rows.row_width(row, prints) for row in group) + 2 * rows.RING_SIDE for group in groups]
     if plan.arrangement == "stacked":
-        width = max(rows.row_width(row, prints) for group in groups for row in group) + 2 * rows.RING_SIDE
+        shifts = [0] * len(regions)
+        width = max(widest)
+    else:
+        shifts = [0, widest[0] + REGION_GAP]
+        width = None
+
+    # a dense cell's verticals go in first, so that the tracks take their slots around them
+    xs, spans = None, [None] * len(regions)
+    if dense:
+        arranged = [rows.arrange(region, group, prints, True, kept)
+                    for region, group, kept in zip(regions, groups, keep)]
+        xs = vertical_xs(regions, arranged, shifts, ports, (0, max(map(sum, zip(shifts, widest)))))
+        reach = VIA2 // 2 + VIA2_M2_GROW
+        spans = [{net: (x - reach - shift, x + reach - shift) for net, x in xs.items()} for shift in shifts]
+
+    if plan.arrangement == "stacked":
         drawings, base = [], 0
-        for region, group in zip(regions, groups):
-            drawing = rows.draw(region, group, prints, "w", width).moved(0, base)
+        for region, group, kept, span in zip(regions, groups, keep, spans):
+            drawing = rows.draw(region, group, prints, "w", width, dense, kept, span).moved(0, base)
             drawings.append(drawing)
             base = drawing.ring.y1 + REGION_GAP
-        return route(name, drawings, ports, width + VERTICAL_PITCH)
+        return route(name, drawings, ports, width + VERTICAL_PITCH, xs)
 
-    west = rows.draw(regions[0], groups[0], prints, "w")
-    east = rows.draw(regions[1], groups[1], prints, "e").moved(west.ring.x1 + REGION_GAP, 0)
+    west = rows.draw(regions[0], groups[0], prints, "w", dense=dense, keep=keep[0], verticals=spans[0])
+    east = rows.draw(regions[1], groups[1], prints, "e", dense=dense, keep=keep[1], verticals=spans[1])
+    east = east.moved(shifts[1], 0)
     x_first = east.ring.x0 + VERTICAL_PITCH // 2
     last = None
     for dy in offsets(west.extent, east.extent):
         try:
-            return route(name, [west, east.moved(0, dy)], ports, x_first)
+            return route(name, [west, east.moved(0, dy)], ports, x_first, xs)
         except RoutingConflict as conflict:
             last = conflict
     raise RoutingConflict(f"no offset of the east region routes ({last})")
@@ -175,8 +204,45 @@ def tap(drawing, xv):
     raise RoutingConflict(f"no room to tap the ring {ring}")
 
 
-def route(name, drawings, ports, x_first):
-    """Join every port, and every net left in more than one piece, by a metal3 vertical."""
+def vertical_xs(regions, arranged, shifts, ports, across):
+    """The x of each metal3 vertical of a dense cell, where it stretches its tracks least.
+
+    Every vertical keeps its own x over the whole cell, at least the vertical
+    pitch from the others, because a block reaches a port's vertical from
+    the cell's edge.
+    """
+    spans = {}
+    for region, found, shift in zip(regions, arranged, shifts):
+        spans.setdefault(region.supply, [])
+        for (_, net), xs in found.stubs.items():
+            if net != region.supply:
+                spans.setdefault(net, []).append((min(xs) + shift - VIA1 // 2 - rows.TRACK_END,
+                                                  max(xs) + shift + VIA1 // 2 + rows.TRACK_END))
+    rings = {region.supply for region in regions}
+    wanted = ordered([net for net in ports if net in spans] +
+                     [net for net, own in spans.items() if len(own) + (net in rings) > 1])
+
+    reach = VIA2 // 2 + VIA2_M2_GROW
+    start, stop = across[0] + METAL3, across[1] - METAL3
+    chosen = {}
+    for net in wanted:
+        own = spans[net]
+        centre = (min(x0 for x0, _ in own) + max(x1 for _, x1 in own)) // 2 if own else (start + stop) // 2
+        stretch = lambda x: sum(max(0, x0 - x + reach) + max(0, x + reach - x1) for x0, x1 in own)
+        for x in sorted(range(start, stop + 1, OFFSET_STEP), key=lambda x: (stretch(x), abs(x - centre))):
+            if all(abs(x - other) >= VERTICAL_PITCH for other in chosen.values()):
+                chosen[net] = x
+                break
+        else:
+            raise RoutingConflict(f"no room over the cell for the vertical of {net}")
+    return chosen
+
+
+def route(name, drawings, ports, x_first, xs=None):
+    """Join every port, and every net left in more than one piece, by a metal3 vertical.
+
+    The verticals stand side by side from x_first east, or at the x that xs gives for each net.
+    """
     drawings = [dataclasses.replace(d, tracks=[dataclasses.replace(t) for t in d.tracks]) for d in drawings]
     pieces = {}
     for drawing in drawings:
@@ -188,11 +254,11 @@ def route(name, drawings, ports, x_first):
 
     nets = ordered(list(ports) + [net for net, own in pieces.items() if len(own) > 1])
     shapes, columns = [], []
+    reach = VIA2 // 2 + VIA2_M2_GROW
     for index, net in enumerate(nets):
         if net not in pieces:
             raise ValueError(f"{name}: port {net} reaches no device")
-        xv = x_first + index * VERTICAL_PITCH
-        reach = VIA2 // 2 + VIA2_M2_GROW
+        xv = x_first + index * VERTICAL_PITCH if xs is None else xs[net]
         ys = []
         for piece in pieces[net]:
             if isinstance(piece, rows.Drawing):

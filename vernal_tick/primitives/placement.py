@@ -21,17 +21,18 @@ def ports(cell, instance):
 
 
 def shapes(cell, instance, nets):
-    """Metal3 and metal4 of a placed cell as (layer, rect, net).
+    """Metal3, metal4 and via3 of a placed cell as (layer, rect, net).
 
     Labelled shapes carry the block net of their port, and every other
     shape a net of its own, so that the block's wiring keeps clear of it.
-    A cell's vias lie inside its metal, so the metal stands for them.
+    A cell's vias lie inside its metal, so the metal stands for them, but
+    via3 is kept to check the block's own via3 against.
     A block keeps the nets of its wiring, renamed here to the level above.
     """
     if getattr(cell, "netted", None) is not None:
         rename = lambda net: nets.get(net, f"{instance.name}:{net}")
         return [(layer, rect.moved(instance.x, instance.y), rename(net)) for layer, rect, net in cell.netted
-                if layer in ("metal3", "metal4")]
+                if layer in ("metal3", "metal4", "via3")]
 
     labelled = {(label.layer, label.rect): nets[label.text] for label in cell.labels}
     found = []

@@ -8,6 +8,10 @@ from vernal_tick.primitives.rows import RoutingConflict, check_spacing, metal
 WIRE      = units(0.40)
 VIA3      = units(0.32)
 
+# Magic cuts one via3 area into its own vias, so two areas that overlap
+# without being the same area give a cut longer than via3.1 allows.
+VIA3_SPACE = units(0.20)
+
 # capm.11: metal3 of another net keeps this far from a MIM's cap layer
 CAPM_TO_METAL3 = units(1.34)
 
@@ -36,10 +40,15 @@ class Wiring:
         self.wire("via3", centred(x, y, VIA3, VIA3), net)
 
     def check(self, fixed=(), caps=()):
-        """Spacing on metal3 and metal4 against the cells' own shapes, and capm.11 around each MIM."""
+        """Spacing on metal3 and metal4 against the cells' own shapes, of via3, and capm.11 around each MIM."""
         shapes = list(fixed) + self.shapes
         for layer in ("metal3", "metal4"):
             check_spacing(metal(shapes, layer), layer)
+        vias = [(rect, net) for layer, rect, net in shapes if layer == "via3"]
+        for index, (rect, net) in enumerate(vias):
+            for other, _ in vias[index + 1:]:
+                if other != rect and rect.grown(VIA3_SPACE - 1).touches(other):
+                    raise RoutingConflict(f"via3 of {net} at {rect} is too close to the via3 at {other}")
         for capm, net in caps:
             for rect, other in metal(shapes, "metal3"):
                 if other != net and rect.touches(capm.grown(CAPM_TO_METAL3 - 1)):

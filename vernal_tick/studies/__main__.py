@@ -6,7 +6,8 @@ import argparse
 import pathlib
 import sys
 
-from vernal_tick.studies import document, figures, header, plot, sweep, values
+from vernal_tick import devices
+from vernal_tick.studies import cell, document, figures, header, integration, plot, sweep, values
 from vernal_tick.studies.values import Point, StudyError
 
 SIGNOFF_VALUES = pathlib.Path("build/signoff/wake_osc/spec/values.csv")
@@ -44,13 +45,15 @@ def main(argv=None):
     parser.add_argument("--plot", type=pathlib.Path)
     parser.add_argument("--source", default="this run", help="the run named in the document")
     parser.add_argument("--processes", type=int, default=None)
+    parser.add_argument("--cells", default="build/extracted", type=pathlib.Path,
+                        help="folder that signoff extract writes the extracted buffer cells into")
     args = parser.parse_args(argv)
 
     try:
         sweep.check_designs(args.config)
         readings, _ = sweep.supply_sweep(args.out / "supply", config=args.config, processes=args.processes)
         for vdd in sweep.SUPPLIES:
-            for design in sweep.DESIGNS:
+            for design in sweep.ALL:
                 print(f"{design.cell:18s} {vdd:.1f} V  {figures.out_status(readings[design.cell, vdd]):14s} "
                       f"out {readings[design.cell, vdd].out}  ring {readings[design.cell, vdd].ring}")
         agreement = against_signoff(readings, args.signoff)
@@ -61,7 +64,19 @@ def main(argv=None):
             swept = header.run(args.out / "header", config=args.config, processes=args.processes)
             for (width, vdd), found in swept.items():
                 print(f"header {header.label(width):8s} {vdd:.1f} V  {found}")
-    except StudyError as error:
+
+        corners = sweep.corner_sweep(args.out / "corners", config=args.config, processes=args.processes)
+        for point in sweep.CORNER_POINTS:
+            for design in sweep.BUFFERS:
+                print(f"{design.cell:18s} {point.where:22s} {corners[design.cell, point]}")
+        methods = integration.run(args.out / "integration", config=args.config, processes=args.processes)
+        for (method, point), found in methods.items():
+            print(f"review Schmitt {method:5s} {point.where:22s} {found}")
+        cell.extract()
+        cells = cell.study(args.cells / f"{cell.SCHMITT}.spice", args.cells / f"{cell.LONG_BUFFER}.spice",
+                           args.out / "cell", processes=args.processes)
+        print("\n".join(cell.table(cells)))
+    except (StudyError, cell.CellError, devices.SetupError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
 
@@ -71,8 +86,11 @@ def main(argv=None):
         checked = (f"The study's ``wake_osc`` figures at tt, 27 C, 1.2 V lie within {AGREEMENT * 100:g} % of "
                    f"{args.signoff_source} ({'; '.join(agreement)}).")
         source = f"{args.source}, one signoff sim call a supply"
+        cell_lines = document.section_cell(cells, f"{args.source}, on the netlists of ``signoff extract``")
+        buffers = (corners, sweep.CORNER_POINTS, source, f"{args.source}, one signoff sim call a point", cell_lines,
+                   methods, f"{args.source}, on the schematic")
         document.write(args.doc, readings, sweep.SUPPLIES, source, plot_path.name, swept,
-                       f"{args.source}, one signoff sim call a width and supply", checked)
+                       f"{args.source}, one signoff sim call a width and supply", checked, buffers)
         print(f"wrote {args.doc} and {plot_path}")
     return 0
 

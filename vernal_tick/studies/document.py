@@ -7,7 +7,7 @@ import textwrap
 from vernal_tick.sizing.grid import rst_table
 from vernal_tick.studies import figures, header
 from vernal_tick.studies.figures import NO_FULL_SWING, NO_OSCILLATION
-from vernal_tick.studies.sweep import NOHEADER, OSC_A, OSC_B
+from vernal_tick.studies.sweep import NOHEADER, OSC_A, OSC_B, SCHMITT
 from vernal_tick.studies.values import StudyError
 
 LETTER = "The Letter"
@@ -21,6 +21,13 @@ BENCH_AGREEMENT = 0.02
 # a header whose removal changes frequency and power by less than this gets the width sweep
 SWEEP_BELOW_PCT   = 2.0
 LETTER_SAVING_PCT = 20.0
+
+# the long buffer's saving against the Schmitt trigger, averaged, in the Letter
+LETTER_BUFFER_SAVING_PCT = 49.0
+# start-up limit of the specification, in steady periods
+START_MAX_PERIODS = 3.0
+EXTRA_EDGES       = "extra edges"
+NO_WHOLE_PERIOD   = "no ring period"
 
 
 def table(title, columns, rows):
@@ -279,7 +286,295 @@ def section_header(readings, supplies, source, swept=None, sweep_source=""):
     return lines
 
 
-def write(path, readings, supplies, source, plot_name, swept=None, sweep_source="", checked=""):
+# ------------------------------------------------------------------------------
+# 3. Long buffer against Schmitt trigger
+# ------------------------------------------------------------------------------
+
+def edges_text(out):
+    """OUT rises per ring period as printed: one figure, or least to greatest."""
+    if out.get("edges") is None:
+        return NO_WHOLE_PERIOD
+    least, greatest = out["edges"]
+    return f"{least:g}" if least == greatest else f"{least:g} to {greatest:g}"
+
+
+def one_edge(out):
+    return out is not None and out.get("edges") == (1, 1)
+
+
+def buffer_status(out):
+    """Status at OUT from the tran bench alone: a point without figures is no oscillation."""
+    if out is None:
+        return NO_OSCILLATION
+    if out["vol"] > figures.VOL_MAX_PCT or out["voh"] < figures.VOH_MIN_PCT:
+        return NO_FULL_SWING
+    if not one_edge(out):
+        return EXTRA_EDGES
+    return "full swing"
+
+
+def in_range(out):
+    """Starts within the specification's periods, full swing and one OUT rise per ring period."""
+    return buffer_status(out) == "full swing" and out["start"] <= START_MAX_PERIODS
+
+
+def buffer_cells(out):
+    """Frequency, power, energy and edges of one block at one supply.
+
+    A point with other than one OUT rise per ring period gets its edges and
+    power but no frequency, so that an edge count is never read as a clock.
+    """
+    status = buffer_status(out)
+    if status in (NO_OSCILLATION, NO_FULL_SWING):
+        return [status, "", "", ""]
+    if status == EXTRA_EDGES:
+        return [EXTRA_EDGES, number(out["power"]), "", edges_text(out)]
+    return [number(out["freq"]), number(out["power"]), number(figures.energy_pj(out["power"], out["freq"])),
+            edges_text(out)]
+
+
+def buffer_savings(readings, supplies):
+    """(vdd, saving %) of the long buffer against the Schmitt trigger where both give a clean clock."""
+    found = []
+    for vdd in supplies:
+        long_out, schmitt_out = readings[OSC_A.cell, vdd].out, readings[SCHMITT.cell, vdd].out
+        if buffer_status(long_out) == "full swing" and buffer_status(schmitt_out) == "full swing":
+            found.append((vdd, figures.saving_pct(long_out["power"], schmitt_out["power"])))
+    return found
+
+
+def mean(pairs):
+    if not pairs:
+        raise StudyError("no values to average")
+    return sum(value for _, value in pairs) / len(pairs)
+
+
+def corner_label(point):
+    return f"{point.corner}, {point.temp:g} C, {volts(point.vdd)}"
+
+
+def range_cells(out):
+    if out is None:
+        return [NO_OSCILLATION, "", "", ""]
+    swing = "yes" if buffer_status(out) != NO_FULL_SWING else "no"
+    return [number(out["start"]), swing, edges_text(out), number(out["power"])]
+
+
+def femto(value):
+    return f"{value * 1e15:.1f}"
+
+
+def section_cell(result, source):
+    """Section 3.1 from a cell.CellStudy: trip points and gate capacitance of the extracted cells."""
+    lines = ["3.1 Figures of the cell", "~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    rows = [[volts(point.vdd), f"{point.upper:.3f}", f"{point.lower:.3f}", f"{point.hysteresis * 1e3:.0f}",
+             f"{100 * point.hysteresis / point.vdd:.0f}"] for point in result.trips]
+    lines += table("The trip points of ``schmitt_buffer`` come from an up and a down DC sweep of IN in 1 mV "
+                   f"steps on its extracted netlist at tt, 27 C, with OUT unloaded, {source}. The upper trip is "
+                   "read where OUT falls through VDD/2 on the rising sweep and the lower trip where OUT rises "
+                   "through VDD/2 on the falling sweep. The table below gives both trips (V) and the hysteresis "
+                   "(mV and percent of VDD). The long buffer, swept the same way as a check of the method, reads "
+                   "no hysteresis at any of these supplies.",
+                   ["VDD", "upper", "lower", "hysteresis", "% of VDD"], rows)
+
+    rows = []
+    for capacitance in (result.schmitt_cap, result.long_buffer_cap):
+        hand = capacitance.hand
+        rows.append([f"``{capacitance.cell}``", femto(capacitance.up_f), femto(capacitance.down_f),
+                     femto(capacitance.mean_f), f"{hand.area_um2:.2f}", femto(hand.total_f),
+                     f"{hand.total_f / capacitance.mean_f:.2f}"])
+    lines += table("The gate capacitance that the ring sees is read the same way for both cells on their "
+                   "extracted netlists at tt, 27 C, 1.2 V. IN ramps from 0 V to VDD in 1 ms and back, with 10 fF "
+                   "on OUT, and the charge drawn through IN over each ramp is divided by VDD. The hand figure "
+                   "sums Cox W L (VDD - Vt)/VDD over the gates on IN, their overlap, and the wiring capacitance "
+                   "of IN in the extracted netlist. It leaves out the charge below threshold, so it reads low. "
+                   "The table below gives the ramps, their mean and the hand figure (fF), with the gate area on "
+                   "IN (um2).", ["cell", "rising", "falling", "mean", "gate area", "hand", "hand/mean"], rows)
+    lines += [fill(f"The Schmitt trigger presents {100 * result.ratio:.1f} % of the long buffer's gate capacitance "
+                   "to the ring, so at most the long buffer's, and the ring's MIM loads keep their margin "
+                   "over the buffer gate." if result.ratio <= 1 else
+                   f"The Schmitt trigger presents {100 * result.ratio:.1f} % of the long buffer's gate capacitance "
+                   "to the ring, more than the long buffer's, so the ring's loads were sized for a lighter buffer "
+                   "than this one."), ""]
+    return lines
+
+
+def section_buffers(readings, supplies, corners, points, source, corner_source, cell_lines, methods=None,
+                    method_source=""):
+    lines = ["3. Long buffer against Schmitt trigger", "--------------------------------------", "",
+             fill("``wake_osc_schmitt`` drives a six-transistor Schmitt trigger (``schmitt_buffer``) from the Osc A "
+                  "ring of ``wake_osc`` in place of the long buffer, with every other device and load unchanged. "
+                  "Its sizes and the reasons for them are given in ``doc/schmitt_buffer.rst``. Each tran bench "
+                  "also counts the ring's periods at the buffer input node over the window of its OUT figures, and "
+                  "prints the least and greatest count of OUT rises in one ring period. A point where that is not "
+                  f"exactly one is printed as {EXTRA_EDGES} with its power, and never as a frequency."), ""]
+    lines += cell_lines
+
+    rows = []
+    savings = dict(buffer_savings(readings, supplies))
+    for vdd in supplies:
+        cells = buffer_cells(readings[OSC_A.cell, vdd].out) + buffer_cells(readings[SCHMITT.cell, vdd].out)
+        rows.append([volts(vdd)] + cells + [percent(savings[vdd], 1) if vdd in savings else ""])
+    lines += ["3.2 Figures over supply", "~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    lines += table("Both blocks were run at tt, 27 C, from 1.0 V to 1.8 V on their extracted netlists, "
+                   f"{source}. The table below gives the frequency, total power and energy per cycle at OUT (Hz, nW, "
+                   "pJ), the OUT rises per ring period, and the power that the long buffer saves against the "
+                   "Schmitt trigger in percent of the Schmitt trigger's power.",
+                   ["VDD", "long Hz", "long nW", "long pJ", "long edges",
+                    "Schmitt Hz", "Schmitt nW", "Schmitt pJ", "Schmitt edges", "saving %"], rows)
+
+    rows = []
+    for vdd in supplies:
+        cells = []
+        for design in (OSC_A, SCHMITT):
+            ring = readings[design.cell, vdd].ring
+            cells += ([NO_OSCILLATION, "", ""] if ring is None
+                      else [number(ring["freq"]), level(ring["low"]), level(ring["high"])])
+        rows.append([volts(vdd)] + cells)
+    lines += ["3.3 Figures at the ring", "~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    lines += table("The ring bench reads the buffer input node of each block in the table below: the ring "
+                   "frequency at the node's own mid-level and the node's lowest and highest levels (Hz, V). A "
+                   "buffer that kicks its input through its gate capacitance as OUT switches would lift the highest "
+                   "level above VDD.", ["VDD", "long Hz", "long low", "long high",
+                                        "Schmitt Hz", "Schmitt low", "Schmitt high"], rows)
+
+    rows = [[corner_label(point)] + range_cells(corners[OSC_A.cell, point]) + range_cells(corners[SCHMITT.cell, point])
+            for point in points]
+    lines += ["3.4 Operating range", "~~~~~~~~~~~~~~~~~~~", ""]
+    lines += table("Both blocks were run at the 20 corner points of the specification's vol, voh and startup rows "
+                   f"on their extracted netlists, {corner_source}. The table below gives the start-up time in steady "
+                   "periods, whether OUT swings from at most 10 % to at least 90 % of VDD, the OUT rises per ring "
+                   f"period and the total power (nW). A point where the tran bench printed no figure is marked "
+                   f"{NO_OSCILLATION}.",
+                   ["point", "long start", "long swing", "long edges", "long nW",
+                    "Schmitt start", "Schmitt swing", "Schmitt edges", "Schmitt nW"], rows)
+
+    if methods is not None:
+        lines += section_methods(methods, method_source)
+    lines += ["3.6 Comparison with the Letter", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    lines += [fill(" ".join(buffer_verdict(readings, supplies, corners, points))), ""]
+    return lines
+
+
+NO_FIGURES = "no figures"
+
+
+def method_cells(out):
+    if out is None:
+        return [NO_FIGURES, "", ""]
+    status = buffer_status(out)
+    frequency = number(out["freq"]) if status == "full swing" else status
+    return [frequency, number(out["power"]), edges_text(out)]
+
+
+def method_verdict(methods, points):
+    """Sentences on the extra edges under each method, from the figures alone."""
+    def labels(chosen):
+        return "; ".join(corner_label(point) for point in chosen)
+
+    text = []
+    for method, name in (("gear", "Gear integration"), ("trap", "the trapezoidal rule")):
+        found = {point: methods[method, point] for point in points}
+        one = [point for point, out in found.items() if one_edge(out)]
+        extra = [point for point, out in found.items() if out is not None and not one_edge(out)]
+        none = [point for point, out in found.items() if out is None]
+        sentence = f"With {name} the cell gives one OUT rise per ring period at {len(one)} of {len(points)} points"
+        if extra:
+            sentence += f", other counts at {labels(extra)}"
+        if none:
+            sentence += f", and no figures at {labels(none)}"
+        text.append(sentence + ".")
+    ratios = [(point, max(methods["gear", point]["power"] / methods["trap", point]["power"],
+                          methods["trap", point]["power"] / methods["gear", point]["power"]))
+              for point in points if methods["gear", point] is not None and methods["trap", point] is not None]
+    if ratios:
+        point, worst = figures.extreme(ratios)
+        text.append(f"Where both printed, the power read with the trapezoidal rule differs from Gear's by up to "
+                    f"{worst:.2f} times ({corner_label(point)}).")
+    if all(one_edge(methods["gear", point]) for point in points):
+        text.append("The review's extra rises are not reproduced by this bench with Gear integration, with which "
+                    "every bench of the project runs. The edges rows hold every block to one rise per period in "
+                    "each run all the same.")
+    return text
+
+
+def section_methods(methods, source):
+    points = list(dict.fromkeys(point for _, point in methods))
+    lines = ["3.5 Extra edges and the integration method", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
+             fill("The plan's review saw extra OUT rises with a Schmitt trigger of 0.42/5 um input and feedback "
+                  "devices on this ring (``doc/design_review.rst``, T3). That cell was put in place of "
+                  "``schmitt_buffer`` and run in the Schmitt rival's tran bench on the schematic, "
+                  f"{source}, once as committed with Gear integration and once with the bench's "
+                  "``.option method=gear`` line removed, so that ngspice integrates by its default trapezoidal "
+                  "rule. Both runs cap the step at 1/2000 of the period."), ""]
+    rows = [[corner_label(point)] + method_cells(methods["gear", point]) + method_cells(methods["trap", point])
+            for point in points]
+    lines += table("The table below gives the frequency (Hz) and total power (nW) at OUT and the OUT rises per ring "
+                   f"period with each method. A run that printed no figures is marked {NO_FIGURES}.",
+                   ["point", "Gear Hz", "Gear nW", "Gear edges", "trap Hz", "trap nW", "trap edges"], rows)
+    lines += [fill(" ".join(method_verdict(methods, points))), ""]
+    return lines
+
+
+def buffer_verdict(readings, supplies, corners, points):
+    text = [f"{LETTER} (section Shaping load, Fig. 5) reports that its long inverters used "
+            f"{LETTER_BUFFER_SAVING_PCT:.0f} % less total power than a Schmitt trigger on average, and that they "
+            "had the wider operating range."]
+    savings = buffer_savings(readings, supplies)
+    if savings:
+        least, most = figures.extreme(savings, greatest=False), figures.extreme(savings)
+        average = mean(savings)
+        text.append(f"Here the long buffer saves {percent(average, 1)} % on average over "
+                    f"{listing([vdd for vdd, _ in savings], supplies)} at tt, 27 C, from {percent(least[1], 1)} % "
+                    f"({volts(least[0])}) to {percent(most[1], 1)} % ({volts(most[0])}).")
+        if average >= LETTER_BUFFER_SAVING_PCT:
+            text.append("The Letter's average saving is reproduced.")
+        elif average > 0:
+            text.append("The long buffer keeps the lower power, as in the Letter, but saves less than the Letter's "
+                        f"{LETTER_BUFFER_SAVING_PCT:.0f} %.")
+        else:
+            text.append("The Schmitt trigger draws less on average, so the Letter's result is not reproduced.")
+        wins = [(vdd, -saving) for vdd, saving in savings if saving < 0]
+        if wins:
+            best = figures.extreme(wins)
+            text.append(f"The Schmitt trigger draws less at {listing([vdd for vdd, _ in wins], supplies)}, by up to "
+                        f"{percent(best[1], 1)} % of its own power ({volts(best[0])}).")
+    else:
+        text.append("No supply gave a clean clock with both blocks, so no saving was read.")
+
+    counts = {design.cell: [point for point in points if in_range(corners[design.cell, point])]
+              for design in (OSC_A, SCHMITT)}
+    long_count, schmitt_count = len(counts[OSC_A.cell]), len(counts[SCHMITT.cell])
+    text.append(f"At the 20 corner points, the long buffer starts within {START_MAX_PERIODS:g} periods with full "
+                f"swing and one OUT rise per ring period at {long_count}, and the Schmitt trigger at "
+                f"{schmitt_count}.")
+    if long_count > schmitt_count:
+        text.append("The long buffer has the wider operating range, as in the Letter.")
+    elif long_count == schmitt_count:
+        text.append("Neither has the wider operating range over these points, which differs from the Letter.")
+    else:
+        text.append("The Schmitt trigger has the wider operating range here, which differs from the Letter.")
+    only = [point for point in counts[SCHMITT.cell] if point not in counts[OSC_A.cell]]
+    if only:
+        text.append("Only the Schmitt trigger works at " + "; ".join(corner_label(point) for point in only) + ".")
+    only = [point for point in counts[OSC_A.cell] if point not in counts[SCHMITT.cell]]
+    if only:
+        text.append("Only the long buffer works at " + "; ".join(corner_label(point) for point in only) + ".")
+    cheaper = [(point, figures.saving_pct(corners[SCHMITT.cell, point]["power"], corners[OSC_A.cell, point]["power"]))
+               for point in points if in_range(corners[OSC_A.cell, point]) and in_range(corners[SCHMITT.cell, point])]
+    wins = [(point, saving) for point, saving in cheaper if saving > 0]
+    if cheaper and wins:
+        best = figures.extreme(wins)
+        text.append(f"Where both work, the Schmitt trigger draws less at {len(wins)} of {len(cheaper)} points, by up "
+                    f"to {percent(best[1], 1)} % of the long buffer's power ({corner_label(best[0])}).")
+    elif cheaper:
+        text.append(f"Where both work ({len(cheaper)} points), the long buffer draws less at every one.")
+    return text
+
+
+def write(path, readings, supplies, source, plot_name, swept=None, sweep_source="", checked="",
+          buffers=None):
+    """The document; buffers holds the arguments of section 3 after the supplies, where it was run."""
     text = [".. written by python3 -m vernal_tick.studies (make study); do not edit", "",
             "Studies of wake_osc and its rivals", "==================================", "",
             fill("Each rival changes one thing in ``wake_osc`` and is drawn by the same block code, so that the "
@@ -289,5 +584,7 @@ def write(path, readings, supplies, source, plot_name, swept=None, sweep_source=
              "   Frequency and total power against supply at tt, 27 C, at OUT where it gives full swing "
              "(solid) and at the ring node (dashed).", ""]
     text += section_header(readings, supplies, source, swept, sweep_source)
+    if buffers is not None:
+        text += section_buffers(readings, supplies, *buffers)
     with open(path, "w") as handle:
         handle.write("\n".join(text))

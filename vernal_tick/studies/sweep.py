@@ -18,6 +18,10 @@ CORNER    = "tt"
 SUPPLIES  = tuple(round(1.0 + 0.1 * step, 1) for step in range(9))
 CALL_TIMEOUT_S = 3600
 
+# the 20 corner points of the specification's vol, voh and startup rows
+CORNERS       = ("tt", "ss", "ff", "sf", "fs")
+CORNER_POINTS = tuple(Point(vdd, temp, corner) for corner in CORNERS for temp in (0, 60) for vdd in (1.0, 1.8))
+
 # signoff sim exits 1 where a binding row of wake_osc is missed off its own
 # conditions (power_tt at 1.8 V), which is no failure of the call
 MISSED_ROW = re.compile(r"^row \w+, missed(?: on the schematic)?: ", re.MULTILINE)
@@ -29,13 +33,19 @@ RING_FIGURES = ("freq", "power", "low", "high")
 
 @dataclasses.dataclass(frozen=True)
 class Design:
-    """A block of the studies, its two benches and the rows that carry their figures."""
+    """A block of the studies, its two benches and the rows that carry their figures.
+
+    edges and start name the rows of OUT rises per ring period and of
+    start-up, where the block has them.
+    """
     cell: str
     title: str
     tran: str
     ring: str
     rows: dict
     ring_rows: dict
+    edges: str | None = None
+    start: str | None = None
 
     @property
     def benches(self):
@@ -44,16 +54,29 @@ class Design:
 
 OSC_A = Design("wake_osc", "Osc A", "tran", "ring",
                dict(freq="freq_tt", power="power_tt", vol="vol", voh="voh"),
-               {figure: f"osc_a_ring_{figure}" for figure in RING_FIGURES})
+               {figure: f"osc_a_ring_{figure}" for figure in RING_FIGURES},
+               edges="edges_per_period", start="startup")
 OSC_B = Design("wake_osc_b", "Osc B", "tran_b", "ring_b",
                {figure: f"osc_b_{figure}" for figure in FIGURES},
                {figure: f"osc_b_ring_{figure}" for figure in RING_FIGURES})
 NOHEADER = Design("wake_osc_noheader", "Osc A without header", "tran_noheader", "ring_noheader",
                   {figure: f"noheader_{figure}" for figure in FIGURES},
                   {figure: f"noheader_ring_{figure}" for figure in RING_FIGURES})
+SCHMITT = Design("wake_osc_schmitt", "Osc A with Schmitt trigger", "tran_schmitt", "ring_schmitt",
+                 {figure: f"schmitt_{figure}" for figure in FIGURES},
+                 {figure: f"schmitt_ring_{figure}" for figure in RING_FIGURES},
+                 edges="schmitt_edges", start="schmitt_startup")
+
+# sections 1 and 2, the buffer study, and every design of make study
 DESIGNS = (OSC_A, OSC_B, NOHEADER)
+BUFFERS = (OSC_A, SCHMITT)
+ALL     = (OSC_A, OSC_B, NOHEADER, SCHMITT)
+
+# rows printed as least and greatest
+RANGE_ROWS = tuple(design.edges for design in ALL if design.edges)
 
 BENCH_FIGURES = {"freq": "freq_hz", "power": "power_nw", "vol": "vol_pct", "voh": "voh_pct"}
+EXTRA_FIGURES = {"edges": "edges_per_period", "start": "start_periods"}
 RING_BENCH_FIGURES = {"freq": "ring_freq_hz", "power": "ring_power_nw", "low": "ring_low_v", "high": "ring_high_v"}
 
 
@@ -63,6 +86,8 @@ def check_designs(config=CONFIG, designs=DESIGNS):
     for design in designs:
         wanted = {design.rows[name]: f"{design.tran}.{BENCH_FIGURES[name]}" for name in FIGURES}
         wanted.update({design.ring_rows[name]: f"{design.ring}.{RING_BENCH_FIGURES[name]}" for name in RING_FIGURES})
+        wanted.update({getattr(design, name): f"{design.tran}.{figure}" for name, figure in EXTRA_FIGURES.items()
+                       if getattr(design, name)})
         for row, figure in wanted.items():
             if row not in rows:
                 raise StudyError(f"{config} has no row {row} for {design.cell}")
@@ -120,7 +145,8 @@ def run_call(call, config=CONFIG):
     closed = done.stdout.strip().splitlines()[-1:] and done.stdout.strip().splitlines()[-1].startswith(CLOSING)
     if not closed or done.returncode not in (0, 1) or (done.returncode == 1 and not MISSED_ROW.search(done.stdout)):
         raise StudyError(f"{folder}: signoff sim exited {done.returncode}: {(done.stdout + done.stderr).strip()[-500:]}")
-    return values.read_values(folder / "spec" / "values.csv", [call.point], call.netlist)[call.point]
+    return values.read_values(folder / "spec" / "values.csv", [call.point], call.netlist,
+                              ranges=RANGE_ROWS)[call.point]
 
 
 def run_calls(calls, config=CONFIG, processes=None):
@@ -142,20 +168,44 @@ class Reading:
     ring: dict | None
 
 
+def out_figures(design, rows, folder, point):
+    """The tran bench's figures of a design at a point, or None where it printed none.
+
+    Where the design has edges and start rows, they join the figures; edges
+    is None where the bench said that the ring gave no whole period.
+    """
+    out = {name: rows[design.rows[name]] for name in FIGURES if design.rows[name] in rows}
+    if out and len(out) != len(FIGURES):
+        lost = [name for name in FIGURES if name not in out]
+        raise StudyError(f"{design.cell} at {point.where}: {design.tran} gave {sorted(out)} without {lost}")
+    if not values.check_run(folder, design.tran, "tran", point, out):
+        for name in EXTRA_FIGURES:
+            row = getattr(design, name)
+            if row and row in rows:
+                raise StudyError(f"{design.cell} at {point.where}: {row} without the bench's other figures")
+        return None
+    if design.start:
+        if design.start not in rows:
+            raise StudyError(f"{design.cell} at {point.where}: {design.tran} gave no {design.start}")
+        out["start"] = rows[design.start]
+    if design.edges:
+        out["edges"] = rows.get(design.edges)
+        values.check_edges(folder, design.tran, point, out["edges"] is not None)
+    return out
+
+
 def reading(design, rows, folder, point):
     """The design's figures at a point, with each bench's log read to tell no figure from a broken run."""
-    out = {name: rows[design.rows[name]] for name in FIGURES if design.rows[name] in rows}
+    out = out_figures(design, rows, folder, point)
     ring = {name: rows[design.ring_rows[name]] for name in RING_FIGURES if design.ring_rows[name] in rows}
-    for figures, names, bench, kind in ((out, FIGURES, design.tran, "tran"),
-                                        (ring, RING_FIGURES, design.ring, "ring")):
-        if figures and len(figures) != len(names):
-            lost = [name for name in names if name not in figures]
-            raise StudyError(f"{design.cell} at {point.where}: {bench} gave {sorted(figures)} without {lost}")
-        values.check_run(folder, bench, kind, point, figures)
-    return Reading(out or None, ring or None)
+    if ring and len(ring) != len(RING_FIGURES):
+        lost = [name for name in RING_FIGURES if name not in ring]
+        raise StudyError(f"{design.cell} at {point.where}: {design.ring} gave {sorted(ring)} without {lost}")
+    values.check_run(folder, design.ring, "ring", point, ring)
+    return Reading(out, ring or None)
 
 
-def supply_sweep(root, designs=DESIGNS, supplies=SUPPLIES, config=CONFIG, processes=None):
+def supply_sweep(root, designs=ALL, supplies=SUPPLIES, config=CONFIG, processes=None):
     """{(cell, vdd): Reading} of every design over supply, one signoff sim call a supply."""
     benches = tuple(bench for design in designs for bench in design.benches)
     calls = [Call(benches, Point(vdd), pathlib.Path(root) / f"vdd_{vdd:g}") for vdd in supplies]
@@ -165,3 +215,13 @@ def supply_sweep(root, designs=DESIGNS, supplies=SUPPLIES, config=CONFIG, proces
         for design in designs:
             found[design.cell, call.point.vdd] = reading(design, rows, call.folder, call.point)
     return found, calls
+
+
+def corner_sweep(root, designs=BUFFERS, points=CORNER_POINTS, config=CONFIG, processes=None):
+    """{(cell, Point): OUT figures or None} of the designs' tran benches at the corner points, a call each."""
+    benches = tuple(design.tran for design in designs)
+    calls = [Call(benches, point, pathlib.Path(root) / f"{point.corner}_{point.temp:g}c_{point.vdd:g}v")
+             for point in points]
+    results = run_calls(calls, config, processes)
+    return {(design.cell, call.point): out_figures(design, rows, call.folder, call.point)
+            for call, rows in zip(calls, results) for design in designs}

@@ -18,6 +18,10 @@ NO_FIGURES = {
     "ring": "ring bench: the buffer input node did not oscillate and no figures were printed",
 }
 
+# the line the tran bench echoes when OUT has figures but the ring node gave
+# no whole period to count OUT's rises over
+NO_EDGES = "tran bench: the buffer input node gave no whole period in the window and edges_per_period was not printed"
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 WHERE       = re.compile(r"^(\w+) temp=(\S+) vdd=(\S+)$")
 RUN_FOLDER  = re.compile(r"^(\w+?)_temp_([^_]+)_vdd_([^_]+)$")
@@ -53,13 +57,17 @@ def parse_point(text, pattern=WHERE):
 # values.csv
 # ------------------------------------------------------------------------------
 
-def read_values(path, points, netlist, others=False):
+def read_values(path, points, netlist, others=False, ranges=()):
     """{Point: {row: value}} of a values.csv at the points asked for.
 
     A missing file, a header or line that does not parse, a value that is no
     finite number, a repeated row at a point, or a row from another netlist
     than the one asked for is an error, and so is a point not asked for
     unless others is set (a signoff run's file holds every corner).
+
+    A row named in ranges has a figure printed more than once (least and
+    greatest), which signoff writes as one line per distinct value. Its
+    value is kept as (least, greatest).
     """
     path = pathlib.Path(path)
     if netlist not in NETLISTS:
@@ -91,10 +99,27 @@ def read_values(path, points, netlist, others=False):
             raise StudyError(f"{path}:{number}: {row} = {text!r} is no number") from None
         if not math.isfinite(value):
             raise StudyError(f"{path}:{number}: {row} = {text} is no figure")
+        if row in ranges:
+            least, greatest = found[point].get(row, (value, value))
+            found[point][row] = (min(least, value), max(greatest, value))
+            continue
         if row in found[point]:
             raise StudyError(f"{path}:{number}: {row} given twice at {where}")
         found[point][row] = value
     return found
+
+
+def run_log(folder, bench, point):
+    """The path and text of a bench's run log at a point."""
+    runs = pathlib.Path(folder) / "spec" / bench
+    matches = [run for run in (sorted(runs.iterdir()) if runs.is_dir() else [])
+               if parse_point(run.name, RUN_FOLDER) == point]
+    if len(matches) != 1:
+        raise StudyError(f"{runs}: {len(matches)} run folders at {point.where}, expected one")
+    log = matches[0] / "run.log"
+    if not log.is_file():
+        raise StudyError(f"no {log}: the {bench} bench did not finish at {point.where}")
+    return log, log.read_text(errors="replace")
 
 
 def check_run(folder, bench, kind, point, rows):
@@ -104,15 +129,7 @@ def check_run(folder, bench, kind, point, rows):
     A run without figures must hold the bench's own line saying so, so
     that a run that broke is never read as no oscillation.
     """
-    runs = pathlib.Path(folder) / "spec" / bench
-    matches = [run for run in (sorted(runs.iterdir()) if runs.is_dir() else [])
-               if parse_point(run.name, RUN_FOLDER) == point]
-    if len(matches) != 1:
-        raise StudyError(f"{runs}: {len(matches)} run folders at {point.where}, expected one")
-    log = matches[0] / "run.log"
-    if not log.is_file():
-        raise StudyError(f"no {log}: the {bench} bench did not finish at {point.where}")
-    text = log.read_text(errors="replace")
+    log, text = run_log(folder, bench, point)
     printed = any(FIGURE_LINE.match(line) for line in text.splitlines())
     said_none = NO_FIGURES[kind] in text
     if printed and said_none:
@@ -124,6 +141,17 @@ def check_run(folder, bench, kind, point, rows):
     if not printed and not said_none:
         raise StudyError(f"{log}: neither figures nor the bench's no-figures line; the run is undecided")
     return printed
+
+
+def check_edges(folder, bench, point, found):
+    """Whether the tran bench counted OUT's rises per ring period; a figure missing without its line is an error."""
+    log, text = run_log(folder, bench, point)
+    said_none = NO_EDGES in text
+    if found and said_none:
+        raise StudyError(f"{log}: edges_per_period and the line saying it was not printed both found")
+    if not found and not said_none:
+        raise StudyError(f"{log}: OUT figures without edges_per_period or the bench's line saying why")
+    return found
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,173 @@
+** ring bench of wake_osc_schmitt, written by xschem from xschem/ring_tb.sch via xschem/bench.sh, block under test swapped
+**.subckt ring_tb
+Vsupply VDD 0 pwl(0 0 {ramp} {vdd})
+xdut VDD 0 OUT wake_osc_schmitt
+cload OUT 0 10f m=1
+**** begin user architecture code
+
+
+.param vdd=1.2
+.param ramp=100u
+.csparam ramp={ramp}
+.option gmin=1e-18
+.option method=gear
+
+.control
+set num_threads=1
+
+* counted periods of the buffer input node (ring)
+let periods      = 8
+
+* run length and step cap
+let steps        = 2000
+let probe_stop   = 10m
+let probe_growth = 4
+let probe_tries  = 6
+let extend_tries = 6
+
+* A node that swings less than this share of VDD is taken as stopped, so
+* that solver noise about a DC point is never counted as periods.
+let least_swing  = 0.05
+
+let estimate     = 0
+let start_at     = 0
+let tries        = 0
+let extensions   = 0
+let done         = 0
+let wanted       = periods + 1
+
+* The mid-level is the mean of the node's lowest and highest levels after
+* the ramp, and rises through it are counted on the vectors before any meas
+* asks for them, as in the tran bench. from is rounded to the six digits of
+* $&name before it is used, so that meas and the counts start together.
+
+* probe for the period
+* Each probe holds its levels over its second half, and grows until that
+* half holds three rises of the node through its own mid-level.
+let probe = probe_stop
+while (const.estimate eq 0) and (const.tries lt probe_tries)
+  let const.tries = const.tries + 1
+  let step_cap = probe / steps
+  tran $&step_cap $&probe 0 $&step_cap uic
+
+  let n = length(time)
+  let supply = v(vdd)[n - 1]
+  let from = ramp + 0.5 * (probe - ramp)
+  let from = $&from
+  meas tran node_low min v(xdut.ring) from=$&from to=$&probe > /dev/null
+  meas tran node_high max v(xdut.ring) from=$&from to=$&probe > /dev/null
+  let mid = 0.5 * (node_low + node_high)
+  let earlier = v(xdut.ring)[0, n - 2]
+  let later = v(xdut.ring)[1, n - 1]
+  let since = time[0, n - 2]
+  let rises = floor(mean((earlier lt mid) and (later ge mid) and (since ge from)) * (n - 1) + 0.5)
+
+  if ((node_high - node_low) ge least_swing * supply) and (rises ge 3)
+    let before_last = rises - 1
+    meas tran rise_before when v(xdut.ring)=$&mid rise=$&before_last td=$&from > /dev/null
+    meas tran rise_last when v(xdut.ring)=$&mid rise=$&rises td=$&from > /dev/null
+    let const.estimate = rise_last - rise_before
+    let const.start_at = rise_last
+  end
+  destroy all
+  let probe = probe * probe_growth
+end
+
+* counted run
+* The window opens half a period after the last rise that the probe found,
+* and the run stops half a period after the last counted rise is due.
+if estimate gt 0
+  let step_cap = estimate / steps
+  let from = start_at + 0.5 * estimate
+  let from = $&from
+  let target = from + (wanted + 0.5) * estimate
+  let limit = 4 * target
+  stop when time > $&target
+  tran $&step_cap $&limit 0 $&step_cap uic
+end
+while (const.estimate gt 0) and (const.done eq 0) and (const.extensions le extend_tries)
+  let n = length(time)
+  let supply = v(vdd)[n - 1]
+  let stop_at = time[n - 1]
+  meas tran node_low min v(xdut.ring) from=$&from to=$&stop_at > /dev/null
+  meas tran node_high max v(xdut.ring) from=$&from to=$&stop_at > /dev/null
+  let mid = 0.5 * (node_low + node_high)
+  let earlier = v(xdut.ring)[0, n - 2]
+  let later = v(xdut.ring)[1, n - 1]
+  let since = time[0, n - 2]
+  let rises = floor(mean((earlier lt mid) and (later ge mid) and (since ge from)) * (n - 1) + 0.5)
+
+  if ((node_high - node_low) ge least_swing * supply) and (rises ge wanted)
+    let const.done = 1
+  else
+    let const.extensions = const.extensions + 1
+    if time[n - 1] ge 0.999 * limit
+      let const.extensions = extend_tries + 1
+    end
+    if const.extensions le extend_tries
+      let more = 1
+      if rises lt wanted
+        let more = wanted - rises + 1
+      end
+      let const.target = time[n - 1] + more * estimate
+      delete all
+      stop when time > $&const.target
+      resume
+    end
+  end
+end
+
+* figures
+if done gt 0
+  meas tran rise_first when v(xdut.ring)=$&mid rise=1 td=$&from > /dev/null
+  meas tran rise_final when v(xdut.ring)=$&mid rise=$&wanted td=$&from > /dev/null
+  let window = rise_final - rise_first
+  let ring_freq_hz = periods / window
+
+  meas tran charge integ i(vsupply) from=$&rise_first to=$&rise_final > /dev/null
+  let ring_power_nw = -1e9 * charge * supply / window
+
+  meas tran ring_low_v min v(xdut.ring) from=$&rise_first to=$&rise_final > /dev/null
+  meas tran ring_high_v max v(xdut.ring) from=$&rise_first to=$&rise_final > /dev/null
+
+  print ring_freq_hz
+  print ring_power_nw
+  print ring_low_v
+  print ring_high_v
+
+  * OUT rises per ring period
+  let half = 0.5 * supply
+  let out_earlier = v(out)[0, n - 2]
+  let out_later = v(out)[1, n - 1]
+  let out_rises = (out_earlier lt half) and (out_later ge half)
+  let bound = rise_first
+  let least = 0
+  let greatest = 0
+  let k = 1
+  while k lt wanted
+    let following = k + 1
+    meas tran next_bound when v(xdut.ring)=$&mid rise=$&following td=$&from > /dev/null
+    let edges = floor(mean(out_rises and (since ge bound) and (since lt next_bound)) * (n - 1) + 0.5)
+    if (k eq 1) or (edges lt least)
+      let least = edges
+    end
+    if (k eq 1) or (edges gt greatest)
+      let greatest = edges
+    end
+    let bound = next_bound
+    let k = k + 1
+  end
+
+  let edges_per_period = least
+  print edges_per_period
+  let edges_per_period = greatest
+  print edges_per_period
+else
+  echo ring bench: the buffer input node did not oscillate and no figures were printed
+end
+.endc
+
+
+**** end user architecture code
+**.ends
+.end

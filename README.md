@@ -17,7 +17,7 @@ The package asks PyPI only for what it imports: numpy and scipy for the sizing m
 
 `make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, prints the cost of a model point against one transient, and writes the tables of `doc/sizing.rst`. `make sizing-wiring`, after `make`, sums the parasitic capacitance on each ring node of the extracted `wake_osc` netlist into `vernal_tick/sizing/wiring.txt`, the wiring that the model reads. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about 7 minutes with `VT_JOBS=8`). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes with `VT_JOBS=4` beside another run). `VT_JOBS` sets how many ngspice processes the sizing runs start at once, 4 unless set, and never more than the cores.
 
-`make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b` and `wake_osc_noheader` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. `VT_JOBS` sets how many calls run at once (about 6 minutes with `VT_JOBS=8` on this machine, run of commit 57343bd).
+`make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b`, `wake_osc_noheader` and `wake_osc_schmitt` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. For the buffer study it also runs `wake_osc` and `wake_osc_schmitt` at the 20 corner points of the specification, reads the trip points and input capacitance of the two buffers on the netlists of `signoff extract`, and runs the review's Schmitt trigger on the schematic with Gear and with trapezoidal integration (`-D netlists=... -D benches=...`). `VT_JOBS` sets how many calls run at once (RUNTIME_PLACEHOLDER).
 
 ## 2. Cells
 
@@ -34,10 +34,14 @@ Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xs
 | `noheader_stage` | the `osc_a_stage` devices without the always-on PMOS, the switching PMOS's source at VDD |
 | `osc_b`, `osc_noheader` | the `osc_a` ring and loads around `osc_b_stage` or `noheader_stage` |
 | `wake_osc_b`, `wake_osc_noheader` | the rivals of `wake_osc`: `osc_b` or `osc_noheader` with `long_buffer`, placed as in `wake_osc` |
+| `schmitt_buffer` | six-transistor Schmitt trigger: input PMOS 0.42/15 and 0.42/0.5, input NMOS 0.42/0.5 and a column of two 0.42/15, feedback PMOS a column of four and feedback NMOS a column of six 0.42/15 gated by OUT, each column with a dummy at each end (`doc/schmitt_buffer.rst`) |
+| `wake_osc_schmitt` | `osc_a` with `schmitt_buffer` above it, the rival of `wake_osc` with a Schmitt trigger as its buffer |
 
 The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well, in each cell. The tile has TOP and VSS on metal4. The blocks place the built cells as subcells and wire them on metal3 and metal4. `osc_a` has the ports OUT, VDD and VSS, and `wake_osc` has VDD, VSS and OUT, labelled on metal3 at its edges. `doc/wake_osc.rst` describes the block and its figures. The rivals are drawn by the same block code (`osc_a.ring_layout`, `wake_osc.block_layout`) and judged by drc, lvs and pex on every run. The specification binds `wake_osc` alone, so the rivals carry stretch rows that print their figures and gate nothing.
 
-The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`).
+The Schmitt buffer is drawn dense, with its columns folded over several rows in each region. Its input gate area, W times L over the devices gated by IN, must not exceed that of `long_buffer` (19.32 um2 against 22.05 um2), so that the ring is loaded no more than with the long buffer. `wake_osc.block_layout` moves a buffer sideways from the ring's west edge where one of its columns would land too near a column of the ring to be jogged to.
+
+The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`).
 
 ## 3. Primitives
 
@@ -48,12 +52,13 @@ The primitives in `vernal_tick/primitives/` describe devices and draw them. A si
 | `starved_stack.py` | a device with its gate tied off, and the always-on header |
 | `device_column.py` | a long device as a series column with a dummy at each end |
 | `inverter_cell.py` | an inverter with optional header and a starved NMOS at the output (Osc A) or at VSS (Osc B) |
+| `schmitt_cell.py` | a six-transistor Schmitt trigger with its long devices as columns, drawn dense |
 | `guard_rings.py` | p-tap and n-tap rings |
-| `rows.py` | a region of one to four device rows inside its ring, large devices split into parallel parts, routed in metal2 channels |
-| `floorplan.py` | the NMOS and PMOS regions stacked or side by side, joined by metal3 risers, the smallest plan that routes kept |
+| `rows.py` | a region of device rows inside its ring (one to four, or as many as the region allows), large devices split into parallel parts, routed in metal2 channels. A dense region turns each device to face a neighbour on a shared net and joins the two by a metal1 strap, lays every other row out as a snake, and lets tracks that keep apart share a slot |
+| `floorplan.py` | the NMOS and PMOS regions stacked or side by side, joined by metal3 risers, the smallest plan that routes kept. The risers of a dense cell run over its regions, each on its own x |
 | `mim_tile.py` | the MIM load tile from Magic's `cap_mim_m3_1` generator, with its plates read back from the generated cell |
 | `placement.py` | built cells placed in a block, with the nets of their metal |
-| `wiring.py` | metal3 and metal4 wires and vias of a block, spacing-checked before they are painted |
+| `wiring.py` | metal3 and metal4 wires and vias of a block, spacing-checked before they are painted, with via3 areas that overlap only where they coincide |
 
 The sizing model is in `vernal_tick/sizing/`, described in `doc/sizing.rst`.
 
@@ -76,6 +81,8 @@ The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
 | `values.py` | strict reading of the `values.csv` and run logs that `signoff sim` leaves |
 | `sweep.py` | the designs, their benches and rows, and one `signoff sim` call a supply |
 | `figures.py` | swing status, energy per cycle, savings and the picked extremes |
+| `cell.py` | trip points from up and down DC sweeps, and input capacitance from a ramp, of the two buffers, with the hand figures |
+| `integration.py` | the review's Schmitt trigger and the tran deck without Gear integration, for the extra-edges check |
 | `header.py` | the schematic sweep of the header width |
 | `document.py`, `plot.py` | the tables and text of `doc/studies.rst`, and its plot |
 
