@@ -29,6 +29,11 @@ let extend_tries = 6
 * that solver noise about a DC point is never counted as periods.
 let least_swing  = 0.05
 
+* A rise through mid opens a ring period only if the node has been under arm
+* (this share of its swing above its lowest level) since the last one opened,
+* because a Schmitt buffer kicks its input back across mid as OUT switches.
+let arm_share    = 0.25
+
 let estimate     = 0
 let start_at     = 0
 let tries        = 0
@@ -40,10 +45,16 @@ let wanted       = periods + 1
 * the ramp, and rises through it are counted on the vectors before any meas
 * asks for them, as in the tran bench. from is rounded to the six digits of
 * $&name before it is used, so that meas and the counts start together.
+* Each rise is tested for a dip under arm over the span since the rise before
+* it, since a dip any earlier would have opened a period at that rise. Span
+* ends are rounded the same way, and a span that rounds to nothing holds no dip.
 
 * probe for the period
 * Each probe holds its levels over its second half, and grows until that
-* half holds three rises of the node through its own mid-level.
+* half holds three rises of the node that open periods. They are sought back
+* from the last rise, so that a fast ring costs only a few meas. The estimate
+* is the last period, or the mean of the last two where one is under half the
+* other, because a kick under arm opens a short period and a long one in turn.
 let probe = probe_stop
 while (const.estimate eq 0) and (const.tries lt probe_tries)
   let const.tries = const.tries + 1
@@ -57,17 +68,51 @@ while (const.estimate eq 0) and (const.tries lt probe_tries)
   meas tran node_low min v(xdut.ring) from=$&from to=$&probe > /dev/null
   meas tran node_high max v(xdut.ring) from=$&from to=$&probe > /dev/null
   let mid = 0.5 * (node_low + node_high)
+  let arm = node_low + arm_share * (node_high - node_low)
   let earlier = v(xdut.ring)[0, n - 2]
   let later = v(xdut.ring)[1, n - 1]
   let since = time[0, n - 2]
   let rises = floor(mean((earlier lt mid) and (later ge mid) and (since ge from)) * (n - 1) + 0.5)
 
   if ((node_high - node_low) ge least_swing * supply) and (rises ge 3)
-    let before_last = rises - 1
-    meas tran rise_before when v(xdut.ring)=$&mid rise=$&before_last td=$&from > /dev/null
-    meas tran rise_last when v(xdut.ring)=$&mid rise=$&rises td=$&from > /dev/null
-    let const.estimate = rise_last - rise_before
-    let const.start_at = rise_last
+    let armed = 0
+    let k = rises
+    while (k ge 1) and (armed lt 3)
+      meas tran rise_at when v(xdut.ring)=$&mid rise=$&k td=$&from > /dev/null
+      let span_to = $&rise_at
+      let span_from = from
+      if k gt 1
+        let previous = k - 1
+        meas tran rise_before when v(xdut.ring)=$&mid rise=$&previous td=$&from > /dev/null
+        let span_from = $&rise_before
+      end
+      let dip = node_high
+      if span_to gt span_from
+        meas tran dip min v(xdut.ring) from=$&span_from to=$&span_to > /dev/null
+      end
+      if dip lt arm
+        let armed = armed + 1
+        if armed eq 1
+          let rise_last = rise_at
+        end
+        if armed eq 2
+          let rise_before_last = rise_at
+        end
+        if armed eq 3
+          let rise_third_last = rise_at
+        end
+      end
+      let k = k - 1
+    end
+    if armed ge 3
+      let period_last = rise_last - rise_before_last
+      let period_before = rise_before_last - rise_third_last
+      let const.estimate = period_last
+      if (period_last lt 0.5 * period_before) or (period_before lt 0.5 * period_last)
+        let const.estimate = 0.5 * (period_last + period_before)
+      end
+      let const.start_at = rise_last
+    end
   end
   destroy all
   let probe = probe * probe_growth
@@ -92,12 +137,50 @@ while (const.estimate gt 0) and (const.done eq 0) and (const.extensions le exten
   meas tran node_low min v(xdut.ring) from=$&from to=$&stop_at > /dev/null
   meas tran node_high max v(xdut.ring) from=$&from to=$&stop_at > /dev/null
   let mid = 0.5 * (node_low + node_high)
+  let arm = node_low + arm_share * (node_high - node_low)
   let earlier = v(xdut.ring)[0, n - 2]
   let later = v(xdut.ring)[1, n - 1]
   let since = time[0, n - 2]
   let rises = floor(mean((earlier lt mid) and (later ge mid) and (since ge from)) * (n - 1) + 0.5)
+  let swings = (node_high - node_low) ge least_swing * supply
 
-  if ((node_high - node_low) ge least_swing * supply) and (rises ge wanted)
+  * rises that open periods, and OUT rises between them
+  let half = 0.5 * supply
+  let out_earlier = v(out)[0, n - 2]
+  let out_later = v(out)[1, n - 1]
+  let out_rises = (out_earlier lt half) and (out_later ge half)
+  let armed = 0
+  let least = 0
+  let greatest = 0
+  let span_from = from
+  let k = 1
+  while (swings gt 0) and (k le rises) and (armed lt wanted)
+    meas tran rise_at when v(xdut.ring)=$&mid rise=$&k td=$&from > /dev/null
+    let span_to = $&rise_at
+    let dip = node_high
+    if span_to gt span_from
+      meas tran dip min v(xdut.ring) from=$&span_from to=$&span_to > /dev/null
+    end
+    if dip lt arm
+      let armed = armed + 1
+      if armed eq 1
+        let rise_first = rise_at
+      else
+        let edges = floor(mean(out_rises and (since ge bound) and (since lt rise_at)) * (n - 1) + 0.5)
+        if (armed eq 2) or (edges lt least)
+          let least = edges
+        end
+        if (armed eq 2) or (edges gt greatest)
+          let greatest = edges
+        end
+      end
+      let bound = rise_at
+    end
+    let span_from = span_to
+    let k = k + 1
+  end
+
+  if armed ge wanted
     let const.done = 1
   else
     let const.extensions = const.extensions + 1
@@ -106,8 +189,8 @@ while (const.estimate gt 0) and (const.done eq 0) and (const.extensions le exten
     end
     if const.extensions le extend_tries
       let more = 1
-      if rises lt wanted
-        let more = wanted - rises + 1
+      if swings gt 0
+        let more = wanted - armed + 1
       end
       let const.target = time[n - 1] + more * estimate
       delete all
@@ -119,8 +202,7 @@ end
 
 * figures
 if done gt 0
-  meas tran rise_first when v(xdut.ring)=$&mid rise=1 td=$&from > /dev/null
-  meas tran rise_final when v(xdut.ring)=$&mid rise=$&wanted td=$&from > /dev/null
+  let rise_final = bound
   let window = rise_final - rise_first
   let ring_freq_hz = periods / window
 
@@ -136,28 +218,6 @@ if done gt 0
   print ring_high_v
 
   * OUT rises per ring period
-  let half = 0.5 * supply
-  let out_earlier = v(out)[0, n - 2]
-  let out_later = v(out)[1, n - 1]
-  let out_rises = (out_earlier lt half) and (out_later ge half)
-  let bound = rise_first
-  let least = 0
-  let greatest = 0
-  let k = 1
-  while k lt wanted
-    let following = k + 1
-    meas tran next_bound when v(xdut.ring)=$&mid rise=$&following td=$&from > /dev/null
-    let edges = floor(mean(out_rises and (since ge bound) and (since lt next_bound)) * (n - 1) + 0.5)
-    if (k eq 1) or (edges lt least)
-      let least = edges
-    end
-    if (k eq 1) or (edges gt greatest)
-      let greatest = edges
-    end
-    let bound = next_bound
-    let k = k + 1
-  end
-
   let edges_per_period = least
   print edges_per_period
   let edges_per_period = greatest

@@ -420,14 +420,37 @@ with them (T2) is in section 4.
        ff, 60 C, 1.8 V, above VDD) and carries it back across the trip
        point, so an edge count read 5.06 Hz where the ring ran at 1.69 Hz.
      - high
-     - The benches that report a frequency at OUT count the ring's periods
-       at the buffer input node over the same window and print OUT rises
-       per ring period, a project row holds ``wake_osc`` at exactly one,
-       and the Schmitt trigger is sized for one OUT rise per ring period
-       with fs, 0 C, 1.0 V in view. Not built yet: the ring bench exists,
-       the count and the row come with the Schmitt-trigger buffer.
-     - Open, on the pending rows ``vernal_tick:block:schmitt_buffer`` and
-       ``vernal_tick:study:long_buffer_vs_schmitt``.
+     - The tran and ring benches count the ring's periods at the buffer
+       input node over the window of their OUT figures and print
+       ``edges_per_period``, the least and the greatest count of OUT rises
+       in one ring period. A rise of the node through its mid-level opens a
+       period only after the node has fallen under a quarter of its swing,
+       so that a kick of the node is not read as a period. The project rows
+       ``edges_per_period`` and ``edges_per_period_tt`` hold ``wake_osc``
+       at exactly one at the 21 points of the specification, and
+       ``schmitt_edges`` prints the Schmitt rival's count. The Schmitt
+       trigger is sized with 15 um outer input devices, 0.5 um inner
+       devices and feedback columns of four and six 0.42/15 um devices
+       (``doc/schmitt_buffer.rst``). Its hysteresis of 183 mV to 273 mV is
+       far above the kick that OUT's fall gives the ring node, and its
+       extracted block gives one OUT rise per ring period at every point
+       run, fs, 0 C, 1.0 V included. The review's own 0.42/5 um cell, run
+       in the Schmitt rival's tran bench on the schematic, also gives one
+       rise per period at the four points of the finding with Gear
+       integration, and at the three points that print with the
+       trapezoidal rule. That rule moves its power by up to 2.44 times at
+       the bench's step cap and prints no figures at fs, 0 C, 1.8 V, so the
+       review's count is not reproduced here, and its deck's integration
+       and way of counting are not known. The kick itself is real: it takes
+       the ring node back across its mid-level at 1.3 V to 1.6 V, which the
+       ring bench now passes over by the same quarter rule.
+     - Project rows ``edges_per_period`` and ``edges_per_period_tt`` of
+       every signoff run, and the stretch row ``schmitt_edges``.
+       ``tests/test_tran_bench.py`` and ``tests/test_ring_bench.py`` (a
+       clean OUT, a glitch 2 ms after a rise, a ring period split in two, a
+       kick across the mid-level, and a node that never crosses, which
+       prints no figure). ``make study`` of commit STUDY_COMMIT:
+       ``doc/studies.rst`` sections 3.2, 3.4 and 3.5.
 
 The reading's other cases held on the extracted blocks. The header-less
 ring runs within 0.09 % of Osc A's frequency and 0.02 % of its power at

@@ -171,11 +171,16 @@ those periods), ``ring_low_v`` and ``ring_high_v``, or none of them where
 the node swings by less than 5 % of VDD or too few rises are found
 (``tests/test_ring_bench.py``). At ``wake_osc``, whose OUT follows the ring,
 it agrees with the tran bench (``doc/studies.rst`` section 1.2). It also
-prints ``edges_per_period`` over its own eight periods, without the quarter
-rule, so that a rival whose OUT stays put reads 0. Each rival
-block is read by the same two benches with the block under test swapped
-(``benches/tran_b.sp``, ``benches/ring_b.sp``, ``benches/tran_schmitt.sp``
-and so on).
+prints ``edges_per_period`` over its own eight periods, so that a rival whose
+OUT stays put reads 0. Every rise that this bench counts, in the probe, the
+counted run and the figures, opens a period only under the quarter rule of
+the tran bench, because the Schmitt buffer of ``wake_osc_schmitt`` kicks the
+node back across its mid-level just after each rise. Where one of the
+probe's last two periods is under half the other, the probe takes their mean,
+because a kick under a quarter of the swing opens a short period and a long
+one in turn. Each rival block is read by the same two benches with the block
+under test swapped (``benches/tran_b.sp``, ``benches/ring_b.sp``,
+``benches/tran_schmitt.sp`` and so on).
 
 4. Figures
 ==========

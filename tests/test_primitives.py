@@ -352,14 +352,8 @@ def _inside(inner, outer):
     return outer.x0 <= inner.x0 and outer.y0 <= inner.y0 and inner.x1 <= outer.x1 and inner.y1 <= outer.y1
 
 
-@pytest.mark.parametrize("plan", [Plan((1, 1)), Plan((2, 2)), Plan((1, 2), "beside"), Plan((3, 1), "beside")])
-def test_plans_keep_rings_and_ports(plan):
-    layout = inverter_cell.layout("stage", **STAGE, plans=[plan])
-    assert layout.plan == plan
-    assert sorted(label.text for label in layout.labels) == ["IN", "OUT", "VDD", "VSS"]
-    assert {label.layer for label in layout.labels} == {"metal3"}
-    assert sum(d.parameters["nf"] for d in layout.devices if d.name.startswith("MSTARVE")) == 8
-
+def assert_devices_in_their_rings(layout):
+    """Every PMOS inside the one n-well, every NMOS inside the p-taps and clear of the well."""
     wells = [rect for layer, rect in layout.shapes if layer == "nwell"]
     taps = geometry.bounds(rect for layer, rect in layout.shapes if layer == "psubdiff")
     assert len(wells) == 1
@@ -369,6 +363,17 @@ def test_plans_keep_rings_and_ports(plan):
             assert _inside(box, wells[0])
         else:
             assert _inside(box, taps) and not box.touches(wells[0])
+
+
+@pytest.mark.parametrize("plan", [Plan((1, 1)), Plan((2, 2)), Plan((1, 2), "beside"), Plan((3, 1), "beside")])
+def test_plans_keep_rings_and_ports(plan):
+    layout = inverter_cell.layout("stage", **STAGE, plans=[plan])
+    assert layout.plan == plan
+    assert sorted(label.text for label in layout.labels) == ["IN", "OUT", "VDD", "VSS"]
+    assert {label.layer for label in layout.labels} == {"metal3"}
+    assert sum(d.parameters["nf"] for d in layout.devices if d.name.startswith("MSTARVE")) == 8
+
+    assert_devices_in_their_rings(layout)
 
 
 def test_dense_cell_keeps_rings_and_ports():
@@ -388,15 +393,7 @@ def test_dense_cell_keeps_rings_and_ports():
     assert box.x0 < xs[0] and xs[-1] < box.x1
     assert all(b - a >= floorplan.VERTICAL_PITCH for a, b in zip(xs, xs[1:]))
 
-    wells = [rect for layer, rect in layout.shapes if layer == "nwell"]
-    taps = geometry.bounds(rect for layer, rect in layout.shapes if layer == "psubdiff")
-    assert len(wells) == 1
-    for device in layout.devices:
-        box = Rect(device.x, device.y, device.x + device.box.width, device.y + device.box.height)
-        if device.generator.endswith("pfet_01v8"):
-            assert _inside(box, wells[0])
-        else:
-            assert _inside(box, taps) and not box.touches(wells[0])
+    assert_devices_in_their_rings(layout)
 
 
 def test_stage_chooses_smallest_plan():

@@ -5,12 +5,15 @@
 import pytest
 
 import synthetic
-from synthetic import DEFAULT_VDD, PERIOD_S, expected_power_nw, shape
+from synthetic import DEFAULT_VDD, PERIOD_S, RAMP_S, expected_power_nw, shape, steps
 
 DECK       = "ring.sp"
 FIGURES    = ("ring_freq_hz", "ring_power_nw", "ring_low_v", "ring_high_v")
 PAIRS      = ("edges_per_period",)
 NO_FIGURES = "ring bench: the buffer input node did not oscillate"
+
+# the node's arm level over VDD, for a node that swings from 0 to VDD
+ARM        = 0.25
 
 
 def figures(tmp_path, points, vdd=None, ring=None):
@@ -76,6 +79,37 @@ def test_two_out_periods_in_each_ring_period(tmp_path):
     out = shape(120, period=PERIOD_S / 2)
     ring = shape(60, start=0.0, delay=PERIOD_S / 8)
     assert figures(tmp_path, out, ring=ring)["edges_per_period"] == (2, 2)
+
+
+# ------------------------------------------------------------------------------
+# Kicks of the node
+# ------------------------------------------------------------------------------
+
+def kicked(level, periods=60):
+    """The node rises to 0.7 at each fall of OUT, is kicked to level 20 us later, and goes on to VDD 20 us after that."""
+    edges = []
+    for k in range(periods):
+        rise = RAMP_S + (k + 0.5) * PERIOD_S
+        edges += [(rise, 0.7), (rise + 20e-6, level), (rise + 40e-6, 1.0), (rise + PERIOD_S / 2, 0.0)]
+    return steps(0.0, edges)
+
+
+def test_kick_above_arm_is_no_ring_period(tmp_path):
+    measured = figures(tmp_path, shape(60), ring=kicked(0.3))
+    assert measured["ring_freq_hz"] == pytest.approx(1 / PERIOD_S, rel=0.005)
+    assert measured["ring_power_nw"] == pytest.approx(expected_power_nw(DEFAULT_VDD, 0.5), rel=0.005)
+    assert measured["edges_per_period"] == (1, 1)
+
+
+# A kick under arm cannot be told from a ring period, so each one opens a
+# period that holds no OUT rise.
+@pytest.mark.parametrize(("level", "freq_hz", "edges"),
+                         [(ARM + 0.01, 1 / PERIOD_S, (1, 1)), (ARM - 0.01, 2 / PERIOD_S, (0, 1))],
+                         ids=["above_arm", "under_arm"])
+def test_kick_opens_a_period_only_under_arm(tmp_path, level, freq_hz, edges):
+    measured = figures(tmp_path, shape(60), ring=kicked(level))
+    assert measured["ring_freq_hz"] == pytest.approx(freq_hz, rel=0.005)
+    assert measured["edges_per_period"] == edges
 
 
 # ------------------------------------------------------------------------------
