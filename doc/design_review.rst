@@ -449,7 +449,7 @@ with them (T2) is in section 4.
        ``tests/test_tran_bench.py`` and ``tests/test_ring_bench.py`` (a
        clean OUT, a glitch 2 ms after a rise, a ring period split in two, a
        kick across the mid-level, and a node that never crosses, which
-       prints no figure). ``make study`` of commit STUDY_COMMIT:
+       prints no figure). ``make study`` of commit 21ab4af:
        ``doc/studies.rst`` sections 3.2, 3.4 and 3.5.
 
 The reading's other cases held on the extracted blocks. The header-less

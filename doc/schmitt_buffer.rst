@@ -79,7 +79,7 @@ buffer, and the short inner devices are drawn alone.
 The NMOS devices sit in a p-tap ring and the PMOS devices in an n-tap ring,
 two regions stacked in the cell, each column snaking through the rows of
 its region. The cell is 1159.5 um2, and ``wake_osc_schmitt`` is 3968.9 um2
-against 3710.8 um2 for ``wake_osc`` (signoff run of commit dad137e).
+against 3710.8 um2 for ``wake_osc`` (signoff run of commit 21ab4af).
 
 3. Sizing
 =========

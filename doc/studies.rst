@@ -7,7 +7,7 @@ Each rival changes one thing in ``wake_osc`` and is drawn by the same block
 code, so that the comparisons of *Starved picowatt oscillator for remote
 sensor wake-up timer* (J.A. Kitchener and B.J. Phillips, Electronics Letters,
 2012), the Letter below, can be run in this kit. The study's ``wake_osc``
-figures at tt, 27 C, 1.2 V lie within 2 % of the signoff run of commit 976f87f
+figures at tt, 27 C, 1.2 V lie within 2 % of the signoff run of commit 21ab4af
 (freq_tt 20.97 against 20.97; power_tt 0.1008 against 0.1008).
 
 1. Osc A against Osc B
@@ -18,7 +18,7 @@ side of the switching NMOS, with the same devices, MIM loads and long buffer
 (``wake_osc_b``). When the switching NMOS turns on, the output shares its
 charge with the foot node, which carries the starved device's drain, so each
 fall starts with a step. Both blocks were run at tt, 27 C, from 1.0 V to 1.8 V
-on their extracted netlists, make study, the run of commit 976f87f, one
+on their extracted netlists, make study, the run of commit 21ab4af, one
 signoff sim call a supply.
 
 1.1 Figures at OUT
@@ -97,7 +97,7 @@ kit.
 The header-less rival drops the always-on 2/0.15 um PMOS from every stage and
 puts the switching PMOS's source at VDD, with every other size unchanged
 (``wake_osc_noheader``). Both blocks were run at tt, 27 C, from 1.0 V to 1.8 V
-on their extracted netlists, make study, the run of commit 976f87f, one
+on their extracted netlists, make study, the run of commit 21ab4af, one
 signoff sim call a supply.
 
 2.1 Figures at OUT
@@ -134,7 +134,7 @@ the power, so the Letter's saving is not reproduced by this pair.
 The extracted pair differs by less than 2 % in frequency and power at every
 supply, so the header width was swept on the schematic of ``wake_osc`` (none,
 then 0.42 um to 8 um at 0.15 um) at tt, 27 C, make study, the run of commit
-976f87f, one signoff sim call a width and supply. Without a header the
+21ab4af, one signoff sim call a width and supply. Without a header the
 header-less rival's own schematic was run.
 
 The table below gives frequency, total power and the power saved against no
@@ -157,3 +157,182 @@ header is far weaker than any header width run, so the header barely moves the
 current that a stage draws. The Letter's figure rests on its own process (0.35
 um) and sizes, which its text does not give, and is not reproduced by this
 ring in this kit.
+
+3. Long buffer against Schmitt trigger
+--------------------------------------
+
+``wake_osc_schmitt`` drives a six-transistor Schmitt trigger
+(``schmitt_buffer``) from the Osc A ring of ``wake_osc`` in place of the long
+buffer, with every other device and load unchanged. Its sizes and the reasons
+for them are given in ``doc/schmitt_buffer.rst``. Each tran bench also counts
+the ring's periods at the buffer input node over the window of its OUT
+figures, and prints the least and greatest count of OUT rises in one ring
+period. A point where that is not exactly one is printed as extra edges with
+its power, and never as a frequency.
+
+3.1 Figures of the cell
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The trip points of ``schmitt_buffer`` come from an up and a down DC sweep of
+IN in 1 mV steps on its extracted netlist at tt, 27 C, with OUT unloaded, make
+study, the run of commit 21ab4af, on the netlists of ``signoff extract``. The
+upper trip is read where OUT falls through VDD/2 on the rising sweep and the
+lower trip where OUT rises through VDD/2 on the falling sweep. The table below
+gives both trips (V) and the hysteresis (mV and percent of VDD). The long
+buffer, swept the same way as a check of the method, reads no hysteresis at
+any of these supplies.
+
+=====  =====  =====  ==========  ========
+VDD    upper  lower  hysteresis  % of VDD
+=====  =====  =====  ==========  ========
+1.0 V  0.510  0.328  183         18
+1.2 V  0.629  0.402  228         19
+1.8 V  0.928  0.656  273         15
+=====  =====  =====  ==========  ========
+
+The gate capacitance that the ring sees is read the same way for both cells on
+their extracted netlists at tt, 27 C, 1.2 V. IN ramps from 0 V to VDD in 1 ms
+and back, with 10 fF on OUT, and the charge drawn through IN over each ramp is
+divided by VDD. The hand figure sums Cox W L (VDD - Vt)/VDD over the gates on
+IN, their overlap, and the wiring capacitance of IN in the extracted netlist.
+It leaves out the charge below threshold, so it reads low. The table below
+gives the ramps, their mean and the hand figure (fF), with the gate area on IN
+(um2).
+
+==================  ======  =======  =====  =========  =====  =========
+cell                rising  falling  mean   gate area  hand   hand/mean
+==================  ======  =======  =====  =========  =====  =========
+``schmitt_buffer``  125.7   125.1    125.4  19.32      103.5  0.83
+``long_buffer``     131.6   131.0    131.3  22.05      107.5  0.82
+==================  ======  =======  =====  =========  =====  =========
+
+The Schmitt trigger presents 95.5 % of the long buffer's gate capacitance to
+the ring, so at most the long buffer's, and the ring's MIM loads keep their
+margin over the buffer gate.
+
+3.2 Figures over supply
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Both blocks were run at tt, 27 C, from 1.0 V to 1.8 V on their extracted
+netlists, make study, the run of commit 21ab4af, one signoff sim call a
+supply. The table below gives the frequency, total power and energy per cycle
+at OUT (Hz, nW, pJ), the OUT rises per ring period, and the power that the
+long buffer saves against the Schmitt trigger in percent of the Schmitt
+trigger's power.
+
+=====  =======  =======  =======  ==========  ==========  ==========  ==========  =============  ========
+VDD    long Hz  long nW  long pJ  long edges  Schmitt Hz  Schmitt nW  Schmitt pJ  Schmitt edges  saving %
+=====  =======  =======  =======  ==========  ==========  ==========  ==========  =============  ========
+1.0 V  20.46    0.05284  2.582    1           20.59       0.06117     2.97        1              13.6
+1.1 V  20.69    0.07205  3.483    1           20.82       0.0896      4.303       1              19.6
+1.2 V  20.97    0.1008   4.806    1           21.1        0.1459      6.914       1              30.9
+1.3 V  21.27    0.1538   7.231    1           21.41       0.2495      11.65       1              38.4
+1.4 V  21.59    0.2719   12.59    1           21.74       0.5009      23.04       1              45.7
+1.5 V  21.98    0.5566   25.33    1           22.14       1.009       45.59       1              44.9
+1.6 V  22.44    1.225    54.58    1           22.6        2.07        91.57       1              40.8
+1.7 V  22.92    2.645    115.4    1           23.09       4.226       183         1              37.4
+1.8 V  23.41    5.336    228      1           23.58       8.025       340.3       1              33.5
+=====  =======  =======  =======  ==========  ==========  ==========  ==========  =============  ========
+
+3.3 Figures at the ring
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring bench reads the buffer input node of each block in the table below:
+the ring frequency at the node's own mid-level and the node's lowest and
+highest levels (Hz, V). A buffer that kicks its input through its gate
+capacitance as OUT switches would lift the highest level above VDD.
+
+=====  =======  ========  =========  ==========  ===========  ============
+VDD    long Hz  long low  long high  Schmitt Hz  Schmitt low  Schmitt high
+=====  =======  ========  =========  ==========  ===========  ============
+1.0 V  20.46    0.000     1.000      20.59       0.000        1.000
+1.1 V  20.69    0.000     1.100      20.82       0.000        1.100
+1.2 V  20.97    0.000     1.200      21.1        0.000        1.200
+1.3 V  21.27    0.000     1.300      21.41       0.000        1.300
+1.4 V  21.59    0.002     1.400      21.74       0.002        1.400
+1.5 V  21.98    0.016     1.500      22.14       0.013        1.500
+1.6 V  22.44    0.086     1.600      22.6        0.076        1.600
+1.7 V  22.92    0.189     1.700      23.09       0.177        1.700
+1.8 V  23.41    0.295     1.800      23.58       0.281        1.800
+=====  =======  ========  =========  ==========  ===========  ============
+
+3.4 Operating range
+~~~~~~~~~~~~~~~~~~~
+
+Both blocks were run at the 20 corner points of the specification's vol, voh
+and startup rows on their extracted netlists, make study, the run of commit
+21ab4af, one signoff sim call a point. The table below gives the start-up time
+in steady periods, whether OUT swings from at most 10 % to at least 90 % of
+VDD, the OUT rises per ring period and the total power (nW). A point where the
+tran bench printed no figure is marked no oscillation.
+
+===============  ==========  ==========  ==========  ========  =============  =============  =============  ==========
+point            long start  long swing  long edges  long nW   Schmitt start  Schmitt swing  Schmitt edges  Schmitt nW
+===============  ==========  ==========  ==========  ========  =============  =============  =============  ==========
+tt, 0 C, 1.0 V   1.038       yes         1           0.007395  1.053          yes            1              0.01153
+tt, 0 C, 1.8 V   0.9622      yes         1           4.183     0.9711         yes            1              6.892
+tt, 60 C, 1.0 V  1.028       yes         1           0.3885    1.057          yes            1              0.4226
+tt, 60 C, 1.8 V  0.9578      yes         1           7.939     0.9585         yes            1              10.77
+ss, 0 C, 1.0 V   0.8709      yes         1           0.004355  0.8845         yes            1              0.007457
+ss, 0 C, 1.8 V   1.009       yes         1           3.633     1.024          yes            1              6.18
+ss, 60 C, 1.0 V  1.029       yes         1           0.2453    1.056          yes            1              0.2687
+ss, 60 C, 1.8 V  0.9546      yes         1           6.001     0.958          yes            1              8.322
+ff, 0 C, 1.0 V   0.8597      yes         1           0.0123    1.032          yes            1              0.01739
+ff, 0 C, 1.8 V   0.9989      yes         1           4.956     1.006          yes            1              7.939
+ff, 60 C, 1.0 V  1.027       yes         1           0.5996    1.056          yes            1              0.6497
+ff, 60 C, 1.8 V  0.9558      yes         1           10.49     0.9551         yes            1              14.04
+sf, 0 C, 1.0 V   1.02        yes         1           0.01443   1.039          yes            1              0.01949
+sf, 0 C, 1.8 V   0.9907      yes         1           3.27      0.9989         yes            1              5.347
+sf, 60 C, 1.0 V  1.024       yes         1           0.654     1.054          yes            1              0.7112
+sf, 60 C, 1.8 V  0.9366      yes         1           8.09      0.9395         yes            1              10.62
+fs, 0 C, 1.0 V   0.853       yes         1           0.004145  0.8658         yes            1              0.007731
+fs, 0 C, 1.8 V   0.9626      yes         1           5.823     0.9722         yes            1              9.684
+fs, 60 C, 1.0 V  1.01        yes         1           0.2399    1.039          yes            1              0.2622
+fs, 60 C, 1.8 V  0.9131      yes         1           9.263     0.9345         yes            1              12.95
+===============  ==========  ==========  ==========  ========  =============  =============  =============  ==========
+
+3.5 Extra edges and the integration method
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's review saw extra OUT rises with a Schmitt trigger of 0.42/5 um
+input and feedback devices on this ring (``doc/design_review.rst``, T3). That
+cell was put in place of ``schmitt_buffer`` and run in the Schmitt rival's
+tran bench on the schematic, make study, the run of commit 21ab4af, on the
+schematic, once as committed with Gear integration and once with the bench's
+``.option method=gear`` line removed, so that ngspice integrates by its
+default trapezoidal rule. Both runs cap the step at 1/2000 of the period.
+
+The table below gives the frequency (Hz) and total power (nW) at OUT and the
+OUT rises per ring period with each method. A run that printed no figures is
+marked no figures.
+
+===============  =======  =======  ==========  ==========  =======  ==========
+point            Gear Hz  Gear nW  Gear edges  trap Hz     trap nW  trap edges
+===============  =======  =======  ==========  ==========  =======  ==========
+fs, 0 C, 1.0 V   1.694    0.03696  1           1.771       0.01514  1
+tt, 27 C, 1.2 V  27.15    0.8318   1           27.14       0.3494   1
+fs, 0 C, 1.8 V   2.073    58.07    1           no figures
+ff, 60 C, 1.8 V  345.5    64.55    1           345.5       65.38    1
+===============  =======  =======  ==========  ==========  =======  ==========
+
+With Gear integration the cell gives one OUT rise per ring period at 4 of 4
+points. With the trapezoidal rule the cell gives one OUT rise per ring period
+at 3 of 4 points, and no figures at fs, 0 C, 1.8 V. Where both printed, the
+power read with the trapezoidal rule differs from Gear's by up to 2.44 times
+(fs, 0 C, 1.0 V). The review's extra rises are not reproduced by this bench
+with Gear integration, with which every bench of the project runs. The edges
+rows hold every block to one rise per period in each run all the same.
+
+3.6 Comparison with the Letter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Letter (section Shaping load, Fig. 5) reports that its long inverters used
+49 % less total power than a Schmitt trigger on average, and that they had the
+wider operating range. Here the long buffer saves 33.9 % on average over every
+supply run (1.0 V to 1.8 V) at tt, 27 C, from 13.6 % (1.0 V) to 45.7 % (1.4
+V). The long buffer keeps the lower power, as in the Letter, but saves less
+than the Letter's 49 %. At the 20 corner points, the long buffer starts within
+3 periods with full swing and one OUT rise per ring period at 20, and the
+Schmitt trigger at 20. Neither has the wider operating range over these
+points, which differs from the Letter. Where both work (20 points), the long
+buffer draws less at every one.
