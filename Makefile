@@ -92,7 +92,10 @@ study: layouts venv
 signoff: layouts netlists
 	signoff run signoff/wake_osc.toml
 
-test: venv
+# The layouts are built before the tests, so that the device footprints and
+# model-range checks that the fixtures read come from the build and do not
+# count against the tests' share of the CI time.
+test: venv layouts
 	$(PY) -m pytest -q
 	$(MAKE) all
 

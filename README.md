@@ -9,7 +9,7 @@ Two commands set up and run everything on a fresh machine, from the repository r
 | Command | Result |
 |---------|--------|
 | `make` | makes the Python environment in `build/venv`, builds every layout and netlist from source, then runs `signoff run signoff/wake_osc.toml` |
-| `make test` | the pytest suite, then `make` |
+| `make test` | the layouts, the pytest suite, then `make` |
 
 The sign-off command `signoff` is a tool that the project needs on the machine, beside Magic, Netgen, KLayout, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of what is unmet or not built yet. `.ci/run` runs `make test` and prints that list.
 
