@@ -19,8 +19,8 @@ SWEEP_UP    = CASES / "cell_sweep_tt_27c_1p2v_up.txt"
 SWEEP_DOWN  = CASES / "cell_sweep_tt_27c_1p2v_down.txt"
 VDD         = 1.2
 
-# Trips read by eye from the fixture sweeps, as the middle of the step that
-# brackets the crossing:
+# Trips taken from the fixture sweeps at the middle of the step that
+# brackets each crossing:
 #   up,   lines 635-636:  6.3400000000e-01  1.1807956661e+00
 #                         6.3500000000e-01  1.3337288092e-05
 #   down, lines 761-762:  4.4000000000e-01  2.8057987965e-01
@@ -187,7 +187,7 @@ def test_missing_sweep_file_fails(tmp_path):
 
 
 # ==============================================================================
-# fixture read by hand
+# fixture against its bracketing lines
 # ==============================================================================
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -19,15 +19,24 @@ class Size:
     column: bool = False
 
 
-def _switch(prefix, model, size, top, bottom, inner):
+def sized(column_prefix, single_name, model, size, top, bottom, gate, inner):
+    """A device of a Size from top to bottom: a column with its dummies, or one device.
+
+    A column's devices are named from column_prefix on, and one device is
+    named single_name.
+    """
     if size.column:
         if size.nf != 1:
-            raise ValueError(f"{prefix}: a column is drawn with one finger per device")
-        return device_column.column(prefix, model, size.w, size.l, size.series, top, bottom, "IN", inner)
+            raise ValueError(f"{single_name}: a column is drawn with one finger per device")
+        return device_column.column(column_prefix, model, size.w, size.l, size.series, top, bottom, gate, inner)
     if size.series != 1:
-        raise ValueError(f"{prefix}: series devices are drawn as a column")
+        raise ValueError(f"{single_name}: series devices are drawn as a column")
     body = "VSS" if model.startswith("nfet") else "VDD"
-    return [Mos(prefix + "SW", model, size.w, size.l, size.nf, d=top, g="IN", s=bottom, b=body)]
+    return [Mos(single_name, model, size.w, size.l, size.nf, d=top, g=gate, s=bottom, b=body)]
+
+
+def _switch(prefix, model, size, top, bottom, inner):
+    return sized(prefix, prefix + "SW", model, size, top, bottom, "IN", inner)
 
 
 def regions(pull_up, pull_down, header=None, starve=None, starved_at="output"):

@@ -2,8 +2,7 @@
 # schmitt_cell.py  six-transistor Schmitt trigger with long columns
 # ==============================================================================
 
-from vernal_tick.primitives import device_column, floorplan, rows
-from vernal_tick.primitives.mos import Mos
+from vernal_tick.primitives import floorplan, inverter_cell, rows
 
 PORTS = ["IN", "OUT", "VDD", "VSS"]
 
@@ -13,15 +12,7 @@ MAX_ROWS = 8
 
 def _device(name, model, size, top, bottom, gate, inner=None):
     """A column of devices with its dummies, named name_1 on, or one device of that name."""
-    if size.column:
-        if size.nf != 1:
-            raise ValueError(f"{name}: a column is drawn with one finger per device")
-        return device_column.column(name + "_", model, size.w, size.l, size.series, top, bottom, gate,
-                                    inner or name.lower())
-    if size.series != 1:
-        raise ValueError(f"{name}: series devices are drawn as a column")
-    body = "VSS" if model.startswith("nfet") else "VDD"
-    return [Mos(name, model, size.w, size.l, size.nf, d=top, g=gate, s=bottom, b=body)]
+    return inverter_cell.sized(name + "_", name, model, size, top, bottom, gate, inner or name.lower())
 
 
 def regions(outer_up, inner_up, inner_down, outer_down, feedback_up, feedback_down):

@@ -111,7 +111,7 @@ THRESHOLD_BIAS_V = 0.6
 
 @dataclasses.dataclass(frozen=True)
 class Hand:
-    """Gate capacitance by hand (F): channel charge over VDD, overlap, and wiring on IN.
+    """Gate capacitance from the gate areas (F): channel charge over VDD, overlap, and wiring on IN.
 
     gates holds the devices gated by IN that the figure was worked from.
     """
@@ -597,12 +597,18 @@ def run_trips(cell, netlist, folder, supplies=SUPPLIES, processes=None):
     return read_trips(_run(sweep_jobs(cell, netlist, folder, supplies), processes), supplies)
 
 
-def run_gate_caps(netlists, folder, processes=None, vdd=CAP_SUPPLY):
-    """GateCap of each cell in netlists ({cell: path})."""
-    folder = pathlib.Path(folder)
+def netlist_texts(netlists):
+    """{cell: text} of the netlists ({cell: path}), each checked for its gates on IN before any run."""
     texts = {cell: _path(path).read_text() for cell, path in netlists.items()}
     for cell, text in texts.items():
         input_gates(text, cell)
+    return texts
+
+
+def run_gate_caps(netlists, folder, processes=None, vdd=CAP_SUPPLY):
+    """GateCap of each cell in netlists ({cell: path})."""
+    folder = pathlib.Path(folder)
+    texts = netlist_texts(netlists)
     jobs = [cap_job(cell, path, folder / f"{cell}_cap", vdd) for cell, path in netlists.items()]
     outcomes = _run(jobs, processes)
     return {cell: gate_cap(cell, texts[cell], outcome, vdd) for cell, outcome in zip(texts, outcomes)}
@@ -655,9 +661,7 @@ def study(schmitt_netlist, long_buffer_netlist, folder, processes=None):
     """
     folder = pathlib.Path(folder)
     netlists = {SCHMITT: schmitt_netlist, LONG_BUFFER: long_buffer_netlist}
-    texts = {cell: _path(path).read_text() for cell, path in netlists.items()}
-    for cell, text in texts.items():
-        input_gates(text, cell)
+    texts = netlist_texts(netlists)
 
     # one pool for every run
     caps = [cap_job(cell, netlists[cell], folder / "cap" / cell) for cell in CELLS]

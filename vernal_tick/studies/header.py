@@ -39,8 +39,11 @@ def with_header(text, width):
     return "".join(pieces + [text[last:]]), count
 
 
-def write_netlists(source, target, width):
-    """Every netlist of source into target, with the header width changed wherever the stage is defined."""
+def copy_netlists(source, target, change, cell):
+    """Every netlist of source into target through change(text) -> (text, copies changed); the copies in all.
+
+    A folder without netlists, or without a copy of cell, is an error.
+    """
     source, target = pathlib.Path(source), pathlib.Path(target)
     files = sorted(source.glob("*.spice"))
     if not files:
@@ -48,12 +51,17 @@ def write_netlists(source, target, width):
     target.mkdir(parents=True, exist_ok=True)
     changed = 0
     for path in files:
-        text, count = with_header(path.read_text(), width)
+        text, count = change(path.read_text())
         (target / path.name).write_text(text)
         changed += count
     if not changed:
-        raise StudyError(f"no {STAGE} in {source}")
+        raise StudyError(f"no {cell} in {source}")
     return changed
+
+
+def write_netlists(source, target, width):
+    """Every netlist of source into target, with the header width changed wherever the stage is defined."""
+    return copy_netlists(source, target, lambda text: with_header(text, width), STAGE)
 
 
 def calls(root, source="netlist"):

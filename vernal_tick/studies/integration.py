@@ -5,7 +5,7 @@
 import pathlib
 import re
 
-from vernal_tick.studies import sweep, values
+from vernal_tick.studies import header, sweep
 from vernal_tick.studies.sweep import Call
 from vernal_tick.studies.values import Point, StudyError
 
@@ -40,20 +40,8 @@ def review_cell():
 
 def write_netlists(source, target):
     """The committed netlists with schmitt_buffer replaced, wherever it is defined, by the review's cell."""
-    source, target = pathlib.Path(source), pathlib.Path(target)
-    files = sorted(source.glob("*.spice"))
-    if not files:
-        raise StudyError(f"no netlists in {source}")
-    target.mkdir(parents=True, exist_ok=True)
     pattern = re.compile(rf"^\.subckt {CELL}\b.*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.DOTALL)
-    replaced = 0
-    for path in files:
-        text, count = pattern.subn(lambda match: review_cell(), path.read_text())
-        (target / path.name).write_text(text)
-        replaced += count
-    if not replaced:
-        raise StudyError(f"no {CELL} in {source}")
-    return replaced
+    return header.copy_netlists(source, target, lambda text: pattern.subn(lambda match: review_cell(), text), CELL)
 
 
 def write_bench(source, target, method):
