@@ -9,7 +9,7 @@ CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_
           osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt
 
 .PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
-	study signoff test venv clean
+	study timestep signoff test venv clean
 
 all: signoff
 
@@ -84,6 +84,11 @@ sizing-extracted: venv
 study: layouts venv
 	$(PY) -m vernal_tick.studies --out build/study --doc doc/studies.rst --plot doc/studies_supply.png \
 		--source "make study, $(RUN_OF)" --signoff-source "the signoff run of commit $$(git describe --always --dirty)"
+
+# tran bench at step caps of 1/2000 and 1/8000 of the period, outside CI
+timestep: layouts venv
+	$(PY) -m vernal_tick.studies.timestep --out build/timestep --doc doc/wake_osc_timestep.rst \
+		--source "make timestep, $(RUN_OF)"
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

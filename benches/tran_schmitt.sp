@@ -27,9 +27,10 @@ let first_rise   = 2
 
 * run length and step cap
 let steps        = 2000
-let probe_stop   = 10m
+let run_periods  = 16
+let probe_span   = 150u
 let probe_growth = 4
-let probe_tries  = 6
+let probe_tries  = 9
 let extend_tries = 6
 
 * A ring that runs while OUT stays put gives no figures. Probing stops once
@@ -54,11 +55,18 @@ let wanted       = first_rise + periods
 * the vectors are counted from it, and meas and the counts start together.
 
 * probe for the period
-* Each probe caps its step at 1/steps of its own length, and grows until it
-* holds three rises of OUT after start-up.
-let probe = probe_stop
+* Each probe runs from zero to span past the end of the ramp, caps its step
+* at 1/steps of its whole length, and grows until it holds three rises of OUT
+* after start-up. The first span is short, because a fast ring fills a long
+* probe with thousands of periods, but never shorter than the ramp, whose
+* length already sets the step cap.
+let span = probe_span
+if span lt ramp
+  let span = ramp
+end
 while (const.estimate eq 0) and (const.tries lt probe_tries)
   let const.tries = const.tries + 1
+  let probe = ramp + span
   let step_cap = probe / steps
   tran $&step_cap $&probe 0 $&step_cap uic
 
@@ -100,15 +108,23 @@ while (const.estimate eq 0) and (const.tries lt probe_tries)
     let const.tries = probe_tries
   end
   destroy all
-  let probe = probe * probe_growth
+  let span = span * probe_growth
 end
 
 * counted run
 * The step is capped at 1/steps of the estimated period. The run stops half a
 * period after the last counted rise is due, and resumes where it falls short.
+* Where the run would end more than run_periods periods from zero, the cap is
+* 1/steps of a run_periods share of the run instead, because the cap holds
+* from zero and a slow ramp or a ring far faster than its ramp would then take
+* minutes. A window that opens within a few periods of the ramp keeps the
+* full cap.
 if estimate gt 0
-  let step_cap = estimate / steps
   let target = start_rise + (wanted - 0.5) * estimate
+  let step_cap = estimate / steps
+  if target gt run_periods * estimate
+    let step_cap = target / (run_periods * steps)
+  end
   let limit = 4 * target
   stop when time > $&target
   tran $&step_cap $&limit 0 $&step_cap uic
@@ -165,12 +181,13 @@ if done gt 0
   meas tran charge integ i(vsupply) from=$&rise_first to=$&rise_final > /dev/null
   let power_nw = -1e9 * charge * supply / window
 
-  meas tran out_min min v(out) from=$&rise_first to=$&rise_final > /dev/null
-  meas tran out_max max v(out) from=$&rise_first to=$&rise_final > /dev/null
-  let vol_pct = 100 * out_min / supply
-  let voh_pct = 100 * out_max / supply
-
+  * duty and settled levels
+  * VOH is the least level of OUT over the middle half of every high phase in
+  * the window and VOL the greatest over the middle half of every low phase,
+  * so that an overshoot at an edge cannot pass a sagging level.
   let high_share = 0
+  let settled_high = supply
+  let settled_low = 0
   let k = first_rise
   while k lt wanted
     let following = k + 1
@@ -178,9 +195,24 @@ if done gt 0
     meas tran fall_k when v(out)=$&half fall=$&k td=$&low_from > /dev/null
     meas tran rise_next when v(out)=$&half rise=$&following td=$&low_from > /dev/null
     let high_share = high_share + (fall_k - rise_k) / (rise_next - rise_k)
+
+    let middle_from = rise_k + 0.25 * (fall_k - rise_k)
+    let middle_to = rise_k + 0.75 * (fall_k - rise_k)
+    meas tran high_least min v(out) from=$&middle_from to=$&middle_to > /dev/null
+    let middle_from = fall_k + 0.25 * (rise_next - fall_k)
+    let middle_to = fall_k + 0.75 * (rise_next - fall_k)
+    meas tran low_greatest max v(out) from=$&middle_from to=$&middle_to > /dev/null
+    if (k eq first_rise) or (high_least lt settled_high)
+      let settled_high = high_least
+    end
+    if (k eq first_rise) or (low_greatest gt settled_low)
+      let settled_low = low_greatest
+    end
     let k = k + 1
   end
   let duty_pct = 100 * high_share / periods
+  let vol_pct = 100 * settled_low / supply
+  let voh_pct = 100 * settled_high / supply
 
   meas tran start_edge when v(out)=$&top rise=1 td=$&low_from > /dev/null
   let start_periods = (start_edge - ramp) * freq_hz

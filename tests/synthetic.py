@@ -37,8 +37,9 @@ set ngbehavior=hsa
 # Synthetic block
 # ------------------------------------------------------------------------------
 
-def shape(periods, duty=0.5, delay=0.0, low=0.0, high=1.0, start=None, end_low=False, period=PERIOD_S):
-    """A node over VDD as PWL points, with each edge EDGE_S wide and centred on its crossing.
+def shape(periods, duty=0.5, delay=0.0, low=0.0, high=1.0, start=None, end_low=False, period=PERIOD_S,
+          ramp=RAMP_S, edge_s=EDGE_S):
+    """A node over VDD as PWL points, with each edge edge_s wide and centred on its crossing.
 
     The node sits at start (high unless given) up the ramp and until the first
     period begins, delay after the ramp. A period that begins high falls at
@@ -46,10 +47,10 @@ def shape(periods, duty=0.5, delay=0.0, low=0.0, high=1.0, start=None, end_low=F
     """
     start = high if start is None else start
     points = [(0.0, start)]
-    begin = RAMP_S + delay
+    begin = ramp + delay
 
     def edge(centre, before, after):
-        points.extend([(centre - EDGE_S / 2, before), (centre + EDGE_S / 2, after)])
+        points.extend([(centre - edge_s / 2, before), (centre + edge_s / 2, after)])
 
     if start == high:
         for k in range(periods):
@@ -62,6 +63,27 @@ def shape(periods, duty=0.5, delay=0.0, low=0.0, high=1.0, start=None, end_low=F
             edge(begin + (k + 1 - duty) * period, low, high)
             edge(begin + (k + 1) * period, high, low)
     return points
+
+
+def phased(periods, duty=0.5, high=1.0, low=0.0, high_ends=1.0, low_ends=0.0, outer=0.2, period=PERIOD_S):
+    """A node over VDD that is high up the ramp and falls at duty of each period, with shaped phases.
+
+    Each phase sits at its ends level over its outer share at either end and
+    at its own level between, so the middle half of a phase sees only its
+    own level. high and low are one level a period, or one level for all.
+    """
+    highs = high if isinstance(high, (list, tuple)) else [high] * periods
+    lows = low if isinstance(low, (list, tuple)) else [low] * periods
+    events = []
+    for k in range(periods):
+        begin = RAMP_S + k * period
+        high_span, low_span = duty * period, (1 - duty) * period
+        fall = begin + high_span
+        events += [(begin + outer * high_span, highs[k]), (fall - outer * high_span, high_ends),
+                   (fall, low_ends),
+                   (fall + outer * low_span, lows[k]), (fall + (1 - outer) * low_span, low_ends),
+                   (begin + period, high_ends)]
+    return steps(high_ends, events)
 
 
 def pulse(points, at, level, width):
@@ -119,8 +141,8 @@ def expected_power_nw(vdd, duty, low=0.0, high=1.0):
 # Runs of a committed deck
 # ------------------------------------------------------------------------------
 
-def bench_deck(deck, points, vdd=None, ring=None):
-    """The committed deck with the synthetic block in place of wake_osc, and vdd appended as signoff does."""
+def bench_deck(deck, points, vdd=None, ring=None, ramp=None):
+    """The committed deck with the synthetic block in place of wake_osc, and vdd and ramp appended as signoff does."""
     text = (BENCHES / deck).read_text()
     text, count = DUT_LINE.subn(lambda match: circuit(points, ring), text)
     assert count == 1, f"{deck} must hold exactly one 'xdut VDD 0 OUT wake_osc' line"
@@ -128,16 +150,18 @@ def bench_deck(deck, points, vdd=None, ring=None):
     assert count == 1, f"{deck} must end with .end"
     if vdd is not None:
         text += f".param vdd={vdd}\n"
+    if ramp is not None:
+        text += f".param ramp={ramp:g}\n"
     return text + ".end\n"
 
 
-def run(tmp_path, deck, points, vdd=None, ring=None):
+def run(tmp_path, deck, points, vdd=None, ring=None, ramp=None):
     """ngspice's output, after checking that nothing in it would void the run in signoff."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH, so the bench cannot be checked")
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    (tmp_path / deck).write_text(bench_deck(deck, points, vdd, ring))
+    (tmp_path / deck).write_text(bench_deck(deck, points, vdd, ring, ramp))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")
     done = subprocess.run([ngspice, "-b", deck], cwd=tmp_path, env=environment,
                           capture_output=True, text=True, timeout=300)
@@ -172,12 +196,12 @@ def read_figures(output, names, pairs=()):
     return found
 
 
-def figures(tmp_path, deck, names, points, vdd=None, ring=None, pairs=()):
-    return read_figures(run(tmp_path, deck, points, vdd, ring), names, pairs)
+def figures(tmp_path, deck, names, points, vdd=None, ring=None, pairs=(), ramp=None):
+    return read_figures(run(tmp_path, deck, points, vdd, ring, ramp), names, pairs)
 
 
-def assert_no_figures(tmp_path, deck, names, line, points, ring=None):
-    output = run(tmp_path, deck, points, ring=ring)
+def assert_no_figures(tmp_path, deck, names, line, points, ring=None, ramp=None):
+    output = run(tmp_path, deck, points, ring=ring, ramp=ramp)
     values = printed(output)
     assert not set(values) & set(names), f"printed {sorted(values)}"
     assert line in output

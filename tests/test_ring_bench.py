@@ -16,8 +16,8 @@ NO_FIGURES = "ring bench: the buffer input node did not oscillate"
 ARM        = 0.25
 
 
-def figures(tmp_path, points, vdd=None, ring=None):
-    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring, PAIRS)
+def figures(tmp_path, points, vdd=None, ring=None, ramp=None):
+    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring, PAIRS, ramp)
 
 
 def assert_no_figures(tmp_path, points, ring=None):
@@ -53,6 +53,22 @@ def test_counts_at_its_own_mid_level(tmp_path):
     assert measured["ring_freq_hz"] == pytest.approx(1 / 1.37e-3, rel=0.005)
     assert measured["ring_low_v"] == pytest.approx(0.65 * DEFAULT_VDD, abs=1e-3)
     assert measured["ring_high_v"] == pytest.approx(0.95 * DEFAULT_VDD, abs=1e-3)
+
+
+@pytest.mark.parametrize("ramp", [30e-3, 1.0])
+def test_slow_ramp_gives_figures(tmp_path, ramp):
+    # a 30 ms ramp outlasts the fixed 10 ms first probe that the bench once had
+    period = 50e-3
+    measured = figures(tmp_path, shape(30, period=period, ramp=ramp), ramp=ramp)
+    assert measured["ring_freq_hz"] == pytest.approx(1 / period, rel=0.005)
+    assert measured["edges_per_period"] == (1, 1)
+
+
+def test_fast_ring(tmp_path):
+    # a ring whose stages are all unstarved runs at about 219 kHz
+    period = 1 / 219e3
+    measured = figures(tmp_path, shape(200, period=period, edge_s=period / 50))
+    assert measured["ring_freq_hz"] == pytest.approx(219e3, rel=0.005)
 
 
 def test_later_vdd_param_wins(tmp_path):

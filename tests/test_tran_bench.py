@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 import synthetic
-from synthetic import DEFAULT_VDD, PERIOD_S, RAMP_S, ROOT, expected_power_nw, pulse, shape, steps
+from synthetic import DEFAULT_VDD, PERIOD_S, RAMP_S, ROOT, expected_power_nw, phased, pulse, shape, steps
 
 DECK       = "tran.sp"
 FIGURES    = ("freq_hz", "power_nw", "vol_pct", "voh_pct", "duty_pct", "start_periods")
@@ -22,9 +22,21 @@ RIVALS     = {"b": "wake_osc_b", "noheader": "wake_osc_noheader", "schmitt": "wa
 SLOW_S     = 10e-3
 GLITCH_S   = 200e-6
 
+# limits of the vol and voh rows, in % of VDD
+VOL_MAX    = 10
+VOH_MIN    = 90
 
-def figures(tmp_path, points, vdd=None, ring=None):
-    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring, PAIRS)
+# a ring whose stages are all unstarved
+FAST_HZ    = 219e3
+
+
+def figures(tmp_path, points, vdd=None, ring=None, ramp=None):
+    return synthetic.figures(tmp_path, DECK, FIGURES, points, vdd, ring, PAIRS, ramp)
+
+
+def probes(output):
+    """The probe runs in a bench's output, which alone print their data rows, since the counted run ends at a stop."""
+    return output.count("No. of Data Rows")
 
 
 def assert_no_figures(tmp_path, points, ring=None):
@@ -35,9 +47,9 @@ def edges(tmp_path, points, ring=None):
     return figures(tmp_path, points, ring=ring)["edges_per_period"]
 
 
-# The slow shapes start one period late. The 40 ms probe then holds two rises
-# of OUT, and the 160 ms probe holds any glitch well before the two last rises,
-# which set the period estimate.
+# The slow shapes start one period late. The probe that ends 38.5 ms after the
+# ramp then holds two rises of OUT, and the next, 153.7 ms after it, holds
+# any glitch well before the two last rises, which set the period estimate.
 def out_rise(number):
     """OUT's rise of that number in a slow shape, where rise 2 opens the window."""
     return RAMP_S + (number + 1) * SLOW_S
@@ -103,6 +115,90 @@ def test_levels(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Settled levels
+# ------------------------------------------------------------------------------
+# The window runs from rise 2 to rise 10 of OUT, which open the high phases
+# of periods 2 to 9 of a phased node, each followed by its low phase.
+
+def test_clean_levels(tmp_path):
+    measured = figures(tmp_path, phased(30))
+    assert measured["vol_pct"] == pytest.approx(0, abs=0.01)
+    assert measured["voh_pct"] == pytest.approx(100, abs=0.01)
+
+
+def test_sag_under_a_clean_overshoot_fails_voh(tmp_path):
+    measured = figures(tmp_path, phased(30, high=0.85, high_ends=1.02, low_ends=-0.02))
+    assert measured["voh_pct"] == pytest.approx(85, abs=0.01)
+    assert measured["voh_pct"] < VOH_MIN
+    assert measured["vol_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_rise_between_edges_fails_vol(tmp_path):
+    measured = figures(tmp_path, phased(30, low=0.15, high_ends=1.02, low_ends=-0.02))
+    assert measured["vol_pct"] == pytest.approx(15, abs=0.01)
+    assert measured["vol_pct"] > VOL_MAX
+    assert measured["voh_pct"] == pytest.approx(100, abs=0.01)
+
+
+# Each phase sits at 0.8 or 0.2 of VDD over its outer share at either end,
+# which the middle half sees only once that share passes a quarter.
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+@pytest.mark.parametrize(("outer", "vol", "voh"), [(0.2, 5, 95), (0.3, 20, 80)], ids=["inside", "past_quarter"])
+def test_levels_from_the_middle_half_of_each_phase(tmp_path, duty, outer, vol, voh):
+    points = phased(30, duty=duty, high=0.95, low=0.05, high_ends=0.8, low_ends=0.2, outer=outer)
+    measured = figures(tmp_path, points)
+    assert measured["vol_pct"] == pytest.approx(vol, abs=0.01)
+    assert measured["voh_pct"] == pytest.approx(voh, abs=0.01)
+    assert measured["duty_pct"] == pytest.approx(100 * duty, abs=0.2)
+
+
+# One period's phases are worse than the rest. Periods 1 and 10 lie outside the window.
+@pytest.mark.parametrize(("period", "vol", "voh"), [(2, 6, 93), (9, 6, 93), (1, 2, 97), (10, 2, 97)],
+                         ids=["first", "last", "before", "after"])
+def test_worst_phase_of_the_window_wins(tmp_path, period, vol, voh):
+    highs, lows = [0.97] * 30, [0.02] * 30
+    highs[period], lows[period] = 0.93, 0.06
+    measured = figures(tmp_path, phased(30, high=highs, low=lows))
+    assert measured["vol_pct"] == pytest.approx(vol, abs=0.01)
+    assert measured["voh_pct"] == pytest.approx(voh, abs=0.01)
+
+
+def test_no_levels_without_a_whole_phase(tmp_path):
+    # OUT falls and rises once after the ramp, so no whole phase follows rise 1
+    assert_no_figures(tmp_path, shape(1))
+
+
+# ------------------------------------------------------------------------------
+# Probes
+# ------------------------------------------------------------------------------
+
+# A 30 ms ramp outlasts the fixed 10 ms first probe that the bench once had.
+# Each probe runs at least the ramp's length past it, so the 1 s ramp needs one.
+@pytest.mark.parametrize(("ramp", "runs"), [(30e-3, 3), (1.0, 1)])
+def test_slow_ramp_gives_figures(tmp_path, ramp, runs):
+    period = 50e-3
+    output = synthetic.run(tmp_path, DECK, shape(30, period=period, ramp=ramp), ramp=ramp)
+    measured = synthetic.read_figures(output, FIGURES, PAIRS)
+    assert measured["freq_hz"] == pytest.approx(1 / period, rel=0.005)
+    assert measured["start_periods"] == pytest.approx(1.0, abs=0.01)
+    assert probes(output) == runs
+
+
+def test_start_counts_from_a_slow_ramp_four_periods_late(tmp_path):
+    ramp, period = 1.0, 50e-3
+    points = shape(30, period=period, ramp=ramp, delay=4 * period)
+    assert figures(tmp_path, points, ramp=ramp)["start_periods"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_fast_ring_is_found_by_the_first_probe(tmp_path):
+    period = 1 / FAST_HZ
+    output = synthetic.run(tmp_path, DECK, shape(200, period=period, edge_s=period / 50))
+    measured = synthetic.read_figures(output, FIGURES, PAIRS)
+    assert measured["freq_hz"] == pytest.approx(FAST_HZ, rel=0.005)
+    assert probes(output) == 1
+
+
+# ------------------------------------------------------------------------------
 # Too few edges
 # ------------------------------------------------------------------------------
 
@@ -119,15 +215,15 @@ def test_no_figures_with_too_few_rises(tmp_path):
 
 
 def test_probing_stops_when_the_ring_runs_and_out_stays_low(tmp_path):
-    # ten ring rises over the second half of the 40 ms probe end the probing
+    # the fifth probe, 38.5 ms past the ramp, holds ten ring rises over its second half
     output = assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(400, start=0.0))
-    assert output.count("No. of Data Rows") == 2
+    assert probes(output) == 5
 
 
 def test_probing_goes_on_when_the_ring_swings_under_five_percent(tmp_path):
-    # a ring node that moves by 4 % of VDD is taken as stopped, so all six probes run
+    # a ring node that moves by 4 % of VDD is taken as stopped, so all nine probes run
     output = assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(2000, start=0.5, low=0.48, high=0.52))
-    assert output.count("No. of Data Rows") == 6
+    assert probes(output) == 9
 
 
 # ------------------------------------------------------------------------------

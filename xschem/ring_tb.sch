@@ -35,9 +35,9 @@ let periods      = 8
 
 * run length and step cap
 let steps        = 2000
-let probe_stop   = 10m
+let probe_span   = 150u
 let probe_growth = 4
-let probe_tries  = 6
+let probe_tries  = 9
 let extend_tries = 6
 
 * A node that swings less than this share of VDD is taken as stopped, so
@@ -65,14 +65,20 @@ let wanted       = periods + 1
 * ends are rounded the same way, and a span that rounds to nothing holds no dip.
 
 * probe for the period
-* Each probe holds its levels over its second half, and grows until that
-* half holds three rises of the node that open periods. They are sought back
-* from the last rise, so that a fast ring costs only a few meas. The estimate
-* is the last period, or the mean of the last two where one is under half the
-* other, because a kick under arm opens a short period and a long one in turn.
-let probe = probe_stop
+* Each probe runs from zero to span past the end of the ramp, as in the tran
+* bench, and holds its levels over the second half of that span. It grows
+* until that half holds three rises of the node that open periods. They are
+* sought back from the last rise, so that a fast ring costs only a few meas.
+* The estimate is the last period, or the mean of the last two where one is
+* under half the other, because a kick under arm opens a short period and a
+* long one in turn.
+let span = probe_span
+if span lt ramp
+  let span = ramp
+end
 while (const.estimate eq 0) and (const.tries lt probe_tries)
   let const.tries = const.tries + 1
+  let probe = ramp + span
   let step_cap = probe / steps
   tran $&step_cap $&probe 0 $&step_cap uic
 
@@ -130,7 +136,7 @@ while (const.estimate eq 0) and (const.tries lt probe_tries)
     end
   end
   destroy all
-  let probe = probe * probe_growth
+  let span = span * probe_growth
 end
 
 * counted run
@@ -224,6 +230,9 @@ if done gt 0
   meas tran charge integ i(vsupply) from=$&rise_first to=$&rise_final > /dev/null
   let ring_power_nw = -1e9 * charge * supply / window
 
+  * The node's levels are its extremes, not settled levels as on OUT, because
+  * it falls for most of each period and the buffer trip is set against the
+  * lowest level it reaches just before it rises.
   meas tran ring_low_v min v(xdut.ring) from=$&rise_first to=$&rise_final > /dev/null
   meas tran ring_high_v max v(xdut.ring) from=$&rise_first to=$&rise_final > /dev/null
 

@@ -19,6 +19,8 @@ The package asks PyPI only for what it imports: numpy and scipy for the sizing m
 
 `make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b`, `wake_osc_noheader` and `wake_osc_schmitt` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. For the buffer study it also runs `wake_osc` and `wake_osc_schmitt` at the 20 corner points of the specification, reads the trip points and input capacitance of the two buffers on the netlists of `signoff extract`, and runs the review's Schmitt trigger on the schematic with Gear and with trapezoidal integration (`-D netlists=... -D benches=...`). `VT_JOBS` sets how many calls run at once (about 15 minutes with `VT_JOBS=8` on this machine, run of commit 21ab4af).
 
+`make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V, with the step capped at 1/2000 and at 1/8000 of the period. It writes `doc/wake_osc_timestep.rst` and exits 1 where a frequency or power moves by 1 % or more. It runs outside CI.
+
 ## 2. Cells
 
 Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xschem/netlist.sh` into `netlist/`, and a layout drawn by the Python primitives through Magic's sky130 device generators. `make netlist` rewrites the committed netlists, and sign-off compares them with fresh ones on every run. The cells below are built now.
@@ -41,7 +43,7 @@ The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on meta
 
 The Schmitt buffer is drawn dense, with its columns folded over several rows in each region. Its input gate area, W times L over the devices gated by IN, must not exceed that of `long_buffer` (19.32 um2 against 22.05 um2), so that the ring is loaded no more than with the long buffer. `wake_osc.block_layout` moves a buffer sideways from the ring's west edge where one of its columns would land too near a column of the ring to be jogged to.
 
-The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`).
+The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, settled levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`). The sign-off configuration also runs the tran deck as `slow_ramp`, from supply ramps of 10 ms and 1 s at tt, 27 C, 1.2 V and at fs, 0 C, 1.0 V, where the project rows `startup_slow_ramp_tt` and `startup_slow_ramp_fs` hold start-up within 3 periods.
 
 ## 3. Primitives
 
@@ -84,6 +86,7 @@ The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
 | `cell.py` | trip points from up and down DC sweeps, and input capacitance from a ramp, of the two buffers, with the hand figures |
 | `integration.py` | the review's Schmitt trigger and the tran deck without Gear integration, for the extra-edges check |
 | `header.py` | the schematic sweep of the header width |
+| `timestep.py` | the tran bench at two step caps, for `make timestep` |
 | `document.py`, `plot.py` | the tables and text of `doc/studies.rst`, and its plot |
 
 ## 4. Layout
