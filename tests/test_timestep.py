@@ -132,6 +132,6 @@ def test_table_says_the_cap_is_too_coarse():
     design, point = timestep.CASES[2]
     found = timestep.moves(readings({(design.cell, point, FINE): {"freq": 10.0, "power": 1.02}}))
     text = timestep.table(found, "test")
-    assert "1 of 8 figures moved by 1 % or more" in text
+    assert f"1 of {2 * len(timestep.CASES)} figures moved by 1 % or more" in text
     assert "+2.000 % in power" in text
     assert design.cell == sweep.OSC_A.cell and "fs temp=0 vdd=1.8" in text

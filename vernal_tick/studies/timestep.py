@@ -19,12 +19,13 @@ FINE       = 8000
 LIMIT_PCT  = 1.0
 FIGURES    = ("freq", "power")
 
-# designs and points of the check
+# designs and points of the check, the last at the buffer study's typical point
 CASES = (
     (sweep.OSC_A, Point(1.2, 27, "tt")),
     (sweep.OSC_A, Point(1.8, 60, "ff")),
     (sweep.OSC_A, Point(1.8, 0, "fs")),
     (sweep.SCHMITT, Point(1.8, 60, "ff")),
+    (sweep.SCHMITT, Point(1.2, 27, "tt")),
 )
 
 
