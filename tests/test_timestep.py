@@ -123,7 +123,7 @@ def test_garbled_figure_fails(value):
 
 def test_table_says_the_cap_stands():
     text = timestep.table(timestep.moves(readings()), "make timestep, the run of commit test")
-    assert "the run of commit test" in text.splitlines()[0]
+    assert "(make timestep, the run of commit test)" in text
     assert f"so the cap of 1/{COARSE} stands" in text
     assert text.count("   * - ``") == 2 * len(timestep.CASES)
 

@@ -125,9 +125,9 @@ UNITS = {"freq": ("Hz", 5), "power": ("nW", 5)}
 
 def table(found, source):
     """The reStructuredText of the check, for inclusion in doc/wake_osc.rst."""
-    lines = [f".. written by python3 -m vernal_tick.studies.timestep (make timestep), {source}; do not edit", "",
-             f"The tran bench was run on the extracted netlists with its step capped at 1/{COARSE} and at "
-             f"1/{FINE} of the period, through signoff sim, with the figures below.", "",
+    lines = [".. written by python3 -m vernal_tick.studies.timestep (make timestep); do not edit", "",
+             f"The tran bench was run through signoff sim on the extracted netlists with its step capped at "
+             f"1/{COARSE} and at 1/{FINE} of the period ({source}). It gave the figures below.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 20 20 12 16 16 16", "",
              "   * - Block", "     - Point", "     - Figure",
              f"     - 1/{COARSE}", f"     - 1/{FINE}", "     - Move"]
