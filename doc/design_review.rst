@@ -460,3 +460,66 @@ probes at each Osc B point without an OUT figure, about 170 s on the
 extracted netlist, which would have taken most of the rivals' CI share. It
 now stops probing a ring whose OUT stays put, after about 10 s
 (``doc/wake_osc.rst`` section 3).
+
+6. Findings on the datasheet, proofs and faults step
+====================================================
+
+The plan was read again once the rivals and their studies were built, with
+ngspice runs of the extracted netlists, ``signoff extract`` and
+``signoff sim`` on a copy of the project. Its two findings on the tran
+bench's probe are entered below in the same form as section 1. Its findings
+on the CACE datasheet, the planted faults and the netlist that a layout
+fault leaves are entered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - U2
+     - With every starving gate tied to VDD the ring runs at about
+       219 kHz, and the fixed 10 ms first probe held about 2,190 of its
+       periods. One run took 417 s and 985 MB, seven times the 60 s cap of
+       a run.
+     - medium
+     - The probes run from the end of the ramp, the first 150 us past it,
+       and grow four times at each retry. Where the counted run would end
+       more than 16 periods from zero, its step cap is 1/2000 of a
+       sixteenth of the run, because the cap of 1/2000 of a 4.6 us period
+       held over the 100 us ramp alone costs about 43,000 steps
+       (``doc/wake_osc.rst`` section 3.1).
+     - A copy of commit ac04d70 with every starving gate tied to VDD, in
+       the schematic and the layout, read 218.5 kHz and 1699 nW at tt,
+       27 C, 1.2 V from its first probe, in 43 s of ngspice time. The
+       deck of commit 49a57ff on the same copy took 791 s.
+       ``tests/test_tran_bench.py`` finds a synthetic 219 kHz ring in one
+       probe.
+   * - U4
+     - The bench read OUT at the end of the ramp inside its fixed 10 ms
+       first probe, so a ramp longer than that voided every row. With a
+       30 ms ramp ``signoff sim`` reported that ``out_at_ramp`` found
+       nothing.
+     - medium
+     - Each probe runs a span past the end of the ramp, never shorter than
+       the ramp.
+     - The project rows ``startup_slow_ramp_tt`` and
+       ``startup_slow_ramp_fs`` of every signoff run, from 10 ms and 1 s
+       ramps (0.235 to 0.903 periods in the signoff run of commit 80a6375,
+       ``doc/wake_osc.rst`` section 3.3). ``tests/test_tran_bench.py`` and
+       ``tests/test_ring_bench.py`` give figures from ramps of 30 ms and
+       1 s.
+
+The same reading asked whether the bench's figures had settled at a step
+cap of 1/2000 of the period. ``make timestep`` on commit 4111d7c moved the
+frequency by at most 0.009 % and the power by at most 0.335 % at the
+four points of the check, tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C,
+1.8 V for ``wake_osc`` and ff, 60 C, 1.8 V for ``wake_osc_schmitt``, so the
+cap stands. At the Schmitt rival's typical point the power moved by
+0.919 %, and a 1/4000 run read 1.5 % under the 1/2000 one, because at
+1/2000 the charge of single periods reads up to 6.6 % under the mean at
+1/8000. That figure stands on a pending row (``doc/wake_osc.rst``
+section 3.4).

@@ -95,25 +95,54 @@ first rise at ff, 0 C, 1.8 V, where the buffer's gain is about 780, and the
 ringing crossed VDD/2 twice more. Eight periods were then counted where
 seven had passed (``doc/sizing.rst`` section 7).
 
-The stop time follows a count of periods. A probe run, first 10 ms long
-and four times longer at each retry (six retries at most), finds the period
-from the last two of three rises of OUT. The counted run then caps its time
-step at 1/2000 of that period and stops half a period after rise 10 is due,
-resuming at most six times where edges are missing. Rises are counted
+3.1 Probes and the counted run
+------------------------------
+
+The stop time follows a count of periods. A probe run finds the period from
+the last two of three rises of OUT after start-up. Each probe runs from
+zero to a span past the end of the ramp and caps its step at 1/2000 of its
+whole length. The first span is 150 us, or the ramp's own length where that
+is longer, and each retry runs four times as far, nine probes at most. The
+spans start short because a ring whose stages are all unstarved runs at
+about 219 kHz, and a probe as long as the fixed 10 ms first probe of the
+earlier deck holds about 2,200 of its periods (417 s and 985 MB for one run
+in the plan's review, finding U2). They are never shorter than the ramp,
+because the ramp already sets the probe's step cap. Rises are counted
 through VDD/2 from the moment after the ramp at which OUT is under 10 % of
-VDD, because OUT follows VDD up the ramp. The figures are taken over the
-eight periods from rise 2 to rise 10.
+VDD, because OUT follows VDD up the ramp, so a ramp longer than a probe can
+no longer void the run (finding U4).
+
+The counted run then caps its time step at 1/2000 of the period and stops
+half a period after rise 10 is due, resuming at most six times where edges
+are missing. The figures are taken over the eight periods from rise 2 to
+rise 10. The cap holds from time zero, so where rise 10 is due more than
+16 periods after zero the cap is 1/2000 of a sixteenth of the run instead.
+That happens only after a slow ramp or in a ring far faster than its ramp.
+With the same probes but without that rule, the 219 kHz ring of section 3.5
+took 70 s of ngspice time, because a cap of 2.3 ns over its 149 us run
+means at least 65,000 steps, two thirds of them inside the 100 us ramp. A
+1 s ramp at tt, 27 C, 1.2 V then took 67 s in ``signoff sim`` beside three
+other runs. A window that opens within a few periods of a 100 us ramp keeps
+the full cap, as at every binding point.
 
 Each probe also counts the rises of the buffer input node (``ring``) through
-its own mid-level over the probe's second half. Where the node has risen ten
-times there, with a swing of at least 5 % of VDD, while OUT has risen fewer
-than three times, probing stops and no figures are printed. A ring whose
-buffer never switches (Osc B at every supply) then costs about 10 s on its
-extracted netlist in place of about 170 s for all six probes, and the
-figures of a block whose OUT follows its ring are untouched. The first
-signoff run with this deck (on the working tree of this change) wrote every
-``wake_osc`` value of its ``values.csv``, at the 21 binding points and the
-30 mismatch samples, identical to the signoff run of commit b025021.
+its own mid-level over the second half of its span. Where the node has risen
+ten times there, with a swing of at least 5 % of VDD, while OUT has risen
+fewer than three times, probing stops and no figures are printed. A ring
+whose buffer never switches (Osc B at every supply) then costs about 10 s on
+its extracted netlist in place of all nine probes.
+
+The signoff run of commit 80a6375 set these probes and the cap beside the
+signoff run of commit 49a57ff, which ran the fixed 10 ms first probe. Over
+the 21 binding points the frequency moved by at most 0.052 % (tt, 0 C,
+1.8 V), the power by at most 0.066 % (ss, 0 C, 1.0 V) and start-up by at
+most 0.026 %. Over the 30 mismatch samples they moved by at most 0.006 %,
+0.013 % and 0.006 %, and the frequency spread read 0.695 % against 0.694 %.
+The probes end at other times than before, so the period estimate and the
+counted run's step cap move slightly.
+
+3.2 Figures
+-----------
 
 The bench prints the figures below. Where too few edges are found, it prints
 none of them and signoff fails the rows.
@@ -129,8 +158,12 @@ none of them and signoff fails the rows.
    * - ``power_nw``
      - charge from the VDD source over those periods, times VDD, over their
        time
-   * - ``vol_pct``, ``voh_pct``
-     - least and greatest OUT over those periods, in % of VDD
+   * - ``vol_pct``
+     - greatest OUT over the middle half of every low phase in the window,
+       in % of VDD
+   * - ``voh_pct``
+     - least OUT over the middle half of every high phase in the window, in
+       % of VDD
    * - ``duty_pct``
      - mean share of each period from a rise to the next fall
    * - ``start_periods``
@@ -139,6 +172,13 @@ none of them and signoff fails the rows.
    * - ``edges_per_period``
      - OUT rises through VDD/2 in each whole ring period inside the window
        of the other figures, printed twice, least first and then greatest
+
+A high phase runs from a rise of OUT through VDD/2 to the next fall, and a
+low phase from that fall to the next rise. VOL and VOH are settled levels,
+so an overshoot at an edge cannot pass a level that sags between edges. The
+earlier deck read the least and greatest OUT over the window, which gave
+VOH of up to 102.3 % of VDD from the overshoot alone (signoff run of commit
+b025021).
 
 The ring periods of ``edges_per_period`` start where the buffer input node
 rises through the mid-level of its lowest and highest levels over the
@@ -152,42 +192,157 @@ Where the node swings by less than 5 % of VDD or gives no whole period in
 the window, the bench prints the other figures and echoes that
 ``edges_per_period`` was not printed, so the rows fail.
 
+3.3 Slow ramps
+--------------
+
+A battery connects in microseconds, but a harvesting supply or a slow
+regulator ramps in milliseconds to seconds. The configuration runs the tran
+deck a second time as the bench ``slow_ramp``, from ramps of 10 ms and 1 s
+at tt, 27 C, 1.2 V and at fs, 0 C, 1.0 V, the slowest point. The project
+rows ``startup_slow_ramp_tt`` and ``startup_slow_ramp_fs`` hold start-up
+there to the 3 periods of the startup row. The figures of the signoff run
+of commit 80a6375 are listed below beside the 100 us ramp of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 18 20 20
+
+   * - Point
+     - Ramp
+     - Start-up (periods)
+     - Frequency
+     - Total power
+   * - tt, 27 C, 1.2 V
+     - 100 us
+     - 0.973
+     - 20.966 Hz
+     - 0.10076 nW
+   * - tt, 27 C, 1.2 V
+     - 10 ms
+     - 0.845
+     - 20.966 Hz
+     - 0.10077 nW
+   * - tt, 27 C, 1.2 V
+     - 1 s
+     - 0.903
+     - 20.969 Hz
+     - 0.10084 nW
+   * - fs, 0 C, 1.0 V
+     - 100 us
+     - 0.853
+     - 1.2932 Hz
+     - 0.004144 nW
+   * - fs, 0 C, 1.0 V
+     - 10 ms
+     - 0.898
+     - 1.2939 Hz
+     - 0.004147 nW
+   * - fs, 0 C, 1.0 V
+     - 1 s
+     - 0.235
+     - 1.2937 Hz
+     - 0.004146 nW
+
+Every case starts within one period. The ring already runs during the 1 s
+ramp at fs, 0 C, 1.0 V, so OUT rises 0.235 periods after the ramp ends.
+After the 1 s ramp at tt, 27 C, 1.2 V the run ends about 31 periods from
+zero, so its step cap is about 1/1000 of the period, and its frequency and
+power read 0.015 % and 0.07 % above those from the 100 us ramp.
+
+3.4 Time step
+-------------
+
+Each figure of the bench must move by under 1 % when the step cap is
+tightened from 1/2000 to 1/8000 of the period. ``make timestep`` runs the
+check outside CI, with the kit's ngspice set-up as signoff uses it, because
+a 1/8000 run takes two to three minutes.
+
+.. include:: wake_osc_timestep.rst
+
+The Schmitt rival's power at tt, 27 C, 1.2 V is the figure least settled by
+the step. A run of the same deck at 1/4000 read 0.1504 nW, against 0.1526 nW
+at 1/2000 and 0.1540 nW at 1/8000, so the figure does not close in on one
+value as the cap tightens. In one run, the charge that each of the eight
+periods drew from VDD scattered from 5.69 pC to 6.08 pC at 1/2000, and from
+6.07 pC to 6.13 pC at 1/8000. Nearly all of the scatter lay in the high
+phases of OUT. These readings come from the decks of ``make timestep`` at
+1/2000 and 1/8000 and a copy at 1/4000, run through ``signoff sim`` on
+commit 80a6375, and the charge from ``meas`` lines added to copies of the
+2000 and 8000 decks outside signoff. The ``wake_osc`` figures, and the
+Schmitt rival's at ff, 60 C, 1.8 V, moved by under 0.4 %. The cap stays at
+1/2000, and the Schmitt rival's power carries this uncertainty of about
+2.3 % (``signoff/pending``).
+
+3.5 Run times and tests
+-----------------------
+
 One run on the extracted netlist at fs, 0 C, 1.0 V, the slowest point, took
 28.9 s on this machine (the deck of the signoff run of commit 4629da5, rerun
-alone with ``ngspice -b``). ``tests/test_tran_bench.py`` runs the deck's own
-measurement on synthetic waveforms. A ring that starts at once reads about
-one period, and one that starts four periods late reads five. A ring node
-that runs while OUT stays low ends the probing after the second probe, and
-one that moves by only 4 % of VDD does not.
+alone with ``ngspice -b``). A copy of commit ac04d70 with every starving
+gate tied to VDD, in the schematic and in the layout, read 218.5 kHz and
+1699 nW at tt, 27 C, 1.2 V. Its first probe found the period, and the run
+took 43 s of ngspice time and 46.5 s in ``signoff sim`` on an idle machine.
+The deck of commit 49a57ff took 791 s on the same copy.
+In the signoff run of commit 80a6375 the four slow-ramp runs took 34 s to
+61 s each with seven other runs beside them. Alone, through ``signoff sim``
+on commit 4111d7c, the 1 s ramps took 42 s at tt, 27 C, 1.2 V and 34 s at
+fs, 0 C, 1.0 V of ngspice time.
+
+``tests/test_tran_bench.py`` runs the deck's own measurement on synthetic
+waveforms. A ring that starts at once reads about one period, and one that
+starts four periods late reads five, from a 100 us ramp and from a 1 s ramp.
+A high level that sags to 85 % of VDD under an overshoot to 102 % reads
+VOH 85 %, under the voh row, and a low level that rises to 15 % reads VOL
+15 %. Levels are read from the middle half of each phase at duties of 30 %
+and 70 %, and a level held over more than a quarter of a phase at each end
+is read. The worst phase of the window sets each level whether it comes
+first or last, and a worse phase outside the window does not. A window
+without a whole phase prints no level. Ramps of 30 ms and 1 s give figures,
+and a 219 kHz ring gives them from its first probe. A ring node that runs
+while OUT stays low ends the probing after the fifth probe, and one that
+moves by only 4 % of VDD does not.
+
+3.6 Ring bench
+--------------
 
 ``benches/ring.sp``, from ``xschem/ring_tb.sch``, reads the ring itself at
-the buffer input node with the same supply ramp and load. Its probe finds
-the node's lowest and highest levels over the probe's second half and the
-period from rises through their mid-level. The counted window opens half a
-period after the probe's last rise, and its eight periods are counted
-through the mid-level of the node's levels over the run from there. It
-prints ``ring_freq_hz``, ``ring_power_nw`` (the block's total power over
-those periods), ``ring_low_v`` and ``ring_high_v``, or none of them where
-the node swings by less than 5 % of VDD or too few rises are found
-(``tests/test_ring_bench.py``). At ``wake_osc``, whose OUT follows the ring,
-it agrees with the tran bench (``doc/studies.rst`` section 1.2). It also
-prints ``edges_per_period`` over its own eight periods, so that a rival whose
-OUT stays put reads 0. Every rise that this bench counts, in the probe, the
+the buffer input node with the same supply ramp and load. Its probes run
+from the end of the ramp as in the tran bench, and each finds the node's
+lowest and highest levels over the second half of its span and the period
+from rises through their mid-level. The counted window opens half a period
+after the probe's last rise, and its eight periods are counted through the
+mid-level of the node's levels over the run from there. It prints
+``ring_freq_hz``, ``ring_power_nw`` (the block's total power over those
+periods), ``ring_low_v`` and ``ring_high_v``, or none of them where the
+node swings by less than 5 % of VDD or too few rises are found
+(``tests/test_ring_bench.py``). The node's levels are its extremes, not
+settled levels, because the node falls for most of each period and the
+buffer trip is set against the lowest level that it reaches just before it
+rises. At ``wake_osc``, whose OUT follows the ring, the bench agrees with
+the tran bench (``doc/studies.rst`` section 1.2). It also prints
+``edges_per_period`` over its own eight periods, so that a rival whose OUT
+stays put reads 0. Every rise that this bench counts, in the probe, the
 counted run and the figures, opens a period only under the quarter rule of
 the tran bench, because the Schmitt buffer of ``wake_osc_schmitt`` kicks the
 node back across its mid-level just after each rise. Where one of the
-probe's last two periods is under half the other, the probe takes their mean,
-because a kick under a quarter of the swing opens a short period and a long
-one in turn. Each rival block is read by the same two benches with the block
-under test swapped (``benches/tran_b.sp``, ``benches/ring_b.sp``,
+probe's last two periods is under half the other, the probe takes their
+mean, because a kick under a quarter of the swing opens a short period and a
+long one in turn. Each rival block is read by the same two benches with the
+block under test swapped (``benches/tran_b.sp``, ``benches/ring_b.sp``,
 ``benches/tran_schmitt.sp`` and so on).
+
+Because the probes now end at other times, the ring bench's window opens at
+another period than in the signoff run of commit 49a57ff. Its figures at
+tt, 27 C, 1.2 V moved by under 0.01 % for ``wake_osc``, Osc B and the
+header-less rival, and the Schmitt rival's ring power by 0.96 % (0.1455 nW
+to 0.1469 nW), in line with the step scatter of section 3.4.
 
 4. Figures
 ==========
 
 The figures below are those of ``signoff run`` on the extracted layout at
-commit b025021 on a clean clone, which ended in SIGNOFF PASS. Each binding
-row holds at every point of the specification.
+commit 80a6375, which ended in SIGNOFF PASS. Each binding row holds at every
+point of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -205,9 +360,9 @@ row holds at every point of the specification.
      -
    * - freq_range
      - 0.5 Hz to 20 kHz
-     - 1.294 Hz
+     - 1.293 Hz
      - fs, 0 C, 1.0 V
-     - 1.294 Hz to 310.3 Hz
+     - 1.293 Hz to 310.3 Hz
    * - power_tt
      - at most 1 nW
      - 0.1008 nW
@@ -220,14 +375,14 @@ row holds at every point of the specification.
      -
    * - vol
      - at most 10 %
-     - 0.00 %
-     - fs, 0 C, 1.8 V
-     - -0.13 % to 0.00 %
+     - 0.0014 %
+     - fs, 60 C, 1.8 V
+     - 0.0000 % to 0.0014 %
    * - voh
      - at least 90 %
-     - 99.65 %
+     - 97.61 %
      - fs, 0 C, 1.8 V
-     - 99.65 % to 102.32 %
+     - 97.61 % to 100.00 %
    * - startup
      - at most 3 periods
      - 1.04
@@ -239,8 +394,14 @@ row holds at every point of the specification.
      - bounding box
      -
 
-OUT overshoots both rails slightly at its edges, so vol reads slightly
-negative and voh above 100 % at some points. Start-up reads about one
+VOL and VOH are settled levels (section 3.2). The least VOH, 97.61 % at
+fs, 0 C, 1.8 V, is OUT's high level held under VDD by the buffer's NMOS
+column, which still conducts there while OUT is high. The sizing model
+puts the buffer input's lowest level at 0.568 V against a buffer trip of
+0.743 V at that point (``doc/sizing.rst`` section 4). The earlier deck read
+the least and greatest OUT over the window, and gave VOL of -0.13 % to
+0.00 % and VOH of 99.65 % to 102.32 % at the same points in the signoff run
+of commit 49a57ff, because OUT overshoots both rails slightly at its edges. Start-up reads about one
 period, because OUT falls as soon as the ring starts after the ramp and rises
 within the first period. The earlier run with the trapezoidal rule (commit
 ec93cb2) read start-up down to 0.39 periods and vol down to -0.47 % at the

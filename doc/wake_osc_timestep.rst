@@ -1,6 +1,6 @@
-.. written by python3 -m vernal_tick.studies.timestep (make timestep), make timestep, the run of commit 80a6375; do not edit
+.. written by python3 -m vernal_tick.studies.timestep (make timestep); do not edit
 
-The tran bench was run on the extracted netlists with its step capped at 1/2000 and at 1/8000 of the period, through signoff sim, with the figures below.
+The tran bench was run through signoff sim on the extracted netlists with its step capped at 1/2000 and at 1/8000 of the period (make timestep, the run of commit 4111d7c). It gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +60,18 @@ The tran bench was run on the extracted netlists with its step capped at 1/2000 
      - 14.034 nW
      - 14.081 nW
      - +0.335 %
+   * - ``wake_osc_schmitt``
+     - tt, 27 C, 1.2 V
+     - freq
+     - 21.105 Hz
+     - 21.105 Hz
+     - +0.001 %
+   * - ``wake_osc_schmitt``
+     - tt, 27 C, 1.2 V
+     - power
+     - 0.15261 nW
+     - 0.15401 nW
+     - +0.919 %
 
-The largest moves are +0.009 % in frequency (wake_osc_schmitt, ff temp=60 vdd=1.8) and +0.335 % in power (wake_osc_schmitt, ff temp=60 vdd=1.8).
+The largest moves are +0.009 % in frequency (wake_osc_schmitt, ff temp=60 vdd=1.8) and +0.919 % in power (wake_osc_schmitt, tt temp=27 vdd=1.2).
 Every figure moved by less than 1 %, so the cap of 1/2000 stands.
