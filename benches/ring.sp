@@ -20,9 +20,10 @@ let periods      = 8
 
 * run length and step cap
 let steps        = 2000
-let probe_span   = 150u
+let probe_first  = 150u
+let probe_span   = 9.6m
 let probe_growth = 4
-let probe_tries  = 9
+let probe_tries  = 7
 let extend_tries = 6
 
 * A node that swings less than this share of VDD is taken as stopped, so
@@ -50,14 +51,14 @@ let wanted       = periods + 1
 * ends are rounded the same way, and a span that rounds to nothing holds no dip.
 
 * probe for the period
-* Each probe runs from zero to span past the end of the ramp, as in the tran
-* bench, and holds its levels over the second half of that span. It grows
-* until that half holds three rises of the node that open periods. They are
-* sought back from the last rise, so that a fast ring costs only a few meas.
-* The estimate is the last period, or the mean of the last two where one is
-* under half the other, because a kick under arm opens a short period and a
-* long one in turn.
-let span = probe_span
+* Each probe runs from zero to span past the end of the ramp, with the spans
+* of the tran bench, and holds its levels over the second half of that span.
+* It grows until that half holds three rises of the node that open periods.
+* They are sought back from the last rise, so that a fast ring costs only a
+* few meas. The estimate is the last period, or the mean of the last two
+* where one is under half the other, because a kick under arm opens a short
+* period and a long one in turn.
+let span = probe_first
 if span lt ramp
   let span = ramp
 end
@@ -122,6 +123,9 @@ while (const.estimate eq 0) and (const.tries lt probe_tries)
   end
   destroy all
   let span = span * probe_growth
+  if span lt probe_span
+    let span = probe_span
+  end
 end
 
 * counted run

@@ -28,9 +28,10 @@ let first_rise   = 2
 * run length and step cap
 let steps        = 2000
 let run_periods  = 16
-let probe_span   = 150u
+let probe_first  = 150u
+let probe_span   = 9.6m
 let probe_growth = 4
-let probe_tries  = 9
+let probe_tries  = 7
 let extend_tries = 6
 
 * A ring that runs while OUT stays put gives no figures. Probing stops once
@@ -58,9 +59,10 @@ let wanted       = first_rise + periods
 * Each probe runs from zero to span past the end of the ramp, caps its step
 * at 1/steps of its whole length, and grows until it holds three rises of OUT
 * after start-up. The first span is short, because a fast ring fills a long
-* probe with thousands of periods, but never shorter than the ramp, whose
-* length already sets the step cap.
-let span = probe_span
+* probe with thousands of periods, and the retries start from probe_span,
+* because every probe costs at least steps points. No span is shorter than
+* the ramp, whose length already sets the step cap.
+let span = probe_first
 if span lt ramp
   let span = ramp
 end
@@ -109,6 +111,9 @@ while (const.estimate eq 0) and (const.tries lt probe_tries)
   end
   destroy all
   let span = span * probe_growth
+  if span lt probe_span
+    let span = probe_span
+  end
 end
 
 * counted run

@@ -47,8 +47,8 @@ def edges(tmp_path, points, ring=None):
     return figures(tmp_path, points, ring=ring)["edges_per_period"]
 
 
-# The slow shapes start one period late. The probe that ends 38.5 ms after the
-# ramp then holds two rises of OUT, and the next, 153.7 ms after it, holds
+# The slow shapes start one period late. The probe that ends 38.4 ms after the
+# ramp then holds two rises of OUT, and the next, 153.6 ms after it, holds
 # any glitch well before the two last rises, which set the period estimate.
 def out_rise(number):
     """OUT's rise of that number in a slow shape, where rise 2 opens the window."""
@@ -215,15 +215,15 @@ def test_no_figures_with_too_few_rises(tmp_path):
 
 
 def test_probing_stops_when_the_ring_runs_and_out_stays_low(tmp_path):
-    # the fifth probe, 38.5 ms past the ramp, holds ten ring rises over its second half
+    # the third probe, 38.4 ms past the ramp, holds ten ring rises over its second half
     output = assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(400, start=0.0))
-    assert probes(output) == 5
+    assert probes(output) == 3
 
 
 def test_probing_goes_on_when_the_ring_swings_under_five_percent(tmp_path):
-    # a ring node that moves by 4 % of VDD is taken as stopped, so all nine probes run
+    # a ring node that moves by 4 % of VDD is taken as stopped, so all seven probes run
     output = assert_no_figures(tmp_path, shape(0, start=0.0), ring=shape(2000, start=0.5, low=0.48, high=0.52))
-    assert probes(output) == 9
+    assert probes(output) == 7
 
 
 # ------------------------------------------------------------------------------
