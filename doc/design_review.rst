@@ -486,16 +486,16 @@ fault leaves are entered with those parts.
        periods. One run took 417 s and 985 MB, seven times the 60 s cap of
        a run.
      - medium
-     - The probes run from the end of the ramp, the first 150 us past it,
-       and grow four times at each retry. Where the counted run would end
+     - The probes run from the end of the ramp, the first 150 us past it
+       and the retries from 9.6 ms past it, four times as far each time. Where the counted run would end
        more than 16 periods from zero, its step cap is 1/2000 of a
        sixteenth of the run, because the cap of 1/2000 of a 4.6 us period
        held over the 100 us ramp alone costs about 43,000 steps
        (``doc/wake_osc.rst`` section 3.1).
-     - A copy of commit ac04d70 with every starving gate tied to VDD, in
+     - A copy of commit 450946e with every starving gate tied to VDD, in
        the schematic and the layout, read 218.5 kHz and 1699 nW at tt,
-       27 C, 1.2 V from its first probe, in 43 s of ngspice time. The
-       deck of commit 49a57ff on the same copy took 791 s.
+       27 C, 1.2 V from its first probe, in 41 s of ngspice time. The
+       deck of commit 49a57ff on such a copy took 791 s.
        ``tests/test_tran_bench.py`` finds a synthetic 219 kHz ring in one
        probe.
    * - U4

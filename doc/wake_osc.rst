@@ -101,13 +101,14 @@ seven had passed (``doc/sizing.rst`` section 7).
 The stop time follows a count of periods. A probe run finds the period from
 the last two of three rises of OUT after start-up. Each probe runs from
 zero to a span past the end of the ramp and caps its step at 1/2000 of its
-whole length. The first span is 150 us, or the ramp's own length where that
-is longer, and each retry runs four times as far, nine probes at most. The
-spans start short because a ring whose stages are all unstarved runs at
-about 219 kHz, and a probe as long as the fixed 10 ms first probe of the
+whole length. The first span is 150 us, and the retries run 9.6 ms past the
+ramp and four times as far at each retry after that, seven probes at most.
+The first probe is short because a ring whose stages are all unstarved runs
+at about 219 kHz, and a probe as long as the fixed 10 ms first probe of the
 earlier deck holds about 2,200 of its periods (417 s and 985 MB for one run
-in the plan's review, finding U2). They are never shorter than the ramp,
-because the ramp already sets the probe's step cap. Rises are counted
+in the plan's review, finding U2). The retries do not climb from 150 us,
+because each probe costs at least 2000 steps. No span is shorter than the
+ramp, because the ramp already sets the probe's step cap. Rises are counted
 through VDD/2 from the moment after the ramp at which OUT is under 10 % of
 VDD, because OUT follows VDD up the ramp, so a ramp longer than a probe can
 no longer void the run (finding U4).
@@ -133,7 +134,9 @@ whose buffer never switches (Osc B at every supply) then costs about 10 s on
 its extracted netlist in place of all nine probes.
 
 The signoff run of commit 80a6375 set these probes and the cap beside the
-signoff run of commit 49a57ff, which ran the fixed 10 ms first probe. Over
+signoff run of commit 49a57ff, which ran the fixed 10 ms first probe. Its
+deck also ran probes of 600 us and 2.4 ms, which find no period at any
+point of the specification, and its figures equal those of the final deck. Over
 the 21 binding points the frequency moved by at most 0.052 % (tt, 0 C,
 1.8 V), the power by at most 0.066 % (ss, 0 C, 1.0 V) and start-up by at
 most 0.026 %. Over the 30 mismatch samples they moved by at most 0.006 %,
@@ -278,11 +281,13 @@ Schmitt rival's at ff, 60 C, 1.8 V, moved by under 0.4 %. The cap stays at
 
 One run on the extracted netlist at fs, 0 C, 1.0 V, the slowest point, took
 28.9 s on this machine (the deck of the signoff run of commit 4629da5, rerun
-alone with ``ngspice -b``). A copy of commit ac04d70 with every starving
+alone with ``ngspice -b``). A copy of commit 450946e with every starving
 gate tied to VDD, in the schematic and in the layout, read 218.5 kHz and
 1699 nW at tt, 27 C, 1.2 V. Its first probe found the period, and the run
-took 43 s of ngspice time and 46.5 s in ``signoff sim`` on an idle machine.
-The deck of commit 49a57ff took 791 s on the same copy.
+took 41 s of ngspice time and 44.1 s in ``signoff sim`` on an idle machine.
+The deck of commit 49a57ff took 791 s on the same copy of commit ac04d70.
+At tt, 27 C, 1.2 V on the clean block, the deck of commit 450946e and that
+of commit 49a57ff each took 27 s to 28 s in two runs apiece.
 In the signoff run of commit 80a6375 the four slow-ramp runs took 34 s to
 61 s each with seven other runs beside them. Alone, through ``signoff sim``
 on commit 4111d7c, the 1 s ramps took 42 s at tt, 27 C, 1.2 V and 34 s at
@@ -299,7 +304,7 @@ is read. The worst phase of the window sets each level whether it comes
 first or last, and a worse phase outside the window does not. A window
 without a whole phase prints no level. Ramps of 30 ms and 1 s give figures,
 and a 219 kHz ring gives them from its first probe. A ring node that runs
-while OUT stays low ends the probing after the fifth probe, and one that
+while OUT stays low ends the probing after the third probe, and one that
 moves by only 4 % of VDD does not.
 
 3.6 Ring bench
