@@ -271,10 +271,13 @@ periods drew from VDD scattered from 5.69 pC to 6.08 pC at 1/2000, and from
 phases of OUT. These readings come from the decks of ``make timestep`` at
 1/2000 and 1/8000 and a copy at 1/4000, run through ``signoff sim`` on
 commit 80a6375, and the charge from ``meas`` lines added to copies of the
-2000 and 8000 decks outside signoff. The ``wake_osc`` figures, and the
-Schmitt rival's at ff, 60 C, 1.8 V, moved by under 0.4 %. The cap stays at
-1/2000, and the Schmitt rival's power carries this uncertainty of about
-2.3 % (``signoff/pending``).
+2000 and 8000 decks outside signoff. The deck of commit 49a57ff, whose
+probes ended at other times and so set a slightly different cap, read
+0.1459 nW at 1/2000 in its signoff run, 4.4 % under this deck's reading.
+The ``wake_osc`` figures, and the Schmitt rival's at ff, 60 C, 1.8 V, moved
+by under 0.4 %. The cap stays at 1/2000, and the Schmitt rival's power at
+tt, 27 C, 1.2 V carries an uncertainty of a few percent
+(``signoff/pending``).
 
 3.5 Run times and tests
 -----------------------
