@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_tile \
           osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt
 
-.PHONY: all layouts netlists netlist sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
+.PHONY: all layouts netlists netlist datasheet sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
 	study timestep signoff test venv clean
 
 all: signoff
@@ -35,11 +35,11 @@ layouts: venv
 # netlists and bench decks for sign-off's rebuilt check; 'make netlist' refreshes the committed ones
 netlists:
 	bash xschem/netlist.sh build/netlist
-	bash xschem/bench.sh build/benches
+	bash xschem/bench.sh build/benches build/benches/templates
 
 netlist:
 	bash xschem/netlist.sh netlist
-	bash xschem/bench.sh benches
+	bash xschem/bench.sh benches cace/templates
 
 # ------------------------------------------------------------------------------
 # Sizing model
@@ -89,6 +89,21 @@ study: layouts venv
 timestep: layouts venv
 	$(PY) -m vernal_tick.studies.timestep --out build/timestep --doc doc/wake_osc_timestep.rst \
 		--source "make timestep, $(RUN_OF)"
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# CACE runs on signoff's extracted netlist, copied after the layout build so
+# that CACE takes it as newer than the GDS and never extracts on its own
+CACE_NETLIST := build/cace/netlist
+
+datasheet: layouts venv
+	signoff extract signoff/wake_osc.toml wake_osc
+	mkdir -p $(CACE_NETLIST)/pex $(CACE_NETLIST)/layout
+	cp build/extracted/wake_osc.spice $(CACE_NETLIST)/pex/wake_osc.spice
+	cp build/extracted/wake_osc.spice $(CACE_NETLIST)/layout/wake_osc.spice
+	$(PY) -m vernal_tick.datasheet --doc doc/cace --source "make datasheet, $(RUN_OF)"
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -13,11 +13,13 @@ Two commands set up and run everything on a fresh machine, from the repository r
 
 The sign-off command `signoff` is a tool that the project needs on the machine, beside Magic, Netgen, KLayout, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of what is unmet or not built yet. `.ci/run` runs `make test` and prints that list.
 
-The package asks PyPI only for what it imports: numpy and scipy for the sizing model, matplotlib for the plot of the studies, and pytest for the tests. spicelib and CACE are both served by PyPI; neither is listed yet, because the project reads the figures that ngspice prints itself and the CACE datasheet comes with the block's bench.
+The package asks PyPI only for what it imports: numpy and scipy for the sizing model, matplotlib for the plots, PyYAML for the datasheet, CACE 2.13.0 (`cace`) for the datasheet's runs, spicelib 1.6.4 for the second reading of their raw vectors, and pytest for the tests.
 
 `make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, prints the cost of a model point against one transient, and writes the tables of `doc/sizing.rst`. `make sizing-wiring`, after `make`, sums the parasitic capacitance on each ring node of the extracted `wake_osc` netlist into `vernal_tick/sizing/wiring.txt`, the wiring that the model reads. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about 7 minutes with `VT_JOBS=8`). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes with `VT_JOBS=4` beside another run). `VT_JOBS` sets how many ngspice processes the sizing runs start at once, 4 unless set, and never more than the cores.
 
 `make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b`, `wake_osc_noheader` and `wake_osc_schmitt` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. For the buffer study it also runs `wake_osc` and `wake_osc_schmitt` at the 20 corner points of the specification, reads the trip points and input capacitance of the two buffers on the netlists of `signoff extract`, and runs the review's Schmitt trigger on the schematic with Gear and with trapezoidal integration (`-D netlists=... -D benches=...`). `VT_JOBS` sets how many calls run at once (about 15 minutes with `VT_JOBS=8` on this machine, run of commit 21ab4af).
+
+`make datasheet` runs the CACE datasheet `cace/wake_osc.yaml` on the netlist that `signoff extract` writes for `wake_osc`. The Makefile copies that netlist after the layout build into `build/cace/netlist`, where CACE takes it as newer than the GDS, so CACE never extracts the layout with its own script, and the run checks that every CACE run included signoff's netlist byte for byte. CACE runs with HOME and MPLCONFIGDIR under `build/cace`, `VT_JOBS` job slots and one ngspice thread a run. Its exit status is not trusted alone, because CACE exits 0 on a datasheet that did not load: the results of every parameter are counted against its conditions, and a missing run folder, result file, value, raw file or summary row fails the run. Every run's raw vectors are then read again by `vernal_tick.datasheet.reading` (the second reading), which must agree with CACE's frequency and power within 1 % at every condition and, at tt, 27 C, 1.2 V, with a `signoff sim` call of the tran bench within 2 %. It writes `doc/cace/wake_osc.rst`, its plot `doc/cace/wake_osc_supply.png` and CACE's own `doc/cace/summary.md`. The 67 runs took about 10 minutes with `VT_JOBS=6` on this machine (the run named in `doc/cace/wake_osc.rst`). In CI, two conditions of the datasheet (tt, 27 C, 1.2 V and 1.8 V) run through CACE and the second reading in `tests/test_datasheet.py`, on a netlist that the test takes from `signoff extract` after the layout build.
 
 `make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V and tt, 27 C, 1.2 V, with the step capped at 1/2000 and at 1/8000 of the period. It writes `doc/wake_osc_timestep.rst` and exits 1 where a frequency or power moves by 1 % or more. It runs outside CI (about 7 minutes with the default four jobs beside one other run, run of commit 4111d7c).
 
@@ -89,6 +91,17 @@ The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
 | `timestep.py` | the tran bench at two step caps, for `make timestep` |
 | `document.py`, `plot.py` | the tables and text of `doc/studies.rst`, and its plot |
 
+The datasheet is in `vernal_tick/datasheet/` and `cace/`.
+
+| Module or file | Contents |
+|----------------|----------|
+| `cace/wake_osc.yaml` | the CACE datasheet: every electrical row of the specification with its limits and conditions, the mismatch samples, and a sweep over supply and temperature at tt |
+| `cace/templates/tran_tb.sch` | the CACE template, written by `xschem/bench.sh` from `xschem/tran_tb.sch` with CACE's header in place of the bench's supply line, and a second control block that writes the result line and the raw vectors |
+| `runs.py` | the netlist copy, the CACE run, and the count of its results against the datasheet's conditions |
+| `reading.py` | the second reading of a run's raw vectors (spicelib `RawRead`), with its own crossing search and window |
+| `check.py` | CACE's figures beside the second reading and signoff, and the mismatch spread |
+| `document.py` | the tables and plot of `doc/cace/wake_osc.rst` |
+
 ## 4. Layout
 
 | Folder | Contents |
@@ -97,6 +110,7 @@ The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
 | `xschem/` | schematics, symbols and the netlist script |
 | `netlist/` | netlists written from the schematics |
 | `benches/` | ngspice decks that signoff runs, written from xschem testbenches |
+| `cace/` | CACE datasheet and its template |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
 | `tests/` | pytest suite, with own inputs in `cases/` and files from elsewhere in `fixtures/` |
 | `doc/` | design review table, block datasheet, sizing model, studies and their figures |
