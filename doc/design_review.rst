@@ -467,9 +467,9 @@ now stops probing a ring whose OUT stays put, after about 10 s
 The plan was read again once the rivals and their studies were built, with
 ngspice runs of the extracted netlists, ``signoff extract`` and
 ``signoff sim`` on a copy of the project. Its two findings on the tran
-bench's probe are entered below in the same form as section 1. Its findings
-on the CACE datasheet, the planted faults and the netlist that a layout
-fault leaves are entered with those parts.
+bench's probe (U2, U4) and on the CACE datasheet (U3, U5) are entered below
+in the same form as section 1. Its findings on the planted faults and the
+netlist that a layout fault leaves are entered with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -512,6 +512,42 @@ fault leaves are entered with those parts.
        ``doc/wake_osc.rst`` section 3.3). ``tests/test_tran_bench.py`` and
        ``tests/test_ring_bench.py`` give figures from ramps of 30 ms and
        1 s.
+   * - U3
+     - The pytest suite runs before ``signoff run``, so a test that runs
+       CACE finds no extracted netlist in a clean clone and a stale one on a
+       working tree. A netlist copied before the last layout build is older
+       than the GDS, and CACE then extracts the layout again with its own
+       Magic script.
+     - medium
+     - The CACE test takes its netlist from ``signoff extract`` after the
+       layout build, and ``make datasheet`` copies it after the GDS is
+       built. Before CACE starts, both copies must equal signoff's netlist
+       and be newer than the GDS. After the run, the deck of every run must
+       include that netlist, equal to signoff's byte for byte, and CACE's
+       flow log must say that it took both netlists as up to date and
+       extracted nothing.
+     - ``tests/test_datasheet.py`` runs CACE at tt, 27 C, 1.2 V and 1.8 V
+       on the netlist of ``signoff extract`` in every CI run, and fails on a
+       missing copy, a copy older than the GDS, a copy that differs from
+       signoff's, a deck that includes another netlist, and a flow log that
+       names an extraction. ``make datasheet`` of commit aea9b15 counted all
+       67 runs on signoff's netlist.
+   * - U5
+     - A template that carries the bench's ``.param vdd=1.2`` line runs every
+       condition at 1.2 V, because the last ``.param`` of a name wins in
+       ngspice and CACE appends no supply after the deck. A check at 1.2 V
+       alone, and a second reading of the same raw file, would both agree.
+     - medium
+     - ``xschem/bench.sh`` writes the template with CACE's header in place
+       of the bench's supply line and stops where that line is missing or a
+       fixed supply survives. The second reading fails where the last sample
+       of v(VDD) is more than 1 mV from the condition's supply.
+     - ``tests/test_datasheet.py`` holds the template free of a fixed
+       supply and its control block equal to the bench's, and reads the CI
+       run at 1.8 V against its supply. In ``make datasheet`` of commit
+       aea9b15 every one of the 67 runs ended within 1 mV of its supply,
+       and tt, 27 C read 20.97 Hz and 0.1008 nW at 1.2 V against 23.41 Hz
+       and 5.337 nW at 1.8 V.
 
 The same reading asked whether the bench's figures had settled at a step
 cap of 1/2000 of the period. ``make timestep`` on commit 4111d7c moved the

@@ -16,6 +16,7 @@ import yaml
 CELL          = "wake_osc"
 SOURCE        = "pex"
 CACE_TIMEOUT  = 3 * 3600
+KEPT_RUNS     = 4
 RESULT_SUFFIX = ".data"
 RAW_SUFFIX    = ".raw"
 
@@ -175,7 +176,7 @@ def run(datasheet, runs, build, jobs, parameters=None, cace="cace"):
     runs.mkdir(parents=True, exist_ok=True)
     before = set(runs.iterdir())
     words = [cace, str(pathlib.Path(datasheet).resolve()), "-s", SOURCE, "-j", str(jobs),
-             "--run-path", str(runs), "--no-progress-bar", "--max-runs", "1000"]
+             "--run-path", str(runs), "--no-progress-bar", "--max-runs", str(KEPT_RUNS)]
     if parameters:
         words += ["-p", *parameters]
     try:
