@@ -530,7 +530,7 @@ netlist that a layout fault leaves are entered with those parts.
        on the netlist of ``signoff extract`` in every CI run, and fails on a
        missing copy, a copy older than the GDS, a copy that differs from
        signoff's, a deck that includes another netlist, and a flow log that
-       names an extraction. ``make datasheet`` of commit aea9b15 counted all
+       names an extraction. ``make datasheet`` of commit c09d8fb counted all
        67 runs on signoff's netlist.
    * - U5
      - A template that carries the bench's ``.param vdd=1.2`` line runs every
@@ -545,7 +545,7 @@ netlist that a layout fault leaves are entered with those parts.
      - ``tests/test_datasheet.py`` holds the template free of a fixed
        supply and its control block equal to the bench's, and reads the CI
        run at 1.8 V against its supply. In ``make datasheet`` of commit
-       aea9b15 every one of the 67 runs ended within 1 mV of its supply,
+       c09d8fb every one of the 67 runs ended within 1 mV of its supply,
        and tt, 27 C read 20.97 Hz and 0.1008 nW at 1.2 V against 23.41 Hz
        and 5.337 nW at 1.8 V.
 

@@ -423,3 +423,12 @@ The stretch rows are printed from the same runs. The duty cycle is 11.7 % to
 period to fall to the buffer trip point and rises quickly, so OUT is high
 for the shorter part. The frequency spread over 30 mismatch samples at tt,
 27 C, 1.2 V is 0.69 % (sigma over mean). The jitter bench is not built yet.
+
+The CACE datasheet (``doc/cace/wake_osc.rst``, make datasheet of commit
+c09d8fb) runs the tran bench's measurement code through CACE's own
+conditions on the same extracted netlist, in 67 runs. It reads the figures
+of the table above at every point, and its 30 mismatch samples give a
+spread of 0.695 %, as the signoff run of commit 80a6375 does. A second
+reading of each run's raw vectors, with its own crossing search and window,
+agrees with CACE's frequency within 0.0004 % and its power within 0.013 %
+at every run.

@@ -19,7 +19,7 @@ The package asks PyPI only for what it imports: numpy and scipy for the sizing m
 
 `make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b`, `wake_osc_noheader` and `wake_osc_schmitt` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. For the buffer study it also runs `wake_osc` and `wake_osc_schmitt` at the 20 corner points of the specification, reads the trip points and input capacitance of the two buffers on the netlists of `signoff extract`, and runs the review's Schmitt trigger on the schematic with Gear and with trapezoidal integration (`-D netlists=... -D benches=...`). `VT_JOBS` sets how many calls run at once (about 15 minutes with `VT_JOBS=8` on this machine, run of commit 21ab4af).
 
-`make datasheet` runs the CACE datasheet `cace/wake_osc.yaml` on the netlist that `signoff extract` writes for `wake_osc`. The Makefile copies that netlist after the layout build into `build/cace/netlist`, where CACE takes it as newer than the GDS, so CACE never extracts the layout with its own script, and the run checks that every CACE run included signoff's netlist byte for byte. CACE runs with HOME and MPLCONFIGDIR under `build/cace`, `VT_JOBS` job slots and one ngspice thread a run. Its exit status is not trusted alone, because CACE exits 0 on a datasheet that did not load: the results of every parameter are counted against its conditions, and a missing run folder, result file, value, raw file or summary row fails the run. Every run's raw vectors are then read again by `vernal_tick.datasheet.reading` (the second reading), which must agree with CACE's frequency and power within 1 % at every condition and, at tt, 27 C, 1.2 V, with a `signoff sim` call of the tran bench within 2 %. It writes `doc/cace/wake_osc.rst`, its plot `doc/cace/wake_osc_supply.png` and CACE's own `doc/cace/summary.md`. The 67 runs took about 10 minutes with `VT_JOBS=6` on this machine (the run named in `doc/cace/wake_osc.rst`). In CI, two conditions of the datasheet (tt, 27 C, 1.2 V and 1.8 V) run through CACE and the second reading in `tests/test_datasheet.py`, on a netlist that the test takes from `signoff extract` after the layout build.
+`make datasheet` runs the CACE datasheet `cace/wake_osc.yaml` on the netlist that `signoff extract` writes for `wake_osc`. The Makefile copies that netlist after the layout build into `build/cace/netlist`, where CACE takes it as newer than the GDS, so CACE never extracts the layout with its own script, and the run checks that every CACE run included signoff's netlist byte for byte. CACE runs with HOME and MPLCONFIGDIR under `build/cace`, `VT_JOBS` job slots and one ngspice thread a run. Its exit status is not trusted alone, because CACE exits 0 on a datasheet that did not load: the results of every parameter are counted against its conditions, and a missing run folder, result file, value, raw file or summary row fails the run. Every run's raw vectors are then read again by `vernal_tick.datasheet.reading` (the second reading), which must agree with CACE's frequency and power within 1 % at every condition and, at tt, 27 C, 1.2 V, with a `signoff sim` call of the tran bench within 2 %. It writes `doc/cace/wake_osc.rst`, its plot `doc/cace/wake_osc_supply.png` and CACE's own `doc/cace/summary.md`. The 67 runs took 7.7 minutes of CACE time with `VT_JOBS=6` on this machine (make datasheet of commit c09d8fb). In CI, two conditions of the datasheet (tt, 27 C, 1.2 V and 1.8 V) run through CACE and the second reading in `tests/test_datasheet.py`, on a netlist that the test takes from `signoff extract` after the layout build.
 
 `make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V and tt, 27 C, 1.2 V, with the step capped at 1/2000 and at 1/8000 of the period. It writes `doc/wake_osc_timestep.rst` and exits 1 where a frequency or power moves by 1 % or more. It runs outside CI (about 7 minutes with the default four jobs beside one other run, run of commit 4111d7c).
 
