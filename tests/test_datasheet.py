@@ -7,12 +7,11 @@ import pathlib
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 import yaml
 
-from vernal_tick.datasheet import check, runs
+from vernal_tick.datasheet import check, reading, runs
 from vernal_tick.datasheet.__main__ import cace_command
 from vernal_tick.datasheet.runs import DatasheetError, Parameter
 
@@ -406,14 +405,19 @@ def test_spread_of_one_sample_fails():
         check.spread(results)
 
 
-@pytest.mark.parametrize("measured, reference, expected", [(101.0, 100.0, 1.0), (99.0, 100.0, -1.0)])
-def test_percent_in_both_orders(measured, reference, expected):
-    assert check.percent(measured, reference) == pytest.approx(expected)
+@pytest.mark.parametrize("freq_hz, power_nw, expected", [(20.0, 0.1, (5.0, -2.0)), (22.0, 0.097, (-4.545, 1.031))])
+def test_against_signoff_in_both_orders(freq_hz, power_nw, expected):
+    second = reading.Reading(21.0, 0.098e-9, 8, (0.1, 0.5), 1.2)
+    row = check.Row(None, 21.0, 0.098e-9, second, 0.0, 0.0, True)
+    # 21 / 20 = 1.05 and 0.098 / 0.1 = 0.98; 21 / 22 = 0.95455 and 0.098 / 0.097 = 1.01031
+    assert check.against_signoff(row, freq_hz, power_nw) == pytest.approx(expected, abs=1e-3)
 
 
-def test_percent_of_zero_fails():
-    with pytest.raises(DatasheetError):
-        check.percent(1.0, 0.0)
+def test_against_a_signoff_figure_of_zero_fails():
+    second = reading.Reading(21.0, 0.098e-9, 8, (0.1, 0.5), 1.2)
+    row = check.Row(None, 21.0, 0.098e-9, second, 0.0, 0.0, True)
+    with pytest.raises(DatasheetError, match="signoff's figures"):
+        check.against_signoff(row, 0.0, 0.1)
 
 
 # ------------------------------------------------------------------------------

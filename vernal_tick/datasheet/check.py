@@ -35,12 +35,6 @@ def columns(result):
     return values[FREQ_COLUMN], values[POWER_COLUMN]
 
 
-def percent(measured, reference):
-    if reference == 0:
-        raise DatasheetError("a reference figure of zero")
-    return 100.0 * (measured / reference - 1.0)
-
-
 def second_readings(results):
     """Every run read again from its raw vectors, at the supply of its conditions."""
     rows = []
@@ -70,7 +64,11 @@ def typical(rows):
 
 def against_signoff(row, freq_hz, power_nw):
     """(frequency, power) differences in percent of the second reading from signoff's freq_tt and power_tt."""
-    return percent(row.second.freq_hz, freq_hz), percent(row.second.power_w * 1e9, power_nw)
+    try:
+        compared = reading.compare(row.second, freq_hz, power_nw * 1e-9, SIGNOFF_LIMIT_PCT)
+    except reading.ReadingError as error:
+        raise DatasheetError(f"signoff's figures at tt, 27 C, 1.2 V: {error}") from None
+    return compared.freq_pct, compared.power_pct
 
 
 def spread(results, parameter="freq_mismatch"):

@@ -202,7 +202,7 @@ def text(sheet, parameters, results, statuses, rows, signoff, spread, source, pl
         "-----------",
         "",
         f"Over {samples} mismatch samples at tt, 27 C, 1.2 V (seeds 1 to {samples}, parameter ``freq_mismatch``) the "
-        f"frequency has a mean of {mean:.4g} Hz and a sigma of {sigma:.3g} Hz, so sigma over mean is "
+        f"frequency has a mean of {mean:.5g} Hz and a sigma of {sigma:.3g} Hz, so sigma over mean is "
         f"{100 * ratio:.3f} %.",
         "",
         "5. Second reading",
