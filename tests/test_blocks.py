@@ -182,16 +182,24 @@ def test_ring_nodes_reach_their_loads(cells, name):
 @pytest.mark.parametrize("name", [*RINGS, *BLOCKS])
 def test_ports_on_metal(cells, name):
     layout = cells[name]
-    assert {label.text for label in layout.labels} == {"OUT", "VDD", "VSS"}
+    assert {label.text for label in layout.ports()} == {"OUT", "VDD", "VSS"}
     for label in layout.labels:
         assert any(layer == label.layer and rect == label.rect for layer, rect in layout.shapes), label
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_ring_node_labelled(cells, name):
+    block = cells[name]
+    ring = [label for label in block.labels if label.text == "ring"]
+    assert len(ring) == 1 and ring[0].port is None and ring[0].layer == "metal4"
+    assert ("metal4", ring[0].rect, "ring") in block.netted
 
 
 @pytest.mark.parametrize("name", BLOCKS)
 def test_block_pins_at_edges(cells, name):
     block = cells[name]
     box = block.extent()
-    pins = {label.text: label.rect for label in block.labels}
+    pins = {label.text: label.rect for label in block.ports()}
     assert pins["OUT"].y1 == box.y1
     assert pins["VDD"].y0 == box.y0 and pins["VSS"].y0 == box.y0
 

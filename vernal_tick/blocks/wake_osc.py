@@ -62,12 +62,13 @@ def joined(name, ring, buffer, shift):
     columns = placement.ports(buffer, buffer_at)
     fixed += placement.shapes(buffer, buffer_at, {"IN": "ring", "OUT": "OUT", "VDD": "VDD", "VSS": "VSS"})
 
+    jogs = {}
     for net, port in (("ring", "IN"), ("VDD", "VDD"), ("VSS", "VSS")):
         source, target, y = rails["OUT" if net == "ring" else net], columns[port], levels[net]
         if net != "ring":
             wires.vertical("metal3", source.xc, source.y1, y, net)
             wires.via3(source.xc, y, net)
-        wires.horizontal("metal4", y, source.xc, target.xc, net)
+        jogs[net] = wires.horizontal("metal4", y, source.xc, target.xc, net)
         wires.via3(target.xc, y, net)
         wires.vertical("metal3", target.xc, y, target.y0, net)
 
@@ -82,4 +83,8 @@ def joined(name, ring, buffer, shift):
     wires.paint(block, fixed)
     for net in ("VDD", "VSS", "OUT"):
         block.label(net, "metal3", pins[net])
+
+    # The benches probe the buffer input by name. A plain label keeps that name
+    # in an extraction that LVS could not match to the schematic.
+    block.label("ring", "metal4", jogs["ring"], port=False)
     return block

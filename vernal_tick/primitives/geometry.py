@@ -103,7 +103,7 @@ class Label:
     text: str
     layer: str
     rect: Rect
-    port: int
+    port: int = None
 
 
 class Layout:
@@ -124,8 +124,13 @@ class Layout:
     def use(self, instance):
         self.instances.append(instance)
 
-    def label(self, text, layer, rect):
-        self.labels.append(Label(text, layer, rect, len(self.labels) + 1))
+    def label(self, text, layer, rect, port=True):
+        """A port, or with port=False a plain label that only names the net under it."""
+        number = len(self.ports()) + 1 if port else None
+        self.labels.append(Label(text, layer, rect, number))
+
+    def ports(self):
+        return [label for label in self.labels if label.port is not None]
 
     def extent(self):
         rects = [rect for _, rect in self.shapes]
@@ -160,8 +165,10 @@ class Layout:
         for label in self.labels:
             rect = label.rect
             lines += [f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}",
-                      f"label {label.text} FreeSans 0.2um 0 0 0 c {label.layer}",
-                      f"port make {label.port}",
+                      f"label {label.text} FreeSans 0.2um 0 0 0 c {label.layer}"]
+            if label.port is None:
+                continue
+            lines += [f"port make {label.port}",
                       "port use signal" if label.text not in ("VDD", "VSS") else
                       f"port use {'power' if label.text == 'VDD' else 'ground'}",
                       "port class inout"]

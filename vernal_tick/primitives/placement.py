@@ -17,7 +17,7 @@ def place(block, cell, name, x, y):
 
 def ports(cell, instance):
     """Port name to its labelled metal, in block coordinates."""
-    return {label.text: label.rect.moved(instance.x, instance.y) for label in cell.labels}
+    return {label.text: label.rect.moved(instance.x, instance.y) for label in cell.ports()}
 
 
 def shapes(cell, instance, nets):
@@ -34,7 +34,7 @@ def shapes(cell, instance, nets):
         return [(layer, rect.moved(instance.x, instance.y), rename(net)) for layer, rect, net in cell.netted
                 if layer in ("metal3", "metal4", "via3")]
 
-    labelled = {(label.layer, label.rect): nets[label.text] for label in cell.labels}
+    labelled = {(label.layer, label.rect): nets[label.text] for label in cell.ports()}
     found = []
     for index, (layer, rect) in enumerate(cell.shapes):
         if layer not in ("metal3", "metal4"):
