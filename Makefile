@@ -8,10 +8,10 @@ PY     := $(VENV)/bin/python
 CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_tile \
           osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt
 
-.PHONY: all layouts netlists netlist datasheet sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
+.PHONY: all layouts layout-check netlists netlist datasheet sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
 	study timestep signoff test venv clean
 
-all: signoff
+all: layouts netlists layout-check signoff
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -31,6 +31,13 @@ $(VENV)/.installed: pyproject.toml
 
 layouts: venv
 	$(PY) -m vernal_tick.build --root build $(CELLS)
+
+# guard rings and column dummies of every built cell, read from the GDS alone;
+# the venv has no KLayout, so the check runs in the interpreter that has it
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-check:
+	PYTHONPATH=$(CURDIR) $(KLAYOUT_PYTHON) -m vernal_tick.layout_check
 
 # netlists and bench decks for sign-off's rebuilt check; 'make netlist' refreshes the committed ones
 netlists:
