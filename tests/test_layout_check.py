@@ -2,6 +2,7 @@
 # test_layout_check.py  guard ring and column dummy check
 # ==============================================================================
 
+import json
 import os
 import pathlib
 import re
@@ -170,15 +171,73 @@ def test_library_garbled(tmp_path):
         report.library(tmp_path, "signoff/none.toml")
 
 
+def run_check(root, *arguments, python=(KLAYOUT_PYTHON,), source=None):
+    """The check's exit status and output, with the package taken from source (the root unless given)."""
+    done = subprocess.run([*python, "-m", "vernal_tick.layout_check", "--root", str(root), *arguments],
+                          cwd=root, env={**os.environ, "PYTHONPATH": str(source or root)},
+                          capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Ring rules, on small cells drawn by tests/synthetic_gds.py
+# ------------------------------------------------------------------------------
+
+# case name: (drawing, problems printed, or None for a pass)
+RING_CASES = {
+    "n_closed":            ({}, None),
+    "n_no_ring":           ({"rings": []}, "diffusion"),
+    "n_gap":               ({"rings": [{"gap": 0.6}]}, "diffusion"),
+    "n_no_metal1":         ({"rings": [{"skip": ["metal1"]}]}, "metal1"),
+    "n_no_li1":            ({"rings": [{"skip": ["li1"]}]}, "li1"),
+    "n_no_mcon":           ({"rings": [{"skip": ["mcon"]}]}, "mcon gap"),
+    "n_licon_2p15":        ({"size": 7.15, "rings": [{"pitch": {"licon": 2.15}}]}, None),
+    "n_licon_2p19":        ({"size": 7.27, "rings": [{"pitch": {"licon": 2.19}}]}, "licon gap"),
+    "n_inner_open":        ({"rings": [{"skip": ["metal1"]}, {}]}, "metal1"),
+    "n_inner_open_rev":    ({"rings": [{"skip": ["metal1"]}, {}], "outer_first": True}, "metal1"),
+    "n_outer_open":        ({"rings": [{}, {"skip": ["metal1"]}]}, None),
+    "n_outer_open_rev":    ({"rings": [{}, {"skip": ["metal1"]}], "outer_first": True}, None),
+    "p_closed":            ({"device": "p"}, None),
+    "p_nwell_to_ring":     ({"device": "p", "nwell": 0.0}, "n-well"),
+    "p_nwell_on_device":   ({"device": "p", "nwell": -2.5}, "n-well"),
+}
+
+
+@pytest.fixture(scope="module")
+def ring_lines(tmp_path_factory):
+    """The check's lines for every ring case, from one run."""
+    root = tmp_path_factory.mktemp("rings")
+    (root / "gds").mkdir()
+    (root / "signoff").mkdir()
+    cases = [{"name": name, **drawing} for name, (drawing, _) in RING_CASES.items()]
+    (root / "cases.json").write_text(json.dumps(cases))
+    subprocess.run([KLAYOUT_PYTHON, str(ROOT / "tests" / "synthetic_gds.py"), str(root / "cases.json"),
+                    str(root / "gds")], check=True, capture_output=True, timeout=120)
+    (root / "signoff" / "rings.toml").write_text(
+        f"[library]\ncells  = {json.dumps(list(RING_CASES))}\nlayout = \"gds/{{cell}}.gds\"\n")
+    code, output = run_check(root, "--config", "signoff/rings.toml", source=ROOT)
+    return code, output
+
+
+@pytest.mark.parametrize("name", RING_CASES)
+def test_ring_rule(ring_lines, name):
+    code, output = ring_lines
+    assert code == 1, output
+    problem = RING_CASES[name][1]
+    mine = [line for line in output.splitlines() if line.startswith(f"layout-check: {name}: ")]
+    if problem is None:
+        assert mine == [f"layout-check: {name}: 1 gate, 0 long, pass"], output
+        return
+    kind, tap = ("pfet 2/0.5", "n-tap") if name.startswith("p_") else ("nfet 2/0.5", "p-tap")
+    assert len(mine) == 2, output
+    assert re.fullmatch(rf"layout-check: {name}: {tap} ring open around {kind} at \([\d.]+, [\d.]+\) um "
+                        rf"\({problem}\)", mine[0]), mine[0]
+
+
 # ------------------------------------------------------------------------------
 # Built layouts, read by KLayout
 # ------------------------------------------------------------------------------
 
-def run_check(root, *arguments, python=(KLAYOUT_PYTHON,)):
-    done = subprocess.run([*python, "-m", "vernal_tick.layout_check", "--root", str(root), *arguments],
-                          cwd=root, env={**os.environ, "PYTHONPATH": str(root)},
-                          capture_output=True, text=True, timeout=300)
-    return done.returncode, done.stdout + done.stderr
 
 
 def test_every_built_cell_passes():

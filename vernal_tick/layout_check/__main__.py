@@ -55,7 +55,8 @@ def main(argv=None):
         devices += len(cell.devices)
         long = sum(device.long for device in cell.devices)
         state = "fail" if lines else "pass"
-        detail = f"{len(cell.devices)} gates, {long} long" if cell.devices else "no MOS device, nothing to check"
+        gates = f"{len(cell.devices)} gate" + ("s" if len(cell.devices) != 1 else "")
+        detail = f"{gates}, {long} long" if cell.devices else "no MOS device, nothing to check"
         print(f"layout-check: {name}: {detail}, {state}")
 
     if not devices and not failed:

@@ -64,13 +64,15 @@ def _devices(layout, top):
     drawn = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
     chip = l2n.make_layer(layout.layer(*SUBSTRATE), "chip")
 
+    # a device's kind comes from its implant, so that a PMOS drawn outside
+    # n-well is still read as one and fails its ring
     nwell, diff, tap, poly = drawn["nwell"], drawn["diff"], drawn["tap"], drawn["poly"]
     substrate = chip - nwell
-    pdiff, ndiff = diff & nwell, diff - nwell
+    pdiff, ndiff = diff & drawn["psdm"], diff & drawn["nsdm"]
     pgate, ngate = pdiff & poly, ndiff & poly
     psd, nsd = pdiff - pgate, ndiff - ngate
     ptap = (tap & drawn["psdm"]) - nwell
-    ntap = (tap & drawn["nsdm"]) & nwell
+    ntap = tap & drawn["nsdm"]
 
     # a via3 over a MIM lands on its top plate, not on the metal3 under it
     via3 = drawn["via3"] - drawn["capm"]
