@@ -23,7 +23,7 @@ TOLERANCE_UM  = 1e-6
 
 NGSPICE         = "ngspice"
 RUN_TIMEOUT_S   = 120
-MAX_PROCESSES   = 5
+MAX_PROCESSES   = 5         # and never more than the cores this process may use
 DEFAULT_CACHE   = pathlib.Path("build", "model_range")
 LIBRARY         = pathlib.Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
@@ -262,7 +262,7 @@ def _run_all(runs, executable, decks):
     active = []
     try:
         while waiting or active:
-            while waiting and len(active) < MAX_PROCESSES:
+            while waiting and len(active) < min(MAX_PROCESSES, len(os.sched_getaffinity(0))):
                 run = waiting.pop(0)
                 run.start(executable, decks[run])
                 active.append(run)

@@ -36,7 +36,7 @@ class Outcome:
 
 
 def default_processes():
-    return max(1, min(os.cpu_count() or 1, int(os.environ.get("VT_JOBS", "4"))))
+    return max(1, min(len(os.sched_getaffinity(0)), int(os.environ.get("VT_JOBS", "4"))))
 
 
 def _run(job, executable):
