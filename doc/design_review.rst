@@ -108,24 +108,25 @@ fix, and the test or run that shows it.
      - The patch replaces each buffer column by one 0.15 um device, and the
        expected figure is recorded before the catch is claimed. Single
        devices gave 2.0 nW.
-     - To be added with the planted faults, as ``buffer_short_length``
-       against spec:power_tt.
+     - The ``buffer_short_length`` fault against spec:power_tt, caught at
+       5.01 nW (section 7).
    * - R7
      - Tying the starving gate of one stage to VDD moves tt only to 15 Hz to
        17 Hz, inside freq_tt.
      - medium
      - The patch changes the starved-stack primitive, so that every stage is
        tied. That gave 621 kHz.
-     - To be added with the planted faults, as ``starve_gate_vdd`` against
-       spec:freq_tt.
+     - The ``starve_gate_vdd`` fault against spec:freq_tt, caught at
+       218.5 kHz (section 7).
    * - R8
      - A short across one starving device gives 14.0 Hz and 0.30 nW at tt,
        inside both freq_tt and power_tt.
      - low
      - None in the design. LVS catches the short, and its frequency entry
        stays as a listed miss with its measured figure.
-     - To be added with the planted faults, as ``short_starving_device``
-       against lvs, with its frequency entry listed in ``signoff/pending``.
+     - The ``short_starving_device`` fault against lvs, caught, and its
+       frequency entry ``short_starving_device_freq``, a listed miss at
+       25.0 Hz in ``signoff/pending`` (section 7).
    * - R9
      - The CI budget did not add up. The locked table implies about 54 bench
        runs (20 corner points, 1 typical point, 30 mismatch samples and
@@ -466,10 +467,9 @@ now stops probing a ring whose OUT stays put, after about 10 s
 
 The plan was read again once the rivals and their studies were built, with
 ngspice runs of the extracted netlists, ``signoff extract`` and
-``signoff sim`` on a copy of the project. Its two findings on the tran
-bench's probe (U2, U4) and on the CACE datasheet (U3, U5) are entered below
-in the same form as section 1. Its findings on the planted faults and the
-netlist that a layout fault leaves are entered with those parts.
+``signoff sim`` on a copy of the project. Its findings on the netlist that a
+layout fault leaves (U1), on the tran bench's probe (U2, U4) and on the CACE
+datasheet (U3, U5) are entered below in the same form as section 1.
 
 .. list-table::
    :header-rows: 1
@@ -480,6 +480,20 @@ netlist that a layout fault leaves are entered with those parts.
      - Severity
      - Fix, or reason for none
      - Test or run
+   * - U1
+     - A layout that does not match its schematic is extracted with its
+       port names only. The short's frequency entry then stopped on
+       ``no such vector as 'v(xdut.ring)'`` and gave no figure, which
+       counts as a crash and not as a result.
+     - high
+     - ``wake_osc.block_layout`` puts a plain label ``ring``, which is no
+       port, on the metal4 jog from the ring's output to the buffer input
+       in the top cell of every block. The extraction names that net from
+       the label whatever LVS finds. The blocks pass drc, lvs and pex with
+       the label (commit 57cb7d7).
+     - The ``short_starving_device_freq`` entry of every faults run prints
+       its frequency (section 7). ``tests/test_blocks.py`` requires the
+       label on metal4, as no port, on the ring net of each block.
    * - U2
      - With every starving gate tied to VDD the ring runs at about
        219 kHz, and the fixed 10 ms first probe held about 2,190 of its
@@ -559,3 +573,54 @@ cap stands. At the Schmitt rival's typical point the power moved by
 1/2000 the charge of single periods reads up to 6.6 % under the mean at
 1/8000. That figure stands on a pending row (``doc/wake_osc.rst``
 section 3.4).
+
+7. Planted faults and the layout check
+======================================
+
+The faults of the plan are built as ``[[fault]]`` entries of
+``signoff/wake_osc.toml`` (``doc/wake_osc.rst`` section 6), and the
+specification's proof of guard rings and dummies as ``make layout-check``
+(``doc/wake_osc.rst`` section 5). Each is set below beside the finding that
+shaped it, with the figure of the clean-clone CI run of commit f1846c0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 30 32
+
+   * - Fault or proof
+     - Finding
+     - Caught by
+     - Figure
+   * - ``starve_gate_vdd``
+     - R7, U2
+     - spec:freq_tt
+     - 218.5 kHz and 1699 nW against 10 Hz to 1 kHz, its ngspice run 46 s
+   * - ``buffer_short_length``
+     - R6
+     - spec:power_tt
+     - 5.01 nW against at most 1 nW
+   * - ``short_starving_device``
+     - R8
+     - lvs:wake_osc
+     - 18 nets in the layout against 19 in the schematic
+   * - ``short_starving_device_freq``
+     - R8, U1
+     - spec:freq_tt, missed and listed in ``signoff/pending``
+     - 25.01 Hz and 0.334 nW, inside freq_tt, printed through the labelled
+       ring node
+   * - ``well_spacing_cut``
+     - plan section 8
+     - drc:wake_osc
+     - nwell.2a, from Magic and KLayout
+   * - ``guard_ring_missing``, ``guard_ring_gap``
+     - plan section 8
+     - ``make layout-check``
+     - the lines of the open p-tap and n-tap rings
+   * - ``dummy_missing``, ``dummy_missing_last``
+     - plan section 8
+     - ``make layout-check``
+     - one line each, at the two ends of the buffer's NMOS column
+   * - layout check (the specification's proof of rings and dummies)
+     - plan section 7
+     - every built cell, in every CI run ahead of ``signoff run``
+     - 13 of 13 cells pass, and the four layout faults fail

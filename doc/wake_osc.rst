@@ -79,8 +79,12 @@ listed below.
 
 Every cell is clean in Magic's and KLayout's DRC, matches its schematic in
 LVS and is extracted by signoff. The NMOS devices of each cell sit inside a
-p-tap ring and its PMOS devices inside an n-tap ring. The block adds no ring
-of its own.
+p-tap ring and its PMOS devices inside an n-tap ring, which the layout check
+of section 5 reads back from the GDS. The block adds no ring of its own. A
+plain label ``ring`` on the metal4 jog from the ring's output to the buffer
+input names the node that the benches probe, so that an extraction that LVS
+cannot match to the schematic still carries it (``doc/design_review.rst``,
+U1).
 
 3. Tran bench
 =============
@@ -432,3 +436,186 @@ spread of 0.695 %, as the signoff run of commit 80a6375 does. A second
 reading of each run's raw vectors, with its own crossing search and window,
 agrees with CACE's frequency within 0.0004 % and its power within 0.013 %
 at every run.
+
+5. Layout check
+===============
+
+The guard rings and column dummies of every cell are checked on the built
+GDS by ``make layout-check`` (``vernal_tick/layout_check``), which runs in
+``make`` ahead of ``signoff run``. It reads each cell of the sign-off
+library with KLayout's Python module, flattens it, and extracts its MOS
+gates and their nets through diffusion, poly, li1 and metal1 to metal5. The
+devices are known from the layout alone, never from the Python that drew
+them. The rules below are checked for every gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - Checked as
+   * - p-tap ring
+     - Every NMOS lies in a hole of a p-tap polygon (tap and psdm outside
+       n-well). Its li1 and metal1 over that ring are closed around the
+       gate too, and no stretch of the ring lies more than 1 um from a
+       licon or an mcon, so that a side without contacts fails.
+   * - n-tap ring
+     - The same for every PMOS with n-tap (tap and nsdm in n-well), and the
+       ring with everything inside it must lie in n-well.
+   * - column dummies
+     - A gate of 2 um or longer belongs to a column. Columns are found from
+       the nets: two long gates of one size are in series where a source or
+       drain net carries exactly their two terminals and no gate. A dummy is
+       a long gate whose gate, source and drain are all on its body's net.
+       Each end of every column must have a dummy of the same size within
+       4 um of its gate, edge to edge, and no dummy serves two ends, so a
+       column of one device needs two.
+
+The cells are drawn with one diffusion per device, and the dummies of a
+dense cell such as ``schmitt_buffer`` sit beside their column's end devices
+rather than in line with them. The end of a column is therefore its end
+device in the series chain, and not the last gate on a shared diffusion.
+Ends are matched to dummies by augmenting paths in order of their place in
+the layout, so the answer does not depend on the order in which the gates
+are read.
+
+The check prints one line for each cell and device where something is
+missing, with the cell, the gate's size and its centre in um, and exits 1.
+Gates of one size on the same nets share a line, with their count. A cell
+without a MOS device (``mim_tile``) passes with a line that says so, but a
+run that finds no device in any cell fails, and so does a missing or
+unreadable GDS, a GDS without the cell, an empty cell and a missing KLayout
+module. All 13 cells pass at commit fea1e9d, in about 4 s.
+
+The check does not require a ring to reach the cell's VSS or VDD port, only
+to be closed, contacted and strapped in metal1. A closed ring left floating
+would pass it. Note also that a missing side of a p-tap ring breaks the
+rails of ``long_buffer``, whose dummies and column reach VSS through that
+side, so its dummies are then reported too.
+
+A gate's kind is read from its implant (nsdm or psdm), so a PMOS drawn
+outside n-well is still a PMOS and fails its ring.
+
+``tests/test_layout_check.py`` runs the matching on columns written in the test (a
+dummy missing at either end, both reading orders, a dummy just inside and
+just past 4 um, gates just under and at 2 um, a dummy of another size, a
+dummy between two columns, and nets that are not a series link). The ring
+rules run on small cells drawn by ``tests/synthetic_gds.py``: a closed ring,
+no ring, a gap, a ring without metal1, li1 or mcon, licon rows at 2.15 um
+and 2.19 um pitch (gaps just under and just over 2 um), an open ring inside
+a closed one and the reverse, each written in both orders, and a PMOS whose
+n-well stops at its ring or at the device. The check also runs on every
+built cell, and on copies of the project patched with each of the four
+layout faults of section 6, whose ``osc_a_stage`` and ``long_buffer`` are
+built again and must fail with their own lines. A cell without a device, a
+missing GDS, a garbled GDS, a GDS of another cell and an interpreter
+without KLayout complete the tests.
+
+6. Planted faults
+=================
+
+Each planted fault is a patch in ``tests/faults/`` and a ``[[fault]]`` entry
+of ``signoff/wake_osc.toml``. signoff's faults check applies the patch to a
+copy of the project, runs the entry's build in that copy, and requires the
+check that the entry names to go from pass to fail. A schematic patch is
+followed by ``make netlist``, and a layout patch by ``make layouts
+CELLS=wake_osc``, which builds ``wake_osc`` and every cell under it, so that
+what is judged carries the fault. A spec fault runs its row alone at its one
+point. The expected figure of each spec, lvs and drc entry was worked out
+on a copy of commit 57cb7d7 with the patch applied, before the entry was
+added, and is given in the entry's comment.
+
+The entries and their figures (clean-clone CI run of commit f1846c0, on
+2 cores) are listed below, with each fault's time from its patch to its
+verdict. The clean block reads 20.97 Hz and 0.1008 nW at tt, 27 C, 1.2 V.
+The whole check took 182 s, two faults at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 32 16 22 10
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Figure
+     - Run
+   * - ``starve_gate_vdd``
+     - starving gate at VDD in ``starved_stack.py`` and in
+       ``xschem/osc_a_stage.sch``, so in every stage
+     - spec:freq_tt
+     - 218.5 kHz and 1699 nW (about 219 kHz expected)
+     - 55 s
+   * - ``guard_ring_missing``
+     - west side of every p-tap ring not drawn (``guard_rings.py``)
+     - layout check
+     - lines for the stage, the buffer, ``osc_a`` and ``wake_osc``
+     - 9 s
+   * - ``guard_ring_gap``
+     - a 0.6 um gap in the north side of every n-tap ring
+     - layout check
+     - lines for the PMOS of the stage and the buffer
+     - 7 s
+   * - ``dummy_missing``
+     - first dummy of every NMOS column not drawn (``device_column.py``)
+     - layout check
+     - ``long_buffer``, the column end by OUT
+     - 9 s
+   * - ``dummy_missing_last``
+     - last dummy of every NMOS column not drawn
+     - layout check
+     - ``long_buffer``, the column end by VSS
+     - 9 s
+   * - ``short_starving_device``
+     - metal2 from the foot track to the OUT track of stage 3 in
+       ``osc_a``, layout only
+     - lvs:wake_osc
+     - 18 nets against 19 in ``wake_osc`` (16 against 17 in ``osc_a``)
+     - 35 s
+   * - ``buffer_short_length``
+     - each buffer column one 0.42/0.15 um device, schematic and layout
+     - spec:power_tt
+     - 5.01 nW and 22.67 Hz (5.40 nW in the review's run)
+     - 93 s
+   * - ``short_starving_device_freq``
+     - the short above
+     - spec:freq_tt, missed
+     - 25.01 Hz and 0.334 nW, inside freq_tt
+     - 47 s
+   * - ``well_spacing_cut``
+     - n-well of stage 4 drawn to 0.8 um under that of stage 5 in ``osc_a``
+     - drc:wake_osc
+     - nwell.2a alone, from Magic and KLayout, at (26.86, 61.2) um
+     - 46 s
+
+The starving-gate fault rests on the tran bench's growing first probe
+(section 3.1). Its ring runs about 10,000 times faster than the clean one,
+and its ngspice run took 46 s, under the 60 s cap of a run (46.8 s alone on
+an idle core, and 68 s in an earlier CI run of commit b416be0, where the
+buffer fault's build checked its new device sizes with five processes
+beside it, so the faults are now ordered and those processes limited to
+the cores). The
+buffer fault reads 5.01 nW, under the review's 5.40 nW (design review R6),
+and is caught by a factor of five. No move of a placed cell gives the
+n-well fault, because the n-wells lie well inside each cell's outline, and
+two cells would have to overlap by at least 2.1 um, which fires other rules
+and shorts nets. The patch therefore draws the n-well of stage 4 up to
+0.8 um under that of stage 5 in the ``osc_a`` cell, and only nwell.2a
+fires, in Magic's and in KLayout's rules.
+
+The short's frequency entry is missed. One shorted starving device of five
+removes one slow fall from the period, so the ring runs at 25.01 Hz and
+0.334 nW against 20.97 Hz and 0.1008 nW, inside freq_tt and power_tt, while
+LVS catches the same patch. The hand figure for a period of four slow falls
+in place of five, 20.97 Hz x 5/4 = 26.2 Hz, lies 4.8 % above the figure run.
+The entry stays as a listed miss on the ``wake_osc:faults`` row of
+``signoff/pending``, and signoff's last line reads SIGNOFF OPEN while it
+stands. The block labels its
+ring node on metal4 (design review U1), so the extraction of a layout that
+LVS cannot match still names the node that the bench probes, and the entry
+prints its frequency rather than stopping on a missing vector.
+
+The layout patches act on the primitives, so each breaks every cell drawn
+with them. The guard-ring faults break the stage and the buffer, and the
+dummy faults break every NMOS column, of which ``wake_osc`` holds the
+buffer's. Each must make ``make layout-check`` print its line, which the
+check does not print on a clean copy.

@@ -25,11 +25,11 @@ PITCH = 3.12
 
 
 # ------------------------------------------------------------------------------
-# Columns, from devices written out by hand
+# Columns, from devices written in the test
 # ------------------------------------------------------------------------------
 
-def gate(name_y, l=17.5, w=0.42, x=0.0):
-    return (x, name_y, x + l, name_y + w)
+def gate(y, l=17.5, w=0.42, x=0.0):
+    return (x, y, x + l, y + w)
 
 
 def nmos(y, s, g, d, l=17.5, w=0.42, x=0.0, b="VSS"):
@@ -53,7 +53,7 @@ def flagged(devices):
 
 
 def test_column_with_both_dummies():
-    assert columns.chains(buffer_column()) == [[1, 2]] or columns.chains(buffer_column()) == [[2, 1]]
+    assert sorted(map(sorted, columns.chains(buffer_column()))) == [[1, 2]]
     assert flagged(buffer_column()) == []
 
 

@@ -17,9 +17,9 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
 # free layer for the substrate under the cell
 SUBSTRATE = (236, 0)
 
-# a ring may run this far (um) between contacts, for the rows that stop short of its corners
+# every point of a ring lies this near (um) a contact, so a ring may run 2 um
+# without one, which passes the rows that stop short of its corners
 CONTACT_REACH_UM = 1.0
-
 
 
 class ReadError(Exception):

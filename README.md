@@ -8,10 +8,10 @@ Two commands set up and run everything on a fresh machine, from the repository r
 
 | Command | Result |
 |---------|--------|
-| `make` | makes the Python environment in `build/venv`, builds every layout and netlist from source, then runs `signoff run signoff/wake_osc.toml` |
+| `make` | makes the Python environment in `build/venv`, builds every layout and netlist from source, runs the layout check, then runs `signoff run signoff/wake_osc.toml` |
 | `make test` | the layouts, the pytest suite, then `make` |
 
-The sign-off command `signoff` is a tool that the project needs on the machine, beside Magic, Netgen, KLayout, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of what is unmet or not built yet. `.ci/run` runs `make test` and prints that list.
+The sign-off command `signoff` is a tool that the project needs on the machine, beside Magic, Netgen, KLayout, ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of what is unmet or not built yet. `.ci/run` runs `make test` and prints that list. The last line reads `SIGNOFF OPEN` today because one planted fault is missed by the check it is aimed at: a short across the starved NMOS of one stage runs the ring at 25.01 Hz, inside freq_tt, so its frequency entry stands as a listed miss under `wake_osc:faults` in `signoff/pending` (LVS catches that short).
 
 The package asks PyPI only for what it imports: numpy and scipy for the sizing model, matplotlib for the plots, PyYAML for the datasheet, CACE 2.13.0 (`cace`) for the datasheet's runs, spicelib 1.6.4 for the second reading of their raw vectors, and pytest for the tests.
 
@@ -20,6 +20,10 @@ The package asks PyPI only for what it imports: numpy and scipy for the sizing m
 `make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b`, `wake_osc_noheader` and `wake_osc_schmitt` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. For the buffer study it also runs `wake_osc` and `wake_osc_schmitt` at the 20 corner points of the specification, reads the trip points and input capacitance of the two buffers on the netlists of `signoff extract`, and runs the review's Schmitt trigger on the schematic with Gear and with trapezoidal integration (`-D netlists=... -D benches=...`). `VT_JOBS` sets how many calls run at once (about 15 minutes with `VT_JOBS=8` on this machine, run of commit 21ab4af).
 
 `make datasheet` runs the CACE datasheet `cace/wake_osc.yaml` on the netlist that `signoff extract` writes for `wake_osc`. The Makefile copies that netlist after the layout build into `build/cace/netlist`, where CACE takes it as newer than the GDS, so CACE never extracts the layout with its own script, and the run checks that every CACE run included signoff's netlist byte for byte. CACE runs with HOME and MPLCONFIGDIR under `build/cace`, `VT_JOBS` job slots and one ngspice thread a run. Its exit status is not trusted alone, because CACE exits 0 on a datasheet that did not load: the results of every parameter are counted against its conditions, and a missing run folder, result file, value, raw file or summary row fails the run. Every run's raw vectors are then read again by `vernal_tick.datasheet.reading` (the second reading), which must agree with CACE's frequency and power within 1 % at every condition and, at tt, 27 C, 1.2 V, with a `signoff sim` call of the tran bench within 2 %. It writes `doc/cace/wake_osc.rst`, its plot `doc/cace/wake_osc_supply.png` and CACE's own `doc/cace/summary.md`. The 67 runs took 7.7 minutes of CACE time with `VT_JOBS=6` on this machine (make datasheet of commit c09d8fb). In CI, two conditions of the datasheet (tt, 27 C, 1.2 V and 1.8 V) run through CACE and the second reading in `tests/test_datasheet.py`, on a netlist that the test takes from `signoff extract` after the layout build.
+
+`make layout-check` reads the built GDS of every cell of the sign-off library with KLayout's Python module (the interpreter named by `$PYTHON_EXE`, because the venv has no KLayout) and checks that every NMOS lies inside a closed p-tap ring, every PMOS inside a closed n-tap ring in n-well, and every column of gates 2 um or longer has a dummy at each end. It learns the devices and their nets from the layout alone, prints a line for each cell and device where something is missing, and exits 1 (`doc/wake_osc.rst` section 5). `make` runs it after the layouts and before `signoff run`.
+
+The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `signoff/wake_osc.toml` that signoff's faults check applies to a copy of the project. Each entry's build remakes what its patch touches (`make netlist` for a schematic, `make layouts CELLS=wake_osc` for a layout), and each must turn a passing check into a failing one: spec:freq_tt, spec:power_tt, lvs, drc, or `make layout-check` for the four layout faults of the guard rings and dummies. Their figures are in `doc/wake_osc.rst` section 6. In the clean-clone CI run of commit f1846c0, pinned to 2 cores, the faults check took 182 s of its 10-minute share, and the starving-gate fault's ngspice run, the longest, took 46 s, under the 60 s cap of a run. That whole `.ci/run` took 44.7 minutes, of which pytest took 14.1 minutes and signoff's spec check 19.9 minutes.
 
 `make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V and tt, 27 C, 1.2 V, with the step capped at 1/2000 and at 1/8000 of the period. It writes `doc/wake_osc_timestep.rst` and exits 1 where a frequency or power moves by 1 % or more. It runs outside CI (about 7 minutes with the default four jobs beside one other run, run of commit 4111d7c).
 
@@ -91,6 +95,14 @@ The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
 | `timestep.py` | the tran bench at two step caps, for `make timestep` |
 | `document.py`, `plot.py` | the tables and text of `doc/studies.rst`, and its plot |
 
+The layout check is in `vernal_tick/layout_check/`.
+
+| Module | Contents |
+|--------|----------|
+| `extract.py` | a cell of a GDS read with KLayout, flattened, its MOS gates extracted with their nets, and the state of the ring around each |
+| `columns.py` | long-channel columns found from the nets, dummies, and the match of column ends to dummies |
+| `report.py` | the library's GDS paths from the sign-off configuration, and the lines of the check |
+
 The datasheet is in `vernal_tick/datasheet/` and `cace/`.
 
 | Module or file | Contents |
@@ -112,7 +124,7 @@ The datasheet is in `vernal_tick/datasheet/` and `cace/`.
 | `benches/` | ngspice decks that signoff runs, written from xschem testbenches |
 | `cace/` | CACE datasheet and its template |
 | `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `tests/` | pytest suite, with own inputs in `cases/` and files from elsewhere in `fixtures/` |
+| `tests/` | pytest suite, with own inputs in `cases/`, files from elsewhere in `fixtures/` and the planted fault patches in `faults/` |
 | `doc/` | design review table, block datasheet, sizing model, studies and their figures |
 
 ## 5. Listed misses
@@ -122,3 +134,9 @@ A test case that fails is kept as a listed miss: a strict `xfail` whose reason h
 | Test | Miss |
 |------|------|
 | `tests/test_sizing.py::test_grouped_gain_equals_per_point_deck[tt_27c_1p2v]` | the stage gain of the grouped run reads 0.89 % under the earlier deck of one point at tt, 27 C, 1.2 V, outside the 0.1 % that the grouping was held to. The gain is a 1 mV difference of the transfer at gains of 60 to 100, and sharing the sweep moves each sample within the solver's tolerance (`doc/sizing.rst` section 4) |
+
+A planted fault that its check misses is listed the same way, as a row of `signoff/pending` under `wake_osc:faults`, and it is planted and printed in every signoff run. The fault listed now is below.
+
+| Fault | Miss |
+|-------|------|
+| `short_starving_device_freq` | metal2 across the drain and source of the starved NMOS of stage 3 runs the ring at 25.01 Hz and 0.334 nW at tt, 27 C, 1.2 V (clean-clone CI run of commit f1846c0), inside freq_tt (10 Hz to 1 kHz), because the other four stages keep their slow falls. The same patch fails LVS (`short_starving_device`) |
