@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_tile \
           osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt
 
-.PHONY: all layouts layout-check netlists netlist datasheet sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
+.PHONY: all layouts layout-check netlists netlist datasheet jitter jitter-sources sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
 	study timestep signoff test venv clean
 
 all: layouts netlists layout-check signoff
@@ -96,6 +96,20 @@ study: layouts venv
 timestep: layouts venv
 	$(PY) -m vernal_tick.studies.timestep --out build/timestep --doc doc/wake_osc_timestep.rst \
 		--source "make timestep, $(RUN_OF)"
+
+# ------------------------------------------------------------------------------
+# Jitter
+# ------------------------------------------------------------------------------
+
+# trrandom amplitudes of the jitter testbench from .noise; make netlist then
+# writes the bench deck
+jitter-sources: venv
+	$(PY) -m vernal_tick.jitter.sources
+
+# jitter bench beside its hand estimate and its floor with the sources at zero
+jitter: layouts venv
+	signoff extract signoff/wake_osc.toml wake_osc
+	$(PY) -m vernal_tick.jitter --doc doc/wake_osc_jitter.rst --source "make jitter, $(RUN_OF)"
 
 # ------------------------------------------------------------------------------
 # Datasheet

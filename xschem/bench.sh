@@ -4,7 +4,10 @@
 # ==============================================================================
 set -euo pipefail
 
-benches=(tran ring)
+benches=(tran ring jitter)
+
+# benches that the rivals share, each written again with the block swapped
+shared=" tran ring "
 
 # rival tops, each measured by the same testbenches with the block swapped
 declare -A rivals=(
@@ -74,6 +77,7 @@ for bench in "${benches[@]}"; do
 
     echo "bench.sh: wrote $out"
 
+    [[ $shared == *" $bench "* ]] || continue
     for suffix in "${!rivals[@]}"; do
         rival=${rivals[$suffix]}
         swapped="$folder/${bench}_$suffix.sp"
