@@ -84,7 +84,7 @@ def document(found, source):
                   f"     - {density.current:.4g} A", f"     - {density.density:.4g} A^2/Hz",
                   f"     - {over}", f"     - {amplitude:.4g} A"]
     lines += ["", f"The ring nodes, each held at {level:.3f} V (the middle of a fall from VDD to the stage trip),",
-              f"carry the capacitances below at {estimate.FREQUENCY_HZ:g} Hz on the extracted netlist. Each fall is",
+              f"carry the capacitances below at {estimate.FREQUENCY_HZ / 1e6:g} MHz on the extracted netlist. Each fall is",
               f"the node's charge over {sources.VDD_V - sources.STAGE_TRIP_V:.3f} V at the starved device's current.", "",
               ".. list-table::", "   :header-rows: 1", "   :widths: 30 35 35", "",
               "   * - Node", "     - Capacitance", "     - Fall"]
@@ -101,13 +101,15 @@ def document(found, source):
               f"     - {bench['period_jitter_ppm']:.1f} ppm",
               f"   * - bench with every source at zero, {floor['jitter_periods']:.0f} periods",
               f"     - {1e3 / floor['jitter_freq_hz']:.2f} ms", f"     - {floor['period_jitter_ppm']:.1f} ppm",
-              "", f"The bench reads {bench['period_jitter_ppm'] / found['hand_ppm']:.2f} times the hand estimate, "
-                  f"within the factor of {AGREEMENT:g} that the two must meet. With "
-                  f"{bench['jitter_periods']:.0f} periods its statistical error is about "
-                  f"{100 / math.sqrt(2 * bench['jitter_periods']):.0f} %.",
-              "The kit's model gives the starved device "
-              f"{starved.density / starved.shot:.3f} of the full shot noise 2qI, so a jitter from 2qI would read "
-              f"{found['hand_ppm'] * math.sqrt(starved.shot / starved.density):.0f} ppm by the same hand estimate."]
+              "", f"The bench reads {bench['period_jitter_ppm'] / found['hand_ppm']:.2f} times the hand estimate,",
+              f"within the factor of {AGREEMENT:g} that the two must meet. With {bench['jitter_periods']:.0f} periods "
+              f"its statistical error is about {100 / math.sqrt(2 * bench['jitter_periods']):.0f} %.",
+              "The switching NMOS is left out of the hand estimate, because its noise current",
+              "circulates through its own channel and barely reaches the falling node.",
+              f"The kit's model gives the starved device {starved.density / starved.shot:.3f} of the full shot "
+              "noise 2qI,",
+              f"so a jitter from 2qI would read {found['hand_ppm'] * math.sqrt(starved.shot / starved.density):.0f} "
+              "ppm by the same hand estimate."]
     return "\n".join(lines) + "\n"
 
 
