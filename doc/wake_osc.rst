@@ -349,6 +349,62 @@ tt, 27 C, 1.2 V moved by under 0.01 % for ``wake_osc``, Osc B and the
 header-less rival, and the Schmitt rival's ring power by 0.96 % (0.1455 nW
 to 0.1469 nW), in line with the step scatter of section 3.4.
 
+3.7 Jitter bench
+----------------
+
+``benches/jitter.sp``, from ``xschem/jitter_tb.sch``, runs the block with
+the tran bench's ramp, load and probes at tt, 27 C, 1.2 V, with a noise
+current across the starved NMOS and across the switching NMOS of every
+stage, the two devices that conduct while a node falls. It counts 100
+periods of OUT from the second rise after start-up and prints
+``period_jitter_ppm``, the sample standard deviation of the periods over
+their mean, with ``jitter_periods`` and ``jitter_freq_hz``. Where fewer
+rises are found, it prints none of them.
+
+Each source is a Gaussian sample held for 500 us (``trrandom``), read as
+amperes by a current source. Samples of rms a held for a step t have a
+one-sided density of 2 a^2 t at low frequency, well above the few hundred
+hertz that a fall of about 7 ms integrates. ``make jitter-sources``
+(``vernal_tick/jitter/sources.py``) takes each device's drain current noise
+from ``.noise`` at the point that it holds during a fall, as the mean over
+20 Hz to 1 kHz, where its largest and least values must lie within a ratio
+of 1.5, and writes the amplitudes into the testbench. The starved NMOS is read with its gate and source at VSS and its
+drain at 0.962 V, the middle of a fall from VDD to the stage trip of 0.723 V
+(``doc/sizing_grid.rst``), and the switching NMOS with its gate at VDD and
+no drain voltage. A source is on while its stage input is above VDD/2,
+because a fixed current across an open switch would drive the foot node
+without bound. ``trnoise`` is not used, because ngspice fills its pool of
+samples at start-up from the process number, and two runs with the same
+seed read 0.975 and 0.960 in the filter check below. ``trrandom`` draws from
+the generator that signoff's seed sets, and two ``signoff sim`` runs on
+commit a3d8b04 read 89.35813 ppm each. The sources are sized at 1.2 V, and
+the bench prints no figure at another supply.
+
+The kit's ``nfet_01v8`` model gives the starved device 0.049 of the full
+shot noise 2qI at that point. A device in weak inversion carries full shot
+noise, so the bench's figure, which follows ``.noise`` as the specification's
+row asks, is likely about 4.5 times under the jitter of silicon. This stands
+as a listed miss (``tests/test_jitter.py``).
+
+``make jitter`` measures each ring node's capacitance on the extracted
+netlist, forms each fall as that charge over the starved device's current,
+adds the noise of the five falls into a hand estimate, and runs the bench
+beside a copy with every source at zero. The bench must lie within a factor
+of 2 of the hand estimate, or the target stops without writing. Its
+document is included below.
+
+.. include:: wake_osc_jitter.rst
+
+The bench's run took about 142 s alone through ``signoff sim`` on this
+machine. ``tests/test_jitter.py`` reads a known jitter of 1000 ppm from a
+synthetic OUT, one long period first or last in the window, and no figure
+from too few periods, a still OUT or another supply. It checks the spectrum
+reading, the flatness bound just inside and just past its ratio, the
+amplitude of a worked density and at twice the step, and the conversion
+against a second simulation (held samples into an RC filter, whose variance
+must read S R / 4C within 10 %). It runs ``.noise`` of both devices and
+requires the amplitudes in the testbench to equal those it gives.
+
 4. Figures
 ==========
 
@@ -426,7 +482,8 @@ The stretch rows are printed from the same runs. The duty cycle is 11.7 % to
 40 % to 60 % window at every point. The buffer input takes most of each
 period to fall to the buffer trip point and rises quickly, so OUT is high
 for the shorter part. The frequency spread over 30 mismatch samples at tt,
-27 C, 1.2 V is 0.69 % (sigma over mean). The jitter bench is not built yet.
+27 C, 1.2 V is 0.69 % (sigma over mean). The period jitter at tt, 27 C, 1.2 V
+is printed from the jitter bench (section 3.7).
 
 The CACE datasheet (``doc/cace/wake_osc.rst``, make datasheet of commit
 c09d8fb) runs the tran bench's measurement code through CACE's own

@@ -1,6 +1,6 @@
 .. written by python3 -m vernal_tick.jitter (make jitter); do not edit
 
-The figures below come from make jitter, the run of commit a3d8b04, at tt, 27 C, 1.2 V.
+The figures below come from make jitter, the run of commit a5d1a3d-dirty, at tt, 27 C, 1.2 V.
 
 The noise densities of the two devices of a stage that conduct during a slow fall are
 read by ``.noise`` over 20 Hz to 1000 Hz, where each is flat,
@@ -30,7 +30,7 @@ and the bench's sources are sized from them.
      - 5.698e-11 A
 
 The ring nodes, each held at 0.962 V (the middle of a fall from VDD to the stage trip),
-carry the capacitances below at 1e+06 Hz on the extracted netlist. Each fall is
+carry the capacitances below at 1 MHz on the extracted netlist. Each fall is
 the node's charge over 0.477 V at the starved device's current.
 
 .. list-table::
@@ -78,5 +78,9 @@ The hand estimate and the bench give the period jitter below.
      - 47.70 ms
      - 11.4 ppm
 
-The bench reads 0.96 times the hand estimate, within the factor of 2 that the two must meet. With 100 periods its statistical error is about 7 %.
-The kit's model gives the starved device 0.049 of the full shot noise 2qI, so a jitter from 2qI would read 423 ppm by the same hand estimate.
+The bench reads 0.96 times the hand estimate,
+within the factor of 2 that the two must meet. With 100 periods its statistical error is about 7 %.
+The switching NMOS is left out of the hand estimate, because its noise current
+circulates through its own channel and barely reaches the falling node.
+The kit's model gives the starved device 0.049 of the full shot noise 2qI,
+so a jitter from 2qI would read 423 ppm by the same hand estimate.

@@ -25,6 +25,8 @@ The package asks PyPI only for what it imports: numpy and scipy for the sizing m
 
 The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `signoff/wake_osc.toml` that signoff's faults check applies to a copy of the project. Each entry's build remakes what its patch touches (`make netlist` for a schematic, `make layouts CELLS=wake_osc` for a layout), and each must turn a passing check into a failing one: spec:freq_tt, spec:power_tt, lvs, drc, or `make layout-check` for the four layout faults of the guard rings and dummies. Their figures are in `doc/wake_osc.rst` section 6. In the clean-clone CI run of commit f1846c0, pinned to 2 cores, the faults check took 182 s of its 10-minute share, and the starving-gate fault's ngspice run, the longest, took 46 s, under the 60 s cap of a run. That whole `.ci/run` took 44.7 minutes, of which pytest took 14.1 minutes and signoff's spec check 19.9 minutes.
 
+`make jitter`, after the layouts are built, runs `.noise` of the starved and switching NMOS again and requires the amplitudes in `xschem/jitter_tb.sch` to equal those it gives, measures each ring node's capacitance on the netlist of `signoff extract`, forms the hand estimate of the period jitter from the noise of the five slow falls, and runs the jitter bench through `signoff sim` at tt, 27 C, 1.2 V beside a copy with every source at zero. It writes `doc/wake_osc_jitter.rst` and stops without writing where the bench and the hand estimate differ by more than a factor of 2 (about 4 minutes, make jitter of commit JITTER_COMMIT). `make jitter-sources` writes the amplitudes into the testbench, and `make netlist` then writes the bench deck.
+
 `make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V and tt, 27 C, 1.2 V, with the step capped at 1/2000 and at 1/8000 of the period. It writes `doc/wake_osc_timestep.rst` and exits 1 where a frequency or power moves by 1 % or more. It runs outside CI (about 7 minutes with the default four jobs beside one other run, run of commit 4111d7c).
 
 ## 2. Cells
@@ -49,7 +51,7 @@ The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on meta
 
 The Schmitt buffer is drawn dense, with its columns folded over several rows in each region. Its input gate area, W times L over the devices gated by IN, must not exceed that of `long_buffer` (19.32 um2 against 22.05 um2), so that the ring is loaded no more than with the long buffer. `wake_osc.block_layout` moves a buffer sideways from the ring's west edge where one of its columns would land too near a column of the ring to be jogged to.
 
-The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, settled levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`). The sign-off configuration also runs the tran deck as `slow_ramp`, from supply ramps of 10 ms and 1 s at tt, 27 C, 1.2 V and at fs, 0 C, 1.0 V, where the project rows `startup_slow_ramp_tt` and `startup_slow_ramp_fs` hold start-up within 3 periods.
+The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, settled levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`). `jitter` (period jitter at OUT over 100 periods, with a noise current across every stage's starved and switching NMOS sized from `.noise`) runs for `wake_osc` alone at tt, 27 C, 1.2 V. The sign-off configuration also runs the tran deck as `slow_ramp`, from supply ramps of 10 ms and 1 s at tt, 27 C, 1.2 V and at fs, 0 C, 1.0 V, where the project rows `startup_slow_ramp_tt` and `startup_slow_ramp_fs` hold start-up within 3 periods.
 
 ## 3. Primitives
 
@@ -95,6 +97,15 @@ The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
 | `timestep.py` | the tran bench at two step caps, for `make timestep` |
 | `document.py`, `plot.py` | the tables and text of `doc/studies.rst`, and its plot |
 
+The jitter bench's sources and its hand estimate are in `vernal_tick/jitter/`.
+
+| Module | Contents |
+|--------|----------|
+| `noise.py` | drain current noise density of one device from ngspice `.noise`, its flatness over a band, and the `trrandom` amplitude of that density |
+| `sources.py` | the sizing point of the two devices and the amplitude lines of `xschem/jitter_tb.sch` |
+| `estimate.py` | ring node capacitance on the extracted netlist, fall times and the hand estimate of the period jitter |
+| `__main__.py` | `make jitter`: the bench and its floor through `signoff sim` beside the hand estimate |
+
 The layout check is in `vernal_tick/layout_check/`.
 
 | Module | Contents |
@@ -134,6 +145,7 @@ A test case that fails is kept as a listed miss: a strict `xfail` whose reason h
 | Test | Miss |
 |------|------|
 | `tests/test_sizing.py::test_grouped_gain_equals_per_point_deck[tt_27c_1p2v]` | the stage gain of the grouped run reads 0.89 % under the earlier deck of one point at tt, 27 C, 1.2 V, outside the 0.1 % that the grouping was held to. The gain is a 1 mV difference of the transfer at gains of 60 to 100, and sharing the sweep moves each sample within the solver's tolerance (`doc/sizing.rst` section 4) |
+| `tests/test_jitter.py::test_starved_density_within_20_pct_of_2qi` | the kit's `nfet_01v8` model gives the starved NMOS 3.83e-31 A^2/Hz at 24.6 pA, 0.049 of 2qI, at tt, 27 C with its drain at 0.962 V, where a device in weak inversion carries full shot noise. The jitter bench follows `.noise`, so its figure is likely about 4.5 times under that of silicon (`doc/wake_osc.rst` section 3.7) |
 
 A planted fault that its check misses is listed the same way, as a row of `signoff/pending` under `wake_osc:faults`, and it is planted and printed in every signoff run. The fault listed now is below.
 
