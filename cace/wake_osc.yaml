@@ -194,6 +194,68 @@ parameters:
         enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15,
                     16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30]
 
+  freq_mismatch_fs:
+    display: Frequency over 30 mismatch samples at fs, 0 C, 1.0 V
+    description: the slowest point of freq_range under the seeds of freq_mismatch, printed as sigma over mean by make datasheet
+    spec:
+      freq_spread_fs:
+        display: Frequency
+        unit: Hz
+        minimum:
+          value: any
+        typical:
+          value: any
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tran_tb.sch
+        format: ascii
+        suffix: .data
+        collate: seed
+        variables: [freq_spread_fs, power, vol, voh, duty, startup, start_time, edges_least, edges_greatest]
+    conditions:
+      corner:
+        enumerate: [fs_mm]
+      temperature:
+        enumerate: [0]
+      vdd:
+        enumerate: [1.0]
+      seed:
+        enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15,
+                    16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30]
+
+  freq_mismatch_sf:
+    display: Frequency over 30 mismatch samples at sf, 60 C, 1.8 V
+    description: the fastest point of freq_range under the seeds of freq_mismatch, printed as sigma over mean by make datasheet
+    spec:
+      freq_spread_sf:
+        display: Frequency
+        unit: Hz
+        minimum:
+          value: any
+        typical:
+          value: any
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tran_tb.sch
+        format: ascii
+        suffix: .data
+        collate: seed
+        variables: [freq_spread_sf, power, vol, voh, duty, startup, start_time, edges_least, edges_greatest]
+    conditions:
+      corner:
+        enumerate: [sf_mm]
+      temperature:
+        enumerate: [60]
+      vdd:
+        enumerate: [1.8]
+      seed:
+        enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15,
+                    16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30]
+
   tran_supply:
     display: Frequency and power against supply and temperature at tt
     description: characterisation for the datasheet's plots, no limit

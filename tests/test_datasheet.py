@@ -11,8 +11,8 @@ import subprocess
 import pytest
 import yaml
 
-from vernal_tick.datasheet import check, reading, runs
-from vernal_tick.datasheet.__main__ import cace_command
+from vernal_tick.datasheet import check, document, reading, runs
+from vernal_tick.datasheet.__main__ import cace_command, cace_failures
 from vernal_tick.datasheet.runs import DatasheetError, Parameter
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
@@ -99,7 +99,21 @@ def test_datasheet_parameters_and_counts():
     _, parameters = runs.load(DATASHEET)
     counts = {parameter.name: len(parameter.folders) for parameter in parameters}
     assert counts == {"tran_typical": 1, "tran_corners": 20, "power_ff_hot": 1, "freq_mismatch": 30,
-                      "tran_supply": 15}
+                      "freq_mismatch_fs": 30, "freq_mismatch_sf": 30, "tran_supply": 15}
+
+
+def test_mismatch_points_share_the_seeds_and_carry_no_limit():
+    sheet, parameters = runs.load(DATASHEET)
+    points = {parameter.name: parameter for parameter in check.mismatch(parameters)}
+    assert {name: (parameter.conditions["corner"], parameter.conditions["temperature"], parameter.conditions["vdd"])
+            for name, parameter in points.items()} == {"freq_mismatch": (["tt_mm"], ["27"], ["1.2"]),
+                                                       "freq_mismatch_fs": (["fs_mm"], ["0"], ["1.0"]),
+                                                       "freq_mismatch_sf": (["sf_mm"], ["60"], ["1.8"])}
+    assert all(parameter.conditions["seed"] == [str(seed) for seed in range(1, 31)] for parameter in points.values())
+    for name, parameter in points.items():
+        for result in parameter.spec:
+            spec = sheet["parameters"][name]["spec"][result]
+            assert [spec[key]["value"] for key in ("minimum", "typical", "maximum")] == ["any"] * 3
 
 
 def test_datasheet_limits_are_the_specification():
@@ -240,8 +254,8 @@ def plain(tmp_path):
 
 def test_count_of_a_whole_run(plain):
     folder, parameter, netlist = plain
-    found = runs.count(folder, [parameter], netlist)
-    assert len(found) == 4
+    found, silent = runs.count(folder, [parameter], netlist)
+    assert len(found) == 4 and silent == []
     assert sorted((result.conditions["corner"], result.conditions["vdd"]) for result in found) == \
         [("ff", "1.0"), ("ff", "1.8"), ("tt", "1.0"), ("tt", "1.8")]
     assert all(list(result.values) == list(VARIABLES) for result in found)
@@ -254,7 +268,8 @@ def test_count_of_collated_runs(tmp_path):
                           {"corner": ["tt_mm"], "seed": [str(seed) for seed in range(1, 12)]}, "seed")
     folder = synthetic_run(tmp_path / "run", netlist, parameter)
     assert (folder / "parameters" / "mismatch" / "run_0" / "run_10").is_dir()
-    assert len(runs.count(folder, [parameter], netlist)) == 11
+    found, silent = runs.count(folder, [parameter], netlist)
+    assert len(found) == 11 and silent == []
 
 
 def test_removed_result_file_fails(plain):
@@ -330,6 +345,90 @@ def test_deck_with_two_includes_fails(plain):
 
 
 # ------------------------------------------------------------------------------
+# Mismatch samples without a frequency
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def collated(tmp_path):
+    netlist = tmp_path / "wake_osc.spice"
+    netlist.write_text("* netlist\n")
+    parameter = mismatch_parameter(11)
+    return synthetic_run(tmp_path / "run", netlist, parameter), parameter, netlist
+
+
+def quiet(folder, relative, remove=(".data", ".raw"), line=runs.NO_FIGURES):
+    """A sample as the template leaves it where the bench found too few edges on OUT."""
+    where = folder / "parameters" / "freq_mismatch_fs" / relative
+    for suffix in remove:
+        (where / f"tran_tb_0{suffix}").unlink()
+    (where / runs.NGSPICE_OUTPUT).write_text(f"Reference value :  4.64773e-01\n{line}\nNote: Simulation executed\n")
+    return where
+
+
+def test_sample_without_figures_is_counted_with_its_seed(collated):
+    folder, parameter, netlist = collated
+    where = quiet(folder, "run_0/run_6")
+    found, silent = runs.count(folder, [parameter], netlist)
+    assert len(found) == 10
+    assert silent == [runs.Silent("freq_mismatch_fs", where, {"corner": "fs_mm", "seed": "7", "temperature": "0",
+                                                              "vdd": "1.0"})]
+    spread = check.spread(parameter, found, silent)
+    assert (spread.samples, spread.runs, spread.silent_seeds) == (10, 11, ("7",))
+    assert "no frequency at seed 7" in document.spread_line(spread)
+
+
+@pytest.mark.parametrize("remove, line", [((".data", ".raw"), "ngspice-45 done"), ((".data",), runs.NO_FIGURES),
+                                          ((".data", ".raw"), "tran bench: too few edges on OUT")])
+def test_sample_without_a_result_file_and_the_bench_line_fails(collated, remove, line):
+    folder, parameter, netlist = collated
+    quiet(folder, "run_0/run_3", remove, line)
+    with pytest.raises(DatasheetError, match="no result file"):
+        runs.count(folder, [parameter], netlist)
+
+
+def test_sample_without_ngspice_output_fails(collated):
+    folder, parameter, netlist = collated
+    where = quiet(folder, "run_0/run_3")
+    (where / runs.NGSPICE_OUTPUT).unlink()
+    with pytest.raises(DatasheetError, match="no result file"):
+        runs.count(folder, [parameter], netlist)
+
+
+def test_garbled_sample_fails(collated):
+    folder, parameter, netlist = collated
+    (folder / "parameters" / "freq_mismatch_fs" / "run_0" / "run_3" / "tran_tb_0.data").write_text("1.29 1e-10\n")
+    with pytest.raises(DatasheetError, match="2 values, expected 3"):
+        runs.count(folder, [parameter], netlist)
+
+
+def test_sample_without_figures_on_another_netlist_fails(collated):
+    folder, parameter, netlist = collated
+    where = quiet(folder, "run_0/run_3")
+    other = netlist.parent / "other.spice"
+    other.write_text("* other\n")
+    (where / "tran_tb.spice").write_text(f"* deck\n.include {other}\n.end\n")
+    with pytest.raises(DatasheetError, match="differs from signoff"):
+        runs.count(folder, [parameter], netlist)
+
+
+def test_no_figures_line_outside_a_mismatch_parameter_fails(plain):
+    folder, parameter, netlist = plain
+    where = folder / "parameters" / "corners" / "run_2"
+    for suffix in (".data", ".raw"):
+        (where / f"tran_tb_2{suffix}").unlink()
+    (where / runs.NGSPICE_OUTPUT).write_text(runs.NO_FIGURES + "\n")
+    with pytest.raises(DatasheetError, match="no result file"):
+        runs.count(folder, [parameter], netlist)
+
+
+def test_sample_folder_missing_fails(collated):
+    folder, parameter, netlist = collated
+    shutil.rmtree(folder / "parameters" / "freq_mismatch_fs" / "run_0" / "run_9")
+    with pytest.raises(DatasheetError, match="no run folder"):
+        runs.count(folder, [parameter], netlist)
+
+
+# ------------------------------------------------------------------------------
 # Summary and flow log
 # ------------------------------------------------------------------------------
 
@@ -364,6 +463,32 @@ def test_summary_without_a_result_fails(tmp_path):
         runs.summary(tmp_path, [parameter])
 
 
+def test_summary_of_a_parameter_with_a_silent_sample_reads_error(tmp_path):
+    parameter = Parameter("freq_mismatch_fs", "tran_tb.sch", VARIABLES, ("freq_spread_fs",), {}, "seed")
+    quiet_sample = runs.Silent("freq_mismatch_fs", tmp_path, {"seed": "7"})
+    (tmp_path / "summary.md").write_text(SUMMARY_HEAD + summary_row("freq_spread_fs", "Error ❗"))
+    assert runs.summary(tmp_path, [parameter], [quiet_sample]) == {"freq_spread_fs": "Error"}
+    with pytest.raises(DatasheetError, match="Error, not pass or fail"):
+        runs.summary(tmp_path, [parameter])
+    (tmp_path / "summary.md").write_text(SUMMARY_HEAD + summary_row("freq_spread_fs", "Pass ✅"))
+    with pytest.raises(DatasheetError, match="samples without a frequency"):
+        runs.summary(tmp_path, [parameter], [quiet_sample])
+
+
+@pytest.mark.parametrize("status, statuses, quiet_seeds, failed", [
+    (1, {"freq_spread_fs": "Error", "freq_tt": "Pass"}, ("7",), []),
+    (1, {"freq_spread_fs": "Error", "freq_tt": "Pass"}, (), ["CACE exited 1", "freq_spread_fs Error"]),
+    (2, {"freq_spread_fs": "Error", "freq_tt": "Fail"}, ("7",), ["CACE exited 2", "freq_tt Fail"]),
+    (1, {"freq_spread_fs": "Error", "freq_tt": "Error"}, ("7",), ["freq_tt Error"]),
+    (0, {"freq_spread_fs": "Pass", "freq_tt": "Pass"}, (), []),
+])
+def test_cace_failures_beside_silent_samples(status, statuses, quiet_seeds, failed):
+    parameters = [Parameter("freq_mismatch_fs", "tran_tb.sch", VARIABLES, ("freq_spread_fs",), {}, "seed"),
+                  Parameter("tran_typical", "tran_tb.sch", VARIABLES, ("freq_tt",), {}, None)]
+    quiet_samples = [runs.Silent("freq_mismatch_fs", pathlib.Path("."), {"seed": seed}) for seed in quiet_seeds]
+    assert cace_failures(status, statuses, parameters, quiet_samples) == failed
+
+
 def test_missing_summary_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no CACE summary"):
         runs.summary(tmp_path, [])
@@ -390,19 +515,71 @@ def test_missing_flow_log_fails(tmp_path):
 # Figures
 # ------------------------------------------------------------------------------
 
+def mismatch_parameter(seeds=3):
+    return Parameter("freq_mismatch_fs", "tran_tb.sch", VARIABLES, ("freq",),
+                     {"corner": ["fs_mm"], "seed": [str(seed) for seed in range(1, seeds + 1)],
+                      "temperature": ["0"], "vdd": ["1.0"]}, "seed")
+
+
+def samples(freqs, parameter="freq_mismatch_fs"):
+    return [runs.Result(parameter, pathlib.Path("."), {"seed": str(seed)}, {"freq": freq, "power": 1e-10}, None)
+            for seed, freq in enumerate(freqs, start=1)]
+
+
+def silent(*seeds):
+    return [runs.Silent("freq_mismatch_fs", pathlib.Path("."), {"seed": str(seed)}) for seed in seeds]
+
+
 def test_spread_worked_by_hand():
-    results = [runs.Result("freq_mismatch", pathlib.Path("."), {}, {"freq": freq, "power": 1e-10}, None)
-               for freq in (9.0, 10.0, 11.0)]
-    mean, sigma, ratio, samples = check.spread(results)
+    spread = check.spread(mismatch_parameter(), samples((9.0, 10.0, 11.0)))
     # mean 10, sample deviation sqrt((1 + 0 + 1) / 2) = 1
-    assert (mean, sigma, samples) == (10.0, 1.0, 3)
-    assert ratio == pytest.approx(0.1)
+    assert (spread.mean_hz, spread.sigma_hz, spread.samples, spread.runs) == (10.0, 1.0, 3, 3)
+    assert spread.ratio == pytest.approx(0.1)
+    assert spread.point == {"corner": "fs_mm", "temperature": "0", "vdd": "1.0"} and spread.silent_seeds == ()
 
 
-def test_spread_of_one_sample_fails():
-    results = [runs.Result("freq_mismatch", pathlib.Path("."), {}, {"freq": 10.0, "power": 1e-10}, None)]
+def test_spread_of_samples_in_both_orders():
+    parameter = mismatch_parameter(5)
+    rising = check.spread(parameter, samples((1.2, 1.25, 1.31)), silent(4, 5))
+    falling = check.spread(parameter, samples((1.31, 1.25, 1.2)), silent(5, 4))
+    assert rising == falling
+    assert rising.silent_seeds == ("4", "5")
+    # seeds in numeric order, 9 before 10
+    assert check.spread(mismatch_parameter(10), samples(range(1, 9)), silent(10, 9)).silent_seeds == ("9", "10")
+
+
+def test_spread_with_one_sample_without_a_frequency():
+    spread = check.spread(mismatch_parameter(4), samples((9.0, 10.0, 11.0)), silent(4))
+    assert (spread.mean_hz, spread.sigma_hz, spread.samples, spread.runs, spread.silent_seeds) == \
+        (10.0, 1.0, 3, 4, ("4",))
+    assert document.spread_line(spread) == ("freq_mismatch_fs at fs_mm, 0 C, 1.0 V: mean 10 Hz, sigma 1 Hz, sigma "
+                                            "over mean 10.000 % over 3 of 4 samples, no frequency at seed 4")
+    assert "seed 4 gave no frequency" in document.silent_note([spread])
+    assert "3 of 4 samples" in document.silent_note([spread])
+    assert "| 3 of 4 " in document.spread_table([spread])
+
+
+def test_spread_of_a_full_set_says_so():
+    spread = check.spread(mismatch_parameter(), samples((9.0, 10.0, 11.0)))
+    assert document.silent_note([spread]) == "Every sample gave a frequency."
+    assert "no frequency" not in document.spread_line(spread)
+
+
+@pytest.mark.parametrize("freqs, seeds", [((10.0,), ()), ((10.0,), (2, 3)), ((), (1, 2, 3))])
+def test_spread_of_too_few_samples_fails(freqs, seeds):
     with pytest.raises(DatasheetError, match="too few"):
-        check.spread(results)
+        check.spread(mismatch_parameter(len(freqs) + len(seeds)), samples(freqs), silent(*seeds))
+
+
+@pytest.mark.parametrize("freqs, seeds", [((9.0, 10.0), ()), ((9.0, 10.0, 11.0), (4,))])
+def test_spread_of_a_short_or_long_set_fails(freqs, seeds):
+    with pytest.raises(DatasheetError, match="were run"):
+        check.spread(mismatch_parameter(), samples(freqs), silent(*seeds))
+
+
+def test_spread_of_another_parameter_is_not_counted():
+    results = samples((9.0, 10.0, 11.0)) + samples((50.0, 60.0, 70.0), parameter="freq_mismatch")
+    assert check.spread(mismatch_parameter(), results).mean_hz == 10.0
 
 
 @pytest.mark.parametrize("freq_hz, power_nw, expected", [(20.0, 0.1, (5.0, -2.0)), (22.0, 0.097, (-4.545, 1.031))])
@@ -460,14 +637,14 @@ def test_cace_runs_two_conditions_on_the_extracted_block(ci_run):
     status, run_folder, output, parameters, _ = ci_run
     assert status == 0, output[-2000:]
     runs.check_log(run_folder)
-    results = runs.count(run_folder, parameters, EXTRACTED)
-    assert sorted(result.conditions["vdd"] for result in results) == ["1.2", "1.8"]
+    results, silent = runs.count(run_folder, parameters, EXTRACTED)
+    assert sorted(result.conditions["vdd"] for result in results) == ["1.2", "1.8"] and silent == []
     assert runs.summary(run_folder, parameters) == {"freq": "Pass", "power": "Pass"}
 
 
 def test_second_reading_agrees_with_cace_at_both_supplies(ci_run):
     _, run_folder, _, parameters, _ = ci_run
-    rows = check.second_readings(runs.count(run_folder, parameters, EXTRACTED))
+    rows = check.second_readings(runs.count(run_folder, parameters, EXTRACTED).results)
     for row in rows:
         assert row.agrees, (row.result.conditions, row.freq_pct, row.power_pct)
         assert row.second.supply_v == pytest.approx(float(row.result.conditions["vdd"]), abs=1e-3)
@@ -508,7 +685,6 @@ def test_typical_run_picked_alone():
 @pytest.mark.parametrize("duties, outside", [((0.40, 0.60), 0), ((0.399, 0.5), 1), ((0.5, 0.601), 1),
                                              ((0.117, 0.396), 2)])
 def test_duty_note_counts_points_outside_the_window(duties, outside):
-    from vernal_tick.datasheet import document
     results = [runs.Result("tran_corners", pathlib.Path("."), {}, {"duty": duty}, None) for duty in duties]
     note = document.duty_note(results)
     if outside:

@@ -35,6 +35,22 @@ def signoff_typical(folder):
     return figures["freq"], figures["power"]
 
 
+def cace_failures(status, statuses, parameters, silent):
+    """CACE's exit status and summary rows that fail the run.
+
+    A silent sample is a finding of its own, printed and written into the
+    document, so CACE's exit status 1 and the Error rows of its parameter,
+    which follow from it, are not counted again.
+    """
+    short = {sample.parameter for sample in silent}
+    stopped = {result for parameter in parameters if parameter.name in short for result in parameter.spec}
+    failed = []
+    if status not in (0, None) and not (status == 1 and silent):
+        failed.append(f"CACE exited {status}")
+    failed += [f"{result} {state}" for result, state in statuses.items() if state != "Pass" and result not in stopped]
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vernal_tick.datasheet")
     parser.add_argument("--datasheet", default="cace/wake_osc.yaml", type=pathlib.Path)
@@ -71,13 +87,26 @@ def main(argv=None):
             (args.build / "cace.out").write_text(output)
             print(f"datasheet: CACE exited {status} after {minutes:.1f} minutes, run folder {folder}")
         runs.check_log(folder)
-        results = runs.count(folder, parameters, args.extracted)
-        statuses = runs.summary(folder, parameters)
-        print(f"datasheet: {len(results)} runs counted, every one with its result line and raw vectors")
+        results, silent = runs.count(folder, parameters, args.extracted)
+        statuses = runs.summary(folder, parameters, silent)
+        if silent:
+            print(f"datasheet: {len(results) + len(silent)} runs counted, {len(results)} with their result line and "
+                  f"raw vectors, {len(silent)} mismatch sample{'s' if len(silent) > 1 else ''} without a frequency")
+        else:
+            print(f"datasheet: {len(results)} runs counted, every one with its result line and raw vectors")
+        for sample in silent:
+            print(f"datasheet: {sample.parameter} at {document.where(sample.conditions)}, seed {sample.seed}, gave no "
+                  f"frequency ({sample.folder})")
+
+        # mismatch spread
+        spreads = check.spreads(parameters, results, silent)
+        for spread in spreads:
+            print(f"datasheet: {document.spread_line(spread)}")
 
         # second reading
         rows = check.second_readings(results)
-        print(document.readings(rows))
+        samples = {spread.parameter for spread in spreads}
+        print(document.readings(rows, samples))
         disagree = [row for row in rows if not row.agrees]
 
         # signoff at tt, 27 C, 1.2 V
@@ -94,10 +123,8 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
-    failed = []
-    if status not in (0, None):
-        failed.append(f"CACE exited {status}")
-    failed += [f"{result} {state}" for result, state in statuses.items() if state != "Pass"]
+    findings = [f"{sample.parameter} gave no frequency at seed {sample.seed}" for sample in silent]
+    failed = cace_failures(status, statuses, parameters, silent)
     failed += [f"second reading of {row.result.folder} is {row.freq_pct:+.3f} % and {row.power_pct:+.3f} % from CACE"
                for row in disagree]
     if signoff and max(abs(value) for value in signoff["pct"]) > check.SIGNOFF_LIMIT_PCT:
@@ -107,16 +134,16 @@ def main(argv=None):
         args.doc.mkdir(parents=True, exist_ok=True)
         plot_name = "wake_osc_supply.png"
         document.plot(results, args.doc / plot_name, args.source)
-        text = document.text(sheet, parameters, results, statuses, rows, signoff, check.spread(results),
+        text = document.text(sheet, parameters, results, silent, statuses, rows, signoff, spreads,
                              args.source, plot_name, minutes, jobs)
         (args.doc / "wake_osc.rst").write_text(text)
         summary = (folder / "summary.md").read_text()
         (args.doc / "summary.md").write_text(f"<!-- CACE's own summary, {args.source} -->\n\n{summary}")
         print(f"datasheet: wrote {args.doc / 'wake_osc.rst'}")
 
-    for line in failed:
+    for line in failed + findings:
         print(f"datasheet: {line}", file=sys.stderr)
-    return 1 if failed else 0
+    return 1 if failed or findings else 0
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 import dataclasses
 import statistics
 
-from vernal_tick.datasheet import reading
+from vernal_tick.datasheet import reading, runs
 from vernal_tick.datasheet.runs import DatasheetError
 
 READING_LIMIT_PCT = 1.0
@@ -71,11 +71,61 @@ def against_signoff(row, freq_hz, power_nw):
     return compared.freq_pct, compared.power_pct
 
 
-def spread(results, parameter="freq_mismatch"):
-    """(mean, sigma, sigma over mean, count) of the frequency over the mismatch samples."""
-    found = [columns(result)[0] for result in results if result.parameter == parameter]
+# ------------------------------------------------------------------------------
+# Mismatch spread
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Spread:
+    """Frequency over the samples of one mismatch parameter that gave one."""
+    parameter: str
+    point: dict
+    mean_hz: float
+    sigma_hz: float
+    ratio: float
+    samples: int
+    runs: int
+    silent_seeds: tuple
+
+
+def mismatch(parameters):
+    return [parameter for parameter in parameters if parameter.collate == runs.SAMPLE_CONDITION]
+
+
+def seed_order(seed):
+    try:
+        return int(seed)
+    except ValueError:
+        raise DatasheetError(f"seed {seed!r} is no whole number") from None
+
+
+def spread(parameter, results, silent=()):
+    """Mean, sigma and sigma over mean of the frequency at one mismatch point, with the seeds that gave none.
+
+    Every sample of the parameter must be either a result or a silent
+    sample, and at least two must give a frequency.
+    """
+    found = [columns(result)[0] for result in results if result.parameter == parameter.name]
+    seeds = sorted((sample.seed for sample in silent if sample.parameter == parameter.name), key=seed_order)
+    expected = len(parameter.folders)
+    if len(found) + len(seeds) != expected:
+        raise DatasheetError(f"{parameter.name}: {len(found)} samples with a frequency and {len(seeds)} without, "
+                             f"but {expected} were run")
     if len(found) < 2:
-        raise DatasheetError(f"{parameter}: {len(found)} samples, too few for a spread")
+        raise DatasheetError(f"{parameter.name}: {len(found)} of {expected} samples gave a frequency, "
+                             f"too few for a spread")
+    conditions = {name: values for name, values in parameter.conditions.items() if name != parameter.collate}
+    if any(len(values) != 1 for values in conditions.values()):
+        raise DatasheetError(f"{parameter.name}: a spread is stated at one point, but the conditions are "
+                             f"{conditions}")
     mean = statistics.fmean(found)
+    if not mean > 0:
+        raise DatasheetError(f"{parameter.name}: mean frequency of {mean:g} Hz")
     sigma = statistics.stdev(found)
-    return mean, sigma, sigma / mean, len(found)
+    point = {name: values[0] for name, values in conditions.items()}
+    return Spread(parameter.name, point, mean, sigma, sigma / mean, len(found), expected, tuple(seeds))
+
+
+def spreads(parameters, results, silent=()):
+    """The spread of every mismatch parameter, in the datasheet's order."""
+    return [spread(parameter, results, silent) for parameter in mismatch(parameters)]

@@ -53,12 +53,14 @@ def specification(sheet, parameters, results, statuses):
     rows = []
     for parameter in parameters:
         spec = sheet["parameters"][parameter.name]["spec"]
+        expected = len(parameter.folders)
         for name in parameter.spec:
             found = [result.values[name] for result in results if result.parameter == parameter.name]
             unit = spec[name].get("unit", "")
+            runs = len(found) if len(found) == expected else f"{len(found)} of {expected}"
             rows.append([parameter.name, name, limit(spec[name], "minimum"), limit(spec[name], "maximum"),
                          figure(min(found), unit), figure(statistics.median(found), unit),
-                         figure(max(found), unit), unit or "", len(found), statuses[name]])
+                         figure(max(found), unit), unit or "", runs, statuses[name]])
     return grid(["Parameter", "Result", "Min limit", "Max limit", "Least", "Median", "Greatest", "Unit",
                  "Runs", "CACE"], rows)
 
@@ -99,18 +101,53 @@ def supply(results):
     return grid(header, rows)
 
 
-def readings(rows):
+def readings(rows, samples=()):
+    """Every run's figures beside the second reading's, the seed named on the runs of the parameters in samples."""
     out = []
     for row in rows:
         result = row.result
         label = where(result.conditions)
-        if result.parameter == "freq_mismatch":
+        if result.parameter in samples:
             label += f", seed {result.conditions['seed']}"
         out.append([result.parameter, label, f"{row.freq_hz:.6g}", f"{row.second.freq_hz:.6g}", f"{row.freq_pct:+.3f}",
                     f"{row.power_w * 1e9:.5g}", f"{row.second.power_w * 1e9:.5g}", f"{row.power_pct:+.3f}",
                     row.second.periods])
     return grid(["Parameter", "Point", "CACE Hz", "Second Hz", "Diff. %", "CACE nW", "Second nW", "Diff. %",
                  "Periods"], out)
+
+
+def seeds_text(seeds):
+    if len(seeds) == 1:
+        return f"seed {seeds[0]}"
+    return f"seeds {', '.join(str(seed) for seed in seeds[:-1])} and {seeds[-1]}"
+
+
+def spread_line(spread):
+    """One printed line of a mismatch point."""
+    line = (f"{spread.parameter} at {where(spread.point)}: mean {spread.mean_hz:.5g} Hz, sigma "
+            f"{spread.sigma_hz:.3g} Hz, sigma over mean {100 * spread.ratio:.3f} % over {spread.samples} of "
+            f"{spread.runs} samples")
+    if spread.silent_seeds:
+        line += f", no frequency at {seeds_text(spread.silent_seeds)}"
+    return line
+
+
+def spread_table(spreads):
+    rows = [[where(spread.point), spread.parameter, f"{spread.mean_hz:.5g}", f"{spread.sigma_hz:.3g}",
+             f"{100 * spread.ratio:.3f}", f"{spread.samples} of {spread.runs}",
+             ", ".join(spread.silent_seeds) or "none"] for spread in spreads]
+    return grid(["Point", "Parameter", "Mean (Hz)", "Sigma (Hz)", "Sigma over mean (%)", "Samples with a frequency",
+                 "Seeds without"], rows)
+
+
+def silent_note(spreads):
+    """A sentence on the samples that gave no frequency, or on their absence."""
+    short = [spread for spread in spreads if spread.silent_seeds]
+    if not short:
+        return "Every sample gave a frequency."
+    return " ".join(f"At {where(spread.point)}, {seeds_text(spread.silent_seeds)} gave no frequency, because the "
+                    f"tran bench found too few edges on OUT, so the spread there is stated over {spread.samples} of "
+                    f"{spread.runs} samples and CACE reports ``{spread.parameter}`` as Error." for spread in short)
 
 
 # ------------------------------------------------------------------------------
@@ -154,21 +191,31 @@ def duty_note(results):
             f"({100 * min(found):.1f} % to {100 * max(found):.1f} %).")
 
 
-def text(sheet, parameters, results, statuses, rows, signoff, spread, source, plot_name, minutes, jobs):
+def seed_range(parameters):
+    """The seeds of the mismatch parameters, as one range where they share them."""
+    shared = {tuple(parameter.conditions[parameter.collate]) for parameter in check.mismatch(parameters)}
+    if len(shared) != 1:
+        return "the seeds of each parameter"
+    seeds = shared.pop()
+    return f"the same {len(seeds)} seeds ({seeds[0]} to {seeds[-1]})"
+
+
+def text(sheet, parameters, results, silent, statuses, rows, signoff, spreads, source, plot_name, minutes, jobs):
     typical = check.typical(rows)
     freq_pct, power_pct = signoff["pct"]
-    mean, sigma, ratio, samples = spread
     worst_freq = max(rows, key=lambda row: abs(row.freq_pct))
     worst_power = max(rows, key=lambda row: abs(row.power_pct))
+    samples = {spread.parameter for spread in spreads}
+    written = "Every run" if not silent else f"Every run but the {len(silent)} mismatch samples of section 4"
     lines = [
         "wake_osc CACE datasheet",
         "=======================",
         "",
         f"CACE 2.13.0 ran the datasheet ``cace/wake_osc.yaml`` on the netlist that ``signoff extract`` writes for "
-        f"``wake_osc`` ({source}). The {len(results)} runs took {minutes:.1f} minutes with {jobs} jobs. Every run "
-        f"of the tran testbench template (``cace/templates/tran_tb.sch``) wrote its figures and its raw vectors, and "
-        f"each raw file was read again by ``vernal_tick.datasheet.reading``. Area, drc and lvs are judged by "
-        f"``signoff run`` and are not part of this datasheet.",
+        f"``wake_osc`` ({source}). The {len(results) + len(silent)} runs took {minutes:.1f} minutes with {jobs} "
+        f"jobs. {written} of the tran testbench template (``cace/templates/tran_tb.sch``) wrote its figures and its "
+        f"raw vectors, and each raw file was read again by ``vernal_tick.datasheet.reading``. Area, drc and lvs are "
+        f"judged by ``signoff run`` and are not part of this datasheet.",
         "",
         "1. Specification",
         "----------------",
@@ -201,9 +248,11 @@ def text(sheet, parameters, results, statuses, rows, signoff, spread, source, pl
         "4. Mismatch",
         "-----------",
         "",
-        f"Over {samples} mismatch samples at tt, 27 C, 1.2 V (seeds 1 to {samples}, parameter ``freq_mismatch``) the "
-        f"frequency has a mean of {mean:.5g} Hz and a sigma of {sigma:.3g} Hz, so sigma over mean is "
-        f"{100 * ratio:.3f} %.",
+        f"The frequency under mismatch was run at the points below with {seed_range(parameters)}, each in the "
+        f"kit's mismatch section of its corner. Sigma is the sample standard deviation over the samples that gave a "
+        f"frequency. {silent_note(spreads)}",
+        "",
+        spread_table(spreads),
         "",
         "5. Second reading",
         "-----------------",
@@ -221,7 +270,7 @@ def text(sheet, parameters, results, statuses, rows, signoff, spread, source, pl
         "",
         "The table below gives every run.",
         "",
-        readings(rows),
+        readings(rows, samples),
         "",
     ]
     return "\n".join(lines)

@@ -10,6 +10,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import typing
 
 import yaml
 
@@ -19,6 +20,15 @@ CACE_TIMEOUT  = 3 * 3600
 KEPT_RUNS     = 4
 RESULT_SUFFIX = ".data"
 RAW_SUFFIX    = ".raw"
+
+# mismatch samples
+# A sample whose ngspice run printed the bench's no-figures line and left no
+# result or raw file is kept as a sample without a frequency. CACE reports
+# its parameter as Error, because it stops at the first missing result file.
+SAMPLE_CONDITION = "seed"
+NGSPICE_OUTPUT   = "ngspice_stdout.out"
+NO_FIGURES       = "tran bench: too few edges on OUT and no figures printed"
+SAMPLE_STATUS    = "Error"
 
 # CACE extracts the layout again with its own Magic script unless both
 # netlists are newer than the GDS, and its flow log says which it did.
@@ -207,6 +217,23 @@ class Result:
     raw: pathlib.Path
 
 
+@dataclasses.dataclass(frozen=True)
+class Silent:
+    """A mismatch sample whose run gave no frequency."""
+    parameter: str
+    folder: pathlib.Path
+    conditions: dict
+
+    @property
+    def seed(self):
+        return self.conditions[SAMPLE_CONDITION]
+
+
+class Count(typing.NamedTuple):
+    results: list
+    silent: list
+
+
 def read_line(path, variables):
     """The one result line of a run, every value a finite number and none missing."""
     if not path.is_file():
@@ -252,16 +279,27 @@ def included_netlist(folder, template):
     return pathlib.Path(paths[0])
 
 
+def gave_no_figures(folder):
+    """Whether the run's ngspice output holds the bench's line for a run without figures."""
+    path = folder / NGSPICE_OUTPUT
+    if not path.is_file():
+        return False
+    return any(line.strip() == NO_FIGURES for line in path.read_text(errors="replace").splitlines())
+
+
 def count(run_folder, parameters, extracted):
-    """Every result of every parameter, against the conditions of its datasheet.
+    """Every result of every parameter against the conditions of its datasheet, and the silent samples.
 
     A missing run, conditions file, result file, raw file or value, a run
     under conditions that the datasheet does not hold, and a netlist that is
-    not signoff's byte for byte are each an error.
+    not signoff's byte for byte are each an error. The one exception is a
+    mismatch sample whose run printed the bench's no-figures line and left
+    neither result nor raw file, which is returned among the silent samples.
     """
     run_folder = pathlib.Path(run_folder)
     signoff_netlist = pathlib.Path(extracted).read_bytes()
     found = []
+    silent = []
     for parameter in parameters:
         folder = run_folder / "parameters" / parameter.name
         expected = [tuple(sorted(conditions.items())) for conditions in parameter.condition_sets()]
@@ -279,18 +317,24 @@ def count(run_folder, parameters, extracted):
             if key in seen:
                 raise DatasheetError(f"{where}: conditions {picked} were run twice")
             seen.append(key)
-            stem = pathlib.Path(parameter.template).stem
-            values = read_line(where / f"{stem}_{index}{RESULT_SUFFIX}", parameter.variables)
-            raw = where / f"{stem}_{index}{RAW_SUFFIX}"
-            if not raw.is_file():
-                raise DatasheetError(f"no raw file {raw}")
             netlist = included_netlist(where, parameter.template)
             if not netlist.is_file() or netlist.read_bytes() != signoff_netlist:
                 raise DatasheetError(f"{where}: the netlist {netlist} differs from signoff's")
+
+            stem = pathlib.Path(parameter.template).stem
+            result_file = where / f"{stem}_{index}{RESULT_SUFFIX}"
+            raw = where / f"{stem}_{index}{RAW_SUFFIX}"
+            if (parameter.collate == SAMPLE_CONDITION and not result_file.exists() and not raw.exists()
+                    and gave_no_figures(where)):
+                silent.append(Silent(parameter.name, where, picked))
+                continue
+            values = read_line(result_file, parameter.variables)
+            if not raw.is_file():
+                raise DatasheetError(f"no raw file {raw}")
             found.append(Result(parameter.name, where, picked, values, raw))
         if len(seen) != len(expected):
             raise DatasheetError(f"{parameter.name}: {len(seen)} of {len(expected)} runs have results")
-    return found
+    return Count(found, silent)
 
 
 def check_log(run_folder):
@@ -307,8 +351,13 @@ def check_log(run_folder):
             raise DatasheetError(f"{log}: CACE extracted the layout itself ({line.strip()})")
 
 
-def summary(run_folder, parameters):
-    """{result: status} of CACE's summary, for every spec result of the parameters run."""
+def summary(run_folder, parameters, silent=()):
+    """{result: status} of CACE's summary, for every spec result of the parameters run.
+
+    The results of a parameter with a silent sample must read Error, and
+    every other result Pass or Fail.
+    """
+    stopped = {sample.parameter for sample in silent}
     path = pathlib.Path(run_folder) / "summary.md"
     if not path.is_file():
         raise DatasheetError(f"no CACE summary {path}")
@@ -326,7 +375,11 @@ def summary(run_folder, parameters):
         for result in parameter.spec:
             if result not in rows:
                 raise DatasheetError(f"{path} has no row of {result}")
-            if rows[result] not in STATUSES:
+            if parameter.name in stopped:
+                if rows[result] != SAMPLE_STATUS:
+                    raise DatasheetError(f"{path}: {result} reads {rows[result] or 'nothing'}, but {parameter.name} "
+                                         f"has samples without a frequency, where CACE reports {SAMPLE_STATUS}")
+            elif rows[result] not in STATUSES:
                 raise DatasheetError(f"{path}: {result} reads {rows[result] or 'nothing'}, not pass or fail")
             statuses[result] = rows[result]
     return statuses

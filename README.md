@@ -107,11 +107,11 @@ The datasheet is in `vernal_tick/datasheet/` and `cace/`.
 
 | Module or file | Contents |
 |----------------|----------|
-| `cace/wake_osc.yaml` | the CACE datasheet: every electrical row of the specification with its limits and conditions, the mismatch samples, and a sweep over supply and temperature at tt |
+| `cace/wake_osc.yaml` | the CACE datasheet: every electrical row of the specification with its limits and conditions, the mismatch samples at tt, 27 C, 1.2 V, fs, 0 C, 1.0 V and sf, 60 C, 1.8 V, and a sweep over supply and temperature at tt |
 | `cace/templates/tran_tb.sch` | the CACE template, written by `xschem/bench.sh` from `xschem/tran_tb.sch` with CACE's header in place of the bench's supply line, and a second control block that writes the result line and the raw vectors |
-| `runs.py` | the netlist copy, the CACE run, and the count of its results against the datasheet's conditions |
+| `runs.py` | the netlist copy, the CACE run, and the count of its results against the datasheet's conditions, with the mismatch samples that gave no frequency |
 | `reading.py` | the second reading of a run's raw vectors (spicelib `RawRead`), with its own crossing search and window |
-| `check.py` | CACE's figures beside the second reading and signoff, and the mismatch spread |
+| `check.py` | CACE's figures beside the second reading and signoff, and the mismatch spread at each point |
 | `document.py` | the tables and plot of `doc/cace/wake_osc.rst` |
 
 ## 4. Layout
