@@ -425,17 +425,43 @@ The stretch rows are printed from the same runs. The duty cycle is 11.7 % to
 39.6 % over the 20 corner points, least at fs, 0 C, 1.8 V, and misses the
 40 % to 60 % window at every point. The buffer input takes most of each
 period to fall to the buffer trip point and rises quickly, so OUT is high
-for the shorter part. The frequency spread over 30 mismatch samples at tt,
-27 C, 1.2 V is 0.69 % (sigma over mean). The jitter bench is not built yet.
+for the shorter part. The jitter bench is not built yet.
+
+The frequency spread under mismatch was run at the typical point and at the
+slowest and fastest points of freq_range, each with seeds 1 to 30 in the
+kit's mismatch section of its corner, in make datasheet of commit 650f4e2.
+The spreads are given below, as sigma over mean of the samples that gave a
+frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 22 32
+
+   * - Point
+     - Mean frequency
+     - Sigma over mean
+     - Samples with a frequency
+   * - tt, 27 C, 1.2 V
+     - 21.00 Hz
+     - 0.695 %
+     - 30 of 30
+   * - fs, 0 C, 1.0 V
+     - 1.297 Hz
+     - 0.856 %
+     - 30 of 30
+   * - sf, 60 C, 1.8 V
+     - 310.7 Hz
+     - 0.578 %
+     - 30 of 30
 
 The CACE datasheet (``doc/cace/wake_osc.rst``, make datasheet of commit
-c09d8fb) runs the tran bench's measurement code through CACE's own
-conditions on the same extracted netlist, in 67 runs. It reads the figures
-of the table above at every point, and its 30 mismatch samples give a
-spread of 0.695 %, as the signoff run of commit 80a6375 does. A second
-reading of each run's raw vectors, with its own crossing search and window,
-agrees with CACE's frequency within 0.0004 % and its power within 0.013 %
-at every run.
+650f4e2) runs the tran bench's measurement code through CACE's own
+conditions on the same extracted netlist, in 127 runs. It reads the figures
+of the first table of this section at every point, and its spread at tt,
+27 C, 1.2 V equals the 0.69 % of the signoff run of commit 80a6375. A
+second reading of each run's raw vectors, with its own crossing search and
+window, agrees with CACE's frequency within 0.0004 % and its power within
+0.016 % at every run.
 
 5. Layout check
 ===============

@@ -1,4 +1,4 @@
-<!-- CACE's own summary, make datasheet, the run of commit c09d8fb -->
+<!-- CACE's own summary, make datasheet, the run of commit 650f4e2 -->
 
 
 # CACE Summary for wake_osc
@@ -18,6 +18,8 @@
 | Duty (stretch)       | ngspice              | duty                 |            40 % |   11.726 % |            ​ |          ​ |         60 % |   39.644 % |   Pass ✅    |
 | Total power          | ngspice              | power_ff_hot         |               ​ |          ​ |            ​ |          ​ |        50 nW |  10.490 nW |   Pass ✅    |
 | Frequency            | ngspice              | freq_spread          |             any |  20.688 Hz |          any |  20.986 Hz |          any |  21.367 Hz |   Pass ✅    |
+| Frequency            | ngspice              | freq_spread_fs       |             any |   1.274 Hz |          any |   1.296 Hz |          any |   1.326 Hz |   Pass ✅    |
+| Frequency            | ngspice              | freq_spread_sf       |             any | 306.695 Hz |          any | 310.626 Hz |          any | 315.015 Hz |   Pass ✅    |
 | Frequency            | ngspice              | freq                 |               ​ |          ​ |          any |  21.591 Hz |            ​ |          ​ |   Pass ✅    |
 | Total power          | ngspice              | power                |               ​ |          ​ |          any |   0.672 nW |            ​ |          ​ |   Pass ✅    |
 
