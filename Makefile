@@ -9,7 +9,7 @@ CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_
           osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt
 
 .PHONY: all layouts layout-check netlists netlist datasheet sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
-	study timestep signoff test venv clean
+	study timestep duty signoff test venv clean
 
 all: layouts netlists layout-check signoff
 
@@ -96,6 +96,11 @@ study: layouts venv
 timestep: layouts venv
 	$(PY) -m vernal_tick.studies.timestep --out build/timestep --doc doc/wake_osc_timestep.rst \
 		--source "make timestep, $(RUN_OF)"
+
+# ring timing and the duty attempts on the schematic, outside CI
+duty: venv
+	$(PY) -m vernal_tick.studies.duty --out build/duty --doc doc/wake_osc_duty.rst \
+		--source "make duty, signoff sim --schematic, $(RUN_OF)"
 
 # ------------------------------------------------------------------------------
 # Datasheet
