@@ -619,3 +619,186 @@ with them. The guard-ring faults break the stage and the buffer, and the
 dummy faults break every NMOS column, of which ``wake_osc`` holds the
 buffer's. Each must make ``make layout-check`` print its line, which the
 check does not print on a clean copy.
+
+7. Duty
+=======
+
+OUT is high while the buffer input (node 5, ``ring``) is under the buffer
+trip. The stretch row duty asks for 40 % to 60 % at the 20 corner points,
+and the block reads 11.7 % to 39.6 % (section 4). This section sets out the
+timing of the ring from its node waveforms, the three attempts at the row
+on the schematic, and their figures.
+
+7.1 Timing of the ring
+----------------------
+
+The rise of a stage's input turns on its switching NMOS, and its output
+falls slowly through the off-current of the starved NMOS. The fall of the
+input through the stage trip turns on the switching PMOS, which lifts the
+output within a small part of the period. Each node therefore has one slow
+fall and one fast rise in each period, and the nodes rise in the order 1, 3,
+5, 2, 4, about a fifth of a period apart.
+
+The fall T\ :sub:`k` runs from the rise of node k's input through the stage
+trip to the fall of node k through it, and the lag L\ :sub:`k` from that
+fall to the rise of node k + 1 through the stage trip. The period is the
+sum of the five falls and the five lags. Node 5 falls through the stage
+trip, node 1 rises after L\ :sub:`5`, node 2 falls after T\ :sub:`2`,
+node 3 rises after L\ :sub:`2`, node 4 falls after T\ :sub:`4`, and node 5
+rises after L\ :sub:`4`. Node 5 therefore stays under the stage trip for
+L\ :sub:`5` + T\ :sub:`2` + L\ :sub:`2` + T\ :sub:`4` + L\ :sub:`4`.
+
+The first reading of the issue, (T\ :sub:`2` + T\ :sub:`4`) over the sum of
+the five falls, leaves out the lags, and they are not small. The switching
+PMOS of 0.42/1 um turns on only as its gate falls slowly under the stage
+trip, so each rise follows the fall before it by about 0.05 of the period,
+and the five lags take about a quarter of it. Node 5 carries the buffer's
+gate and no MIM, so T\ :sub:`5` is 0.13 of the period against 0.15 to 0.16
+for the other falls. A buffer that tripped at the stage trip would give a
+duty of 45.3 % at tt, 27 C, 1.2 V and 45.7 % at fs, 0 C, 1.8 V, inside
+the window and above the 40 % of the first reading.
+
+The buffer trips near the middle of the supply, while the stage trips
+0.48 V under VDD at 1.2 V and 0.38 V under it at 1.8 V (the input at which
+the output crosses VDD/2 in a DC sweep of each cell). Node 5 reaches the
+buffer trip 0.092 of a period after the stage trip at tt, 27 C, 1.2 V,
+part of the way through T\ :sub:`2`, and 0.299 of a period after it at fs,
+0 C, 1.8 V, past L\ :sub:`5`, T\ :sub:`2` and L\ :sub:`2`. That time is
+lost from the high phase, so the duty reads 35.1 % and 13.7 %. At fs, 0 C,
+1.8 V node 5 falls nearly in a straight line, at about 2.3 V per period, to
+its lowest level of 0.567 V. The loss there is set by the 0.68 V between the
+two trips, a large part of the node's 0.86 V of swing under the stage trip,
+more than by a fall that slows toward its lowest level. The first reading's
+loss of part of T\ :sub:`2` therefore holds at tt, 27 C, 1.2 V and
+understates the loss at fs, 0 C, 1.8 V by a whole fall and a lag.
+
+The figures are read from one period of the committed schematic's tran
+bench with the ring nodes written out (section 7.3). They agree with a
+hand reading to within the limits below. Node 5 falls from VDD to the stage
+trip in T\ :sub:`5`, and a straight fall at that slope reaches the buffer
+trip 0.083 of a period after the stage trip at tt, 27 C, 1.2 V and 0.240 at
+fs, 0 C, 1.8 V, against 0.092 and 0.299 read. The fall slows as the
+starved NMOS's drain voltage drops, so the hand figure is the shorter.
+The time under the stage trip less that delay gives 36.1 % and 15.8 %,
+against the bench's 35.1 % and 13.7 %, which are means over eight periods
+with OUT switching at the buffer trip on the rise of node 5 as well. The
+buffer trip of 0.743 V and the lowest level of 0.567 V at fs, 0 C, 1.8 V
+agree with the sizing model's 0.743 V and 0.568 V (``doc/sizing.rst``
+section 4).
+
+7.2 Attempts
+------------
+
+Each attempt is a changed copy of the schematic netlists, written by
+``vernal_tick/studies/duty.py`` and run by ``make duty`` through ``signoff
+sim --schematic`` at the 20 corner points and at tt, 27 C, 1.2 V. The
+schematic lacks the wiring of about 60 fF on each ring node of the
+extracted block, so the committed schematic is run at the same points as
+the baseline (``base``). It reads 25.65 Hz and 0.0998 nW at tt, 27 C,
+1.2 V, against 20.97 Hz and 0.1008 nW extracted (section 4). The attempts
+use only ``nfet_01v8``, ``pfet_01v8`` and ``cap_mim_m3_1``, and every device
+size passes the model-range check.
+
+The buffer trip attempt (``trip``) moves the trip toward the stage trip by
+the column lengths. The buffer PMOS is shortened to 0.42/0.15 um and its
+NMOS column lengthened to three devices of 0.42/17.5 um, so the input gate
+area stays at 22.1 um2 (22.05 um2 committed) and node 5 is loaded as
+before. The trip rises from 0.743 V to 1.222 V at fs, 0 C, 1.8 V, still
+0.2 V under the stage trip, with the kit's shortest PMOS. The NMOS column
+then conducts well above its threshold for most of the fall of node 5,
+against a PMOS that holds OUT high, so the crowbar current grows by about
+a factor of 11 at ff, 60 C, 1.8 V and 20 at tt, 27 C, 1.2 V. A trip moved
+less costs less power and gains less duty.
+
+The load attempt (``loads``) moves the MIM tile of node 3 onto node 2, so
+T\ :sub:`2` grows against T\ :sub:`3` with the same total MIM, period and
+area. Node 5 then stays under the stage trip longer, but it still reaches
+the buffer trip late at 1.8 V. Moving the tiles of both nodes 1 and 3 onto
+nodes 2 and 4 put the duty over 60 % at tt, 27 C, 1.2 V and ff, 60 C,
+1.8 V (61.2 % and 62.2 % with the latch below, in a three-point run of the
+same generator before commit 2fec432), so one tile is moved. The row
+``loads_trip`` combines the first two attempts.
+
+The latch attempt (``latch``) takes OUT from a latch set by the rise of
+node 1 and reset by the rise of node 5, so both edges of OUT follow fast
+rises and neither waits for a slow fall through a trip. The latch replaces
+the buffer. It holds the cells below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Gate
+     - Inputs
+     - Devices (W/L in um)
+   * - set gate
+     - NAND of nodes 1, 2 and 4
+     - three PMOS 0.42/17.5 in parallel, NMOS column of three 0.42/17.5
+   * - reset gate
+     - NAND of nodes 5 and 3
+     - two PMOS 0.42/17.5 in parallel, NMOS column of two 0.42/17.5
+   * - latch
+     - two NANDs, the reset side dominant
+     - 0.42/1 throughout
+   * - output inverter
+     - latch output
+     - PMOS and NMOS 0.42/1
+
+Each rise is gated by nodes that are high only while it is fresh. When node
+1 rises, node 5 has only just fallen through the stage trip and still reads
+high, so the reset gate also reads node 3, which is under the stage trip by
+then. When node 2 rises, node 1 has only just fallen through the stage
+trip, so the set gate also reads node 4. The set gate then lets go as node
+1 falls, before the reset gate lets go as node 3 falls from VDD. The gate
+devices are long so that their crowbar current stays near that of the
+buffer. In three-point runs of the generator before commit 2fec432, a
+reset gate that read node 1 let go together with the set gate as node 1
+fell and gave two OUT rises in a ring period at 1.8 V, and gate PMOS of
+0.5 um and 4 um drew 184 nW and 67 nW at ff, 60 C, 1.8 V. On the committed
+loads the latch reads 25.0 % at fs, 0 C, 1.8 V, where node 3 is still
+above the reset gate's trip of 0.713 V when node 1 rises, and the reset
+gate holds OUT low until node 3 falls through it. With the tile of node 3
+moved to node 2 (``latch_loads``), node 3 falls faster and T\ :sub:`2`,
+which lies inside the high phase, grows.
+
+A divide-by-two toggle would give 50 % by construction, but it halves the
+frequency (about 10.5 Hz at tt, 27 C, 1.2 V, 5 % over the floor of
+freq_tt) and needs the edge-restoring stage of the timer tile. It belongs
+to the tile and is not attempted here.
+
+7.3 Figures
+-----------
+
+The swing margin is the lesser of the trip of the element that reads node 5
+less the node's lowest level and its highest level less that trip, taken
+over the ten 1.8 V points. That element is the buffer, or the reset gate
+with node 3 at VDD for the latch, and its trip is the input at which its
+output crosses VDD/2 in a DC sweep at each point. A point without a figure
+misses every row that reads it.
+
+.. include:: wake_osc_duty.rst
+
+``latch_loads`` is the only attempt inside 40 % to 60 % at all 20 points,
+at 45.3 % to 53.3 %, and on the schematic it misses no binding row. Its
+power is 0.134 nW at tt, 27 C, 1.2 V and 37.1 nW at ff, 60 C, 1.8 V,
+against 0.0998 nW and 10.2 nW for the committed schematic, so it keeps a
+quarter of the power_ff_hot limit as margin. It also reads one OUT rise per
+ring period in both benches at every point, start-up within 1.11 periods,
+and 1.47 Hz at fs, 0 C, 1.0 V, its slowest point. ``trip`` and
+``loads_trip`` miss power_tt and power_ff_hot, and ``loads_trip`` also
+misses the window by 0.4 points at ss, 0 C, 1.8 V. ``loads`` and ``latch``
+keep every binding row and miss the window at 1.8 V, ``loads`` at all ten
+points and ``latch`` at nine.
+
+``latch_loads`` is not laid out, so its area, its wiring and its figures on
+the extracted netlist are not known. The latch reads nodes 1 to 5 where the
+buffer reads node 5 alone, so the extracted wiring loads more nodes, and
+each ring node's 60 fF of wiring moves the falls and the gating margins.
+Its ten gates of 0.42/17.5 um take the place of the buffer's three, and
+each single long PMOS needs a dummy at each end, 24 long gates against the
+buffer's seven. At the 496 um2 that ``long_buffer`` takes for seven, the
+block would grow by about 1200 um2 to about 4900 um2, close to the 5000 um2
+of the area row. That figure is an estimate from the cell areas of section
+2, not a layout. The margins by which node 3 and node 4 read low at the
+rises of nodes 1 and 2 were not read from waveforms, and the attempts were
+not run with mismatch or from the slow supply ramps.

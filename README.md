@@ -27,7 +27,7 @@ The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `
 
 `make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V and tt, 27 C, 1.2 V, with the step capped at 1/2000 and at 1/8000 of the period. It writes `doc/wake_osc_timestep.rst` and exits 1 where a frequency or power moves by 1 % or more. It runs outside CI (about 7 minutes with the default four jobs beside one other run, run of commit 4111d7c).
 
-`make duty` runs the duty attempts of `doc/wake_osc.rst` section 7 on the schematic. `vernal_tick/studies/duty.py` writes each attempt's netlists as changed copies of `netlist/` under `build/duty/netlists/`, runs the tran and ring benches through `signoff sim --schematic -D netlists=...` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, and reads the trip of each attempt's ring-node reader from a DC sweep at the 1.8 V points. It also runs the committed schematic's tran bench at tt, 27 C, 1.2 V and fs, 0 C, 1.8 V with the ring nodes written out, for the timing of the ring. It writes `doc/wake_osc_duty.rst` and runs outside CI. `VT_JOBS` sets how many calls run at once, and the model-range check of a new size starts no more processes than that.
+`make duty` runs the duty attempts of `doc/wake_osc.rst` section 7 on the schematic. `vernal_tick/studies/duty.py` writes each attempt's netlists as changed copies of `netlist/` under `build/duty/netlists/`, runs the tran and ring benches through `signoff sim --schematic -D netlists=...` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, and reads the trip of each attempt's ring-node reader from a DC sweep at the 1.8 V points. It also runs the committed schematic's tran bench at tt, 27 C, 1.2 V and fs, 0 C, 1.8 V with the ring nodes written out, for the timing of the ring. It writes `doc/wake_osc_duty.rst` and runs outside CI (about 9 minutes with `VT_JOBS=3`, make duty of commit 2fec432). `VT_JOBS` sets how many calls run at once, and the model-range check of a new size starts no more processes than that.
 
 ## 2. Cells
 
