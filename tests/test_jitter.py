@@ -216,10 +216,11 @@ def jittered(lengths, delay=0.0):
     return points
 
 
-def bench_output(tmp_path, points, vdd=None):
+def bench_run(tmp_path, points, vdd=None, inner=INNER):
+    """ngspice's exit status and output for the committed deck around a synthetic block with the inner nets given."""
     circuit = synthetic.circuit(points)
-    inner = "".join(f"r_{net} {net} VSS 1meg\n" for net in INNER if net != "ring")
-    circuit = circuit.replace(".ends\n", inner + ".ends\n", 1)
+    kept = "".join(f"r_{net} {net} VSS 1meg\n" for net in inner if net != "ring")
+    circuit = circuit.replace(".ends\n", kept + ".ends\n", 1)
     text = (BENCHES / DECK).read_text()
     text, count = synthetic.DUT_LINE.subn(lambda match: circuit, text)
     assert count == 1
@@ -232,8 +233,12 @@ def bench_output(tmp_path, points, vdd=None):
     ngspice = shutil.which("ngspice") or pytest.fail("ngspice is not on PATH")
     done = subprocess.run([ngspice, "-b", DECK], cwd=tmp_path, capture_output=True, text=True, timeout=300,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output[-2000:]
+    return done.returncode, done.stdout + done.stderr
+
+
+def bench_output(tmp_path, points, vdd=None):
+    code, output = bench_run(tmp_path, points, vdd)
+    assert code == 0, output[-2000:]
     for line in output.splitlines():
         assert not re.match(r"\s*(Error|ERROR|Fatal)\b|.*failed!|.*no such vector", line), line
     return output
@@ -278,6 +283,15 @@ def test_bench_at_another_supply_prints_nothing(tmp_path):
     output = bench_output(tmp_path, jittered([1e-3] * (PERIODS + 8)), vdd=1.8)
     assert not set(synthetic.printed(output)) & set(FIGURES)
     assert NO_SUPPLY in output
+
+
+def test_bench_on_a_block_without_the_inner_nets_fails(tmp_path):
+    # a netlist that lost its inner net names leaves the sources on nets of
+    # their own, which must void the run rather than read the floor
+    code, output = bench_run(tmp_path, jittered([1e-3] * (PERIODS + 8)), inner=("ring",))
+    assert code != 0
+    assert "singular matrix" in output
+    assert not set(synthetic.printed(output)) & set(FIGURES)
 
 
 # ------------------------------------------------------------------------------
