@@ -1,5 +1,5 @@
 # ==============================================================================
-# __main__.py  make jitter: sources, hand estimate and bench figure
+# __main__.py  jitter bench beside its hand estimate
 # ==============================================================================
 
 import argparse
