@@ -5,11 +5,12 @@
 PYTHON ?= python3
 VENV   := build/venv
 PY     := $(VENV)/bin/python
-CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_tile \
-          osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt
+CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer rise_latch mim_tile \
+          osc_a osc_b osc_noheader osc_latch wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt \
+          wake_osc_latch
 
 .PHONY: all layouts layout-check netlists netlist datasheet jitter jitter-sources sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
-	study timestep duty signoff test venv clean
+	study timestep duty duty-rival signoff test venv clean
 
 all: layouts netlists layout-check signoff
 
@@ -101,6 +102,13 @@ timestep: layouts venv
 duty: venv
 	$(PY) -m vernal_tick.studies.duty --out build/duty --doc doc/wake_osc_duty.rst \
 		--source "make duty, signoff sim --schematic, $(RUN_OF)"
+
+# latch rival on its schematic and extracted netlist at the 20 corner points,
+# outside CI; the area comes from the last signoff run, so lvs runs first
+duty-rival: layouts venv
+	signoff run signoff/wake_osc.toml --only lvs,pex
+	$(PY) -m vernal_tick.studies.duty_rival --out build/duty_rival --doc doc/wake_osc_duty_rival.rst \
+		--source "make duty-rival, signoff sim, $(RUN_OF)"
 
 # ------------------------------------------------------------------------------
 # Jitter

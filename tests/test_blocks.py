@@ -8,7 +8,7 @@ import pytest
 
 from vernal_tick import build, magic
 from vernal_tick.blocks import mim_tile as tile_cell
-from vernal_tick.blocks import osc_a, wake_osc
+from vernal_tick.blocks import osc_a, osc_latch, wake_osc, wake_osc_latch
 from vernal_tick.primitives import mim_tile, placement
 from vernal_tick.primitives.geometry import Instance, Layout, Rect, units
 from vernal_tick.primitives.rows import RoutingConflict
@@ -19,6 +19,7 @@ FIXTURES = pathlib.Path(__file__).parent / "fixtures"
 RINGS    = {"osc_a": "osc_a_stage", "osc_b": "osc_b_stage", "osc_noheader": "noheader_stage"}
 BLOCKS   = {"wake_osc": ("osc_a", "long_buffer"), "wake_osc_b": ("osc_b", "long_buffer"),
             "wake_osc_noheader": ("osc_noheader", "long_buffer"), "wake_osc_schmitt": ("osc_a", "schmitt_buffer")}
+RIVALS   = [*BLOCKS, "wake_osc_latch"]
 GENERATED = (FIXTURES / "cap_mim_m3_1_w9.1_l9.1.mag").read_text()
 
 
@@ -146,6 +147,7 @@ def test_children_built_first():
     assert build.descendants("wake_osc_b") == ["osc_b_stage", "mim_tile", "osc_b", "long_buffer"]
     assert build.descendants("wake_osc_noheader") == ["noheader_stage", "mim_tile", "osc_noheader", "long_buffer"]
     assert build.descendants("wake_osc_schmitt") == ["osc_a_stage", "mim_tile", "osc_a", "schmitt_buffer"]
+    assert build.descendants("wake_osc_latch") == ["osc_a_stage", "mim_tile", "osc_latch", "rise_latch"]
     order = build.CELLS
     for name in build.CELLS:
         for child in build.descendants(name):
@@ -179,7 +181,7 @@ def test_ring_nodes_reach_their_loads(cells, name):
         assert nets == {osc_a.node(k)}
 
 
-@pytest.mark.parametrize("name", [*RINGS, *BLOCKS])
+@pytest.mark.parametrize("name", [*RINGS, *RIVALS])
 def test_ports_on_metal(cells, name):
     layout = cells[name]
     assert {label.text for label in layout.ports()} == {"OUT", "VDD", "VSS"}
@@ -187,7 +189,7 @@ def test_ports_on_metal(cells, name):
         assert any(layer == label.layer and rect == label.rect for layer, rect in layout.shapes), label
 
 
-@pytest.mark.parametrize("name", BLOCKS)
+@pytest.mark.parametrize("name", RIVALS)
 def test_ring_node_labelled(cells, name):
     block = cells[name]
     ring = [label for label in block.labels if label.text == "ring"]
@@ -195,7 +197,7 @@ def test_ring_node_labelled(cells, name):
     assert ("metal4", ring[0].rect, "ring") in block.netted
 
 
-@pytest.mark.parametrize("name", BLOCKS)
+@pytest.mark.parametrize("name", RIVALS)
 def test_block_pins_at_edges(cells, name):
     block = cells[name]
     box = block.extent()
@@ -204,7 +206,7 @@ def test_block_pins_at_edges(cells, name):
     assert pins["VDD"].y0 == box.y0 and pins["VSS"].y0 == box.y0
 
 
-@pytest.mark.parametrize("name", BLOCKS)
+@pytest.mark.parametrize("name", RIVALS)
 def test_block_area_estimate(cells, name):
     box = cells[name].extent()
     assert box.width * box.height * (0.005 ** 2) < design.AREA_LIMIT_UM2
@@ -244,6 +246,67 @@ def test_close_jog_refused(cells, monkeypatch):
     monkeypatch.setattr(wake_osc, "JOG_PITCH", units(0.65))
     with pytest.raises(RoutingConflict):
         wake_osc.layout({"osc_a": cells["osc_a"], "long_buffer": cells["long_buffer"]})
+
+
+# ------------------------------------------------------------------------------
+# Latch rival
+# ------------------------------------------------------------------------------
+
+def test_latch_ring_tiles_where_strapped(cells):
+    """The tile over stage 3 loads node 2, its input, and the others their stage's output."""
+    ring = cells["osc_latch"]
+    tiles = sorted((i for i in ring.instances if i.cell == "mim_tile"), key=lambda i: i.y)
+    assert len(tiles) == osc_a.LOADED
+    for k, tile in enumerate(tiles, start=1):
+        top = cells["mim_tile"].footprint.top.moved(tile.x, tile.y)
+        nets = {net for layer, rect, net in ring.netted if layer == "metal4" and rect.touches(top)}
+        assert nets == {osc_latch.STRAPPED[k - 1]}, f"tile {k}"
+
+
+def test_latch_ring_taps_reach_the_north_edge(cells):
+    ring = cells["osc_latch"]
+    ports = {label.text: label for label in ring.ports()}
+    assert set(ports) == {"n1", "n2", "n3", "n4", "OUT", "VDD", "VSS"}
+    top = ports["OUT"].rect.y1 - WIRE // 2
+    xs = []
+    for node in ("n1", "n2", "n3", "n4"):
+        assert ports[node].layer == "metal4"
+        assert ports[node].rect.y1 == top + WIRE // 2
+        assert ("metal4", ports[node].rect, node) in ring.netted
+        xs.append(ports[node].rect.xc)
+    assert xs == sorted(xs, reverse=True), "node 1 is not the innermost tap"
+    assert max(xs) < min(i.box.x0 for i in ring.instances)
+
+
+def test_tile_strapped_off_its_stage_refused(cells):
+    with pytest.raises(ValueError, match="node 3 or 2, not n1"):
+        osc_a.ring_layout("bad", "osc_a_stage", cells, strapped=("n1", "n2", "n1", "n4"))
+
+
+def test_osc_a_keeps_its_own_loads(cells):
+    again = osc_a.ring_layout("osc_a", "osc_a_stage", cells, strapped=[osc_a.node(k) for k in range(1, 5)])
+    assert sorted(map(str, again.shapes)) == sorted(map(str, cells["osc_a"].shapes))
+    assert {label.text for label in cells["osc_a"].labels} == {"OUT", "VDD", "VSS"}
+
+
+def test_latch_block_reaches_every_input(cells):
+    """Each ring net ends in a via3 on the latch port column it feeds."""
+    block = cells["wake_osc_latch"]
+    latch = next(i for i in block.instances if i.cell == "rise_latch")
+    columns = placement.ports(cells["rise_latch"], latch)
+    for net, port in wake_osc_latch.JOGS:
+        column = columns[port]
+        vias = [rect for layer, rect, found in block.netted if layer == "via3" and found == net
+                and column.x0 <= rect.xc <= column.x1]
+        assert vias, f"{net} reaches no via3 under {port}"
+        joined = [rect for layer, rect, found in block.netted if layer == "metal3" and found == net
+                  and rect.touches(column)]
+        assert joined, f"{net} does not meet the column of {port}"
+
+
+def test_latch_above_ring(cells):
+    block = {i.name: i for i in cells["wake_osc_latch"].instances}
+    assert block["xlatch"].box.y0 >= block["xring"].box.y1 + 2 * placement.HALO
 
 
 def test_netted_shapes_renamed(cells):

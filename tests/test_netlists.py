@@ -63,9 +63,13 @@ def instance(line):
 
 def read(path):
     """Every subcircuit of a SPICE file, by name."""
+    return read_text(pathlib.Path(path).read_text(), path)
+
+
+def read_text(text, path="text"):
     cells = {}
     current = None
-    for line in statements(pathlib.Path(path).read_text()):
+    for line in statements(text):
         keyword = line.split()[0].lower()
         if keyword == ".subckt":
             if current is not None:
@@ -137,6 +141,13 @@ def check_mim_tile(cells):
 def check_osc_a(cells, name="osc_a", stage_cell="osc_a_stage"):
     cell = cells[name]
     assert cell.ports == ["OUT", "VDD", "VSS"]
+    stages, loads = check_ring(cells, cell, stage_cell)
+    tops = [load["TOP"] for load in loads]
+    assert len(set(tops)) == LOADED_NODES, f"a node carries two MIMs: {tops}"
+
+
+def check_ring(cells, cell, stage_cell):
+    """Stages in one ring through OUT, and MIM tiles on its nodes other than OUT, as pin maps."""
     instances = subcircuit_instances(cell)
     stages = [pins(cells, item) for item in instances if item.cell == stage_cell]
     loads = [pins(cells, item) for item in instances if item.cell == "mim_tile"]
@@ -168,9 +179,21 @@ def check_osc_a(cells, name="osc_a", stage_cell="osc_a_stage"):
     # loads
     tops = [load["TOP"] for load in loads]
     assert "OUT" not in tops, "a MIM loads OUT, the buffer input"
-    assert len(set(tops)) == LOADED_NODES, f"a node carries two MIMs: {tops}"
     assert set(tops) <= set(outputs), f"a MIM is off the ring: {tops}"
     assert all(load["VSS"] == "VSS" for load in loads)
+    return stages, loads
+
+
+def check_osc_latch(cells, name="osc_latch"):
+    """The Osc A ring with nodes 1 to 4 as ports, the tile of node 3 moved to node 2."""
+    cell = cells[name]
+    assert cell.ports == ["n1", "n2", "n3", "n4", "OUT", "VDD", "VSS"]
+    stages, loads = check_ring(cells, cell, "osc_a_stage")
+    following = {stage["IN"]: stage["OUT"] for stage in stages}
+    assert [following[node] for node in ("OUT", "n1", "n2", "n3", "n4")] == ["n1", "n2", "n3", "n4", "OUT"], \
+        "the node ports are not nodes 1 to 4 in ring order"
+    tops = sorted(load["TOP"] for load in loads)
+    assert tops == ["n1", "n2", "n2", "n4"], f"tiles on {tops}, not on nodes 1, 2, 2 and 4"
 
 
 def check_wake_osc(cells, name="wake_osc", ring_cell="osc_a", buffer_cell="long_buffer"):
@@ -292,6 +315,63 @@ def check_schmitt_buffer(cells, name="schmitt_buffer"):
     assert area <= reference + 1e-9, f"input gate area {area:.2f} um2 is over the long buffer's {reference:.2f} um2"
 
 
+# ------------------------------------------------------------------------------
+# Rise latch
+# ------------------------------------------------------------------------------
+
+def canonical(cell):
+    """Active devices as (model, {drain, source}, gate, W, L), each inner net named by the gates beside it.
+
+    Dummies (every terminal on one net) are left out, so that the cell can be
+    compared with the schematic study's latch, which has none.
+    """
+    named = set(cell.ports) | {"set_b", "reset_b", "out_b", "hold"}
+    active = [item for item in cell.instances if len(set(item.nets)) > 1]
+    beside = {}
+    for item in active:
+        for net in (item.nets[0], item.nets[2]):
+            if net not in named:
+                beside.setdefault(net, []).append(item.nets[1])
+    rename = lambda net: net if net in named else "mid(" + ",".join(sorted(beside[net])) + ")"
+    return sorted((item.cell, tuple(sorted((rename(item.nets[0]), rename(item.nets[2])))), item.nets[1],
+                   item.nets[3], float(item.params["w"]), float(item.params["l"])) for item in active)
+
+
+def check_rise_latch(cells, name="rise_latch"):
+    from vernal_tick.studies import duty
+
+    cell = cells[name]
+    assert cell.ports == ["N1", "N2", "N3", "N4", "N5", "OUT", "VDD", "VSS"]
+    own = subcircuit_instances(cell)
+    study = read_text(duty.rise_latch(17.5, 17.5, 1))["rise_latch"]
+    assert canonical(cell) == canonical(study), "the cell is not the schematic study's latch"
+
+    # every device of 2 um or longer has a dummy of its size on its rail at each end of its column
+    long = [item for item in own if float(item.params["l"]) >= 2 and len(set(item.nets)) > 1]
+    dummies = [item for item in own if len(set(item.nets)) == 1]
+    for item in dummies:
+        rail = "VDD" if item.cell == PFET else "VSS"
+        assert item.nets == [rail] * 4, f"{item.name} is a dummy off its rail"
+    columns = [item for item in long if item.cell == PFET or item.nets[0] in ("set_b", "reset_b")]
+    assert len(dummies) == 2 * len(columns), f"{len(dummies)} dummies for the ends of {len(columns)} columns"
+
+
+def check_wake_osc_latch(cells, name="wake_osc_latch"):
+    cell = cells[name]
+    assert cell.ports == ["VDD", "VSS", "OUT"]
+    instances = subcircuit_instances(cell)
+    placed = sorted(item.cell for item in instances)
+    assert placed == ["osc_latch", "rise_latch"], f"{name} places {placed}, not osc_latch and rise_latch"
+    ring = pins(cells, next(item for item in instances if item.cell == "osc_latch"))
+    latch = pins(cells, next(item for item in instances if item.cell == "rise_latch"))
+    for node, port in (("n1", "N1"), ("n2", "N2"), ("n3", "N3"), ("n4", "N4"), ("OUT", "N5")):
+        assert ring[node] == latch[port], f"latch input {port} is not ring node {node}"
+    assert ring["OUT"] == "ring", "node 5 is not the net ring that the benches probe"
+    assert latch["OUT"] == "OUT"
+    for part in (ring, latch):
+        assert (part["VDD"], part["VSS"]) == ("VDD", "VSS")
+
+
 CHECKS = {
     "mim_tile":          check_mim_tile,
     "osc_a_stage":       lambda cells: check_stage(cells, "osc_a_stage", "output", True),
@@ -305,6 +385,9 @@ CHECKS = {
     "wake_osc_noheader": lambda cells: check_wake_osc(cells, "wake_osc_noheader", "osc_noheader"),
     "schmitt_buffer":    check_schmitt_buffer,
     "wake_osc_schmitt":  lambda cells: check_wake_osc(cells, "wake_osc_schmitt", "osc_a", "schmitt_buffer"),
+    "rise_latch":        check_rise_latch,
+    "osc_latch":         check_osc_latch,
+    "wake_osc_latch":    check_wake_osc_latch,
 }
 
 
@@ -320,7 +403,7 @@ def test_committed_netlist(name):
 
 
 @pytest.mark.parametrize("parent", ["osc_a", "wake_osc", "osc_b", "wake_osc_b", "osc_noheader", "wake_osc_noheader",
-                                    "wake_osc_schmitt"])
+                                    "wake_osc_schmitt", "osc_latch", "wake_osc_latch"])
 def test_child_copies_equal_their_own_netlists(parent):
     # ngspice keeps the first definition of a repeated subckt, so a stale copy
     # inside a parent would hide the child's own netlist.
@@ -345,6 +428,10 @@ def test_child_copies_equal_their_own_netlists(parent):
     ("netlist_schmitt_buffer_feedback_at_in.spice", "schmitt_buffer", "gate at IN, not OUT"),
     ("netlist_schmitt_buffer_input_area.spice", "schmitt_buffer", "over the long buffer"),
     ("netlist_wake_osc_schmitt_long_buffer.spice", "wake_osc_schmitt", "not osc_a and schmitt_buffer"),
+    ("netlist_rise_latch_reset_reads_n1.spice", "rise_latch", "not the schematic study's latch"),
+    ("netlist_rise_latch_dummy_missing.spice", "rise_latch", "dummies for the ends"),
+    ("netlist_osc_latch_tile_on_n3.spice", "osc_latch", "not on nodes 1, 2, 2 and 4"),
+    ("netlist_wake_osc_latch_swapped.spice", "wake_osc_latch", "latch input N1 is not ring node n1"),
 ])
 def test_faulty_netlist_is_refused(case, cell, message):
     with pytest.raises((AssertionError, ValueError), match=message):

@@ -8,8 +8,8 @@ import pathlib
 import pytest
 
 from vernal_tick import devices, magic
-from vernal_tick.primitives import (device_column, floorplan, geometry, guard_rings, inverter_cell, mos, rows,
-                                    schmitt_cell)
+from vernal_tick.primitives import (device_column, floorplan, geometry, guard_rings, inverter_cell, latch_cell, mos,
+                                    rows, schmitt_cell)
 from vernal_tick.primitives.floorplan import Plan
 from vernal_tick.primitives.geometry import Layout, Rect, units
 from vernal_tick.primitives.inverter_cell import Size
@@ -98,6 +98,18 @@ def test_column_with_dummies():
     assert [(d.d, d.s) for d in chain[1:-1]] == [("OUT", "mid1"), ("mid1", "mid2"), ("mid2", "VSS")]
     for dummy in (chain[0], chain[-1]):
         assert set(dummy.nets().values()) == {"VSS"}
+
+
+def test_stack_gates_in_order():
+    chain = device_column.stack("MSN", "nfet_01v8", 0.42, 17.5, ["N1", "N2", "N4"], "set_b", "VSS", "smid")
+    assert [device.role for device in chain] == ["dummy", "active", "active", "active", "dummy"]
+    assert [(d.d, d.g, d.s) for d in chain[1:-1]] == [("set_b", "N1", "smid1"), ("smid1", "N2", "smid2"),
+                                                      ("smid2", "N4", "VSS")]
+
+
+def test_empty_stack_refused():
+    with pytest.raises(devices.SizeError):
+        device_column.stack("MSN", "nfet_01v8", 0.42, 17.5, [], "set_b", "VSS")
 
 
 @pytest.mark.parametrize("series", [0, 2.0, -1])
@@ -391,6 +403,24 @@ def test_dense_cell_keeps_rings_and_ports():
     box = layout.extent()
     xs = sorted(label.rect.xc for label in labels.values())
     assert box.x0 < xs[0] and xs[-1] < box.x1
+    assert all(b - a >= floorplan.VERTICAL_PITCH for a, b in zip(xs, xs[1:]))
+
+    assert_devices_in_their_rings(layout)
+
+
+def test_latch_cell_keeps_rings_ports_and_dummies():
+    from vernal_tick.blocks import rise_latch as cell
+    layout = cell.layout()
+    assert layout.plan == cell.PLANS[0]
+    regions = latch_cell.regions(cell.SENSE_UP, cell.SENSE_DOWN, cell.LATCH)
+    assert {device.name for device in layout.devices} == {d.name for region in regions for d in region.devices}
+    long = [d for region in regions for d in region.devices if d.l >= 2]
+    dummies = [d for d in long if d.role == "dummy"]
+    assert (len(long), len(dummies)) == (24, 14)
+
+    labels = {label.text: label for label in layout.labels}
+    assert sorted(labels) == sorted(latch_cell.PORTS) and {label.layer for label in labels.values()} == {"metal3"}
+    xs = sorted(label.rect.xc for label in labels.values())
     assert all(b - a >= floorplan.VERTICAL_PITCH for a, b in zip(xs, xs[1:]))
 
     assert_devices_in_their_rings(layout)

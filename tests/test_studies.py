@@ -522,7 +522,7 @@ def test_edges_twice_without_ranges_fail(tmp_path):
 
 
 def test_every_edges_row_is_read_as_a_range():
-    assert set(sweep.RANGE_ROWS) == {"edges_per_period", "schmitt_edges"}
+    assert set(sweep.RANGE_ROWS) == {"edges_per_period", "schmitt_edges", "latch_edges"}
 
 
 def schmitt_rows(edges=(1, 1), start=0.98, power=0.13, vol=0.0, voh=100.0, freq=21.0):

@@ -16,7 +16,8 @@ FIGURES    = ("freq_hz", "power_nw", "vol_pct", "voh_pct", "duty_pct", "start_pe
 PAIRS      = ("edges_per_period",)
 NO_FIGURES = "tran bench: too few edges on OUT"
 NO_EDGES   = "tran bench: the buffer input node gave no whole period in the window and edges_per_period was not printed"
-RIVALS     = {"b": "wake_osc_b", "noheader": "wake_osc_noheader", "schmitt": "wake_osc_schmitt"}
+RIVALS     = {"b": "wake_osc_b", "noheader": "wake_osc_noheader", "schmitt": "wake_osc_schmitt",
+              "latch": "wake_osc_latch"}
 
 # slow shapes, whose high phase holds a glitch 2 ms after the rise
 SLOW_S     = 10e-3

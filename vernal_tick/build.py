@@ -11,8 +11,9 @@ import sys
 from vernal_tick import magic
 
 # children before the blocks that place them
-CELLS = ["osc_a_stage", "osc_b_stage", "noheader_stage", "long_buffer", "schmitt_buffer", "mim_tile",
-         "osc_a", "osc_b", "osc_noheader", "wake_osc", "wake_osc_b", "wake_osc_noheader", "wake_osc_schmitt"]
+CELLS = ["osc_a_stage", "osc_b_stage", "noheader_stage", "long_buffer", "schmitt_buffer", "rise_latch", "mim_tile",
+         "osc_a", "osc_b", "osc_noheader", "osc_latch", "wake_osc", "wake_osc_b", "wake_osc_noheader",
+         "wake_osc_schmitt", "wake_osc_latch"]
 
 
 def module(name):

@@ -14,6 +14,7 @@ declare -A rivals=(
     [b]=wake_osc_b
     [noheader]=wake_osc_noheader
     [schmitt]=wake_osc_schmitt
+    [latch]=wake_osc_latch
 )
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

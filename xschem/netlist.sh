@@ -4,22 +4,26 @@
 # ==============================================================================
 set -euo pipefail
 
-cells=(osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer mim_tile
-       osc_a osc_b osc_noheader wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt)
+cells=(osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer rise_latch mim_tile
+       osc_a osc_b osc_noheader osc_latch wake_osc wake_osc_b wake_osc_noheader wake_osc_schmitt
+       wake_osc_latch)
 declare -A ports=(
     [osc_a_stage]="IN OUT VDD VSS"
     [osc_b_stage]="IN OUT VDD VSS"
     [noheader_stage]="IN OUT VDD VSS"
     [long_buffer]="IN OUT VDD VSS"
     [schmitt_buffer]="IN OUT VDD VSS"
+    [rise_latch]="N1 N2 N3 N4 N5 OUT VDD VSS"
     [mim_tile]="TOP VSS"
     [osc_a]="OUT VDD VSS"
     [osc_b]="OUT VDD VSS"
     [osc_noheader]="OUT VDD VSS"
+    [osc_latch]="n1 n2 n3 n4 OUT VDD VSS"
     [wake_osc]="VDD VSS OUT"
     [wake_osc_b]="VDD VSS OUT"
     [wake_osc_noheader]="VDD VSS OUT"
     [wake_osc_schmitt]="VDD VSS OUT"
+    [wake_osc_latch]="VDD VSS OUT"
 )
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

@@ -16,6 +16,17 @@ def column(prefix, model, w, l, series, top, bottom, gate, inner="mid"):
     """
     if not isinstance(series, int) or series < 1:
         raise devices.SizeError(f"{prefix}: a column needs a whole number of devices, not {series!r}")
+    return stack(prefix, model, w, l, [gate] * series, top, bottom, inner)
+
+
+def stack(prefix, model, w, l, gates, top, bottom, inner="mid"):
+    """A series column of equal devices from top to bottom, each on its own gate, with a dummy at each end.
+
+    The first gate is at top, as in the NMOS stack of a NAND.
+    """
+    series = len(gates)
+    if series < 1:
+        raise devices.SizeError(f"{prefix}: a column needs at least one device")
     kind = "n" if model.startswith("nfet") else "p"
     rail = RAIL.get(kind)
     devices.check_size(model, w, l)
@@ -23,5 +34,5 @@ def column(prefix, model, w, l, series, top, bottom, gate, inner="mid"):
     nodes = [top] + ([inner] if series == 2 else [f"{inner}{k}" for k in range(1, series)]) + [bottom]
     dummy = lambda index: Mos(f"{prefix}D{index}", model, w, l, 1, d=rail, g=rail, s=rail, b=rail, role="dummy")
     active = [Mos(f"{prefix}{k + 1}", model, w, l, 1, d=nodes[k], g=gate, s=nodes[k + 1], b=rail)
-              for k in range(series)]
+              for k, gate in enumerate(gates)]
     return [dummy(1)] + active + [dummy(2)]

@@ -87,6 +87,7 @@ def build(name, regions, ports, cache="build/footprints", plans=None, dense=Fals
                 items[index, count] = rows.expand(regions[index], count)
     devices = {device.key: device for found in items.values() if found for device in found}
     prints = mos.footprints(list(devices.values()), cache)
+    groups = {key: rows.partition(found, key[1], prints) for key, found in items.items() if found}
 
     best, reasons = None, []
     for plan in plans:
@@ -94,7 +95,7 @@ def build(name, regions, ports, cache="build/footprints", plans=None, dense=Fals
             reasons.append(f"{plan}: more rows than devices")
             continue
         try:
-            layout = assemble(name, regions, ports, plan, items, prints, dense)
+            layout = assemble(name, regions, ports, plan, groups, prints, dense)
             layout.plan = plan
         except RoutingConflict as conflict:
             reasons.append(f"{plan}: {conflict}")
@@ -117,8 +118,8 @@ def rank(box, plan):
 # One plan
 # ==============================================================================
 
-def assemble(name, regions, ports, plan, items, prints, dense=False):
-    groups = [rows.partition(items[index, count], count, prints) for index, count in enumerate(plan.rows)]
+def assemble(name, regions, ports, plan, partitions, prints, dense=False):
+    groups = [partitions[index, count] for index, count in enumerate(plan.rows)]
 
     # nets that leave a region keep their tracks
     keep = []

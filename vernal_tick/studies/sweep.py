@@ -67,13 +67,19 @@ SCHMITT = Design("wake_osc_schmitt", "Osc A with Schmitt trigger", "tran_schmitt
                  {figure: f"schmitt_ring_{figure}" for figure in RING_FIGURES},
                  edges="schmitt_edges", start="schmitt_startup")
 
-# sections 1 and 2, the buffer study, and every design of make study
+LATCH = Design("wake_osc_latch", "Osc A with rise latch", "tran_latch", "ring_latch",
+               {figure: f"latch_{figure}" for figure in FIGURES},
+               {figure: f"latch_ring_{figure}" for figure in RING_FIGURES},
+               edges="latch_edges", start="latch_startup")
+
+# sections 1 and 2, the buffer study, and every design of make study; the
+# latch rival is run by make duty-rival alone
 DESIGNS = (OSC_A, OSC_B, NOHEADER)
 BUFFERS = (OSC_A, SCHMITT)
 ALL     = (OSC_A, OSC_B, NOHEADER, SCHMITT)
 
 # rows printed as least and greatest
-RANGE_ROWS = tuple(design.edges for design in ALL if design.edges)
+RANGE_ROWS = tuple(design.edges for design in ALL + (LATCH,) if design.edges)
 
 BENCH_FIGURES = {"freq": "freq_hz", "power": "power_nw", "vol": "vol_pct", "voh": "voh_pct"}
 EXTRA_FIGURES = {"edges": "edges_per_period", "start": "start_periods"}
