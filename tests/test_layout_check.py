@@ -158,7 +158,7 @@ def test_clean_cell_has_no_line():
 
 def test_library_of_the_project():
     paths = report.library(ROOT, "signoff/wake_osc.toml")
-    assert len(paths) == 13
+    assert len(paths) == 16
     assert paths["wake_osc"] == ROOT / "build" / "gds" / "wake_osc.gds"
 
 
@@ -243,7 +243,7 @@ def test_ring_rule(ring_lines, name):
 def test_every_built_cell_passes():
     code, output = run_check(ROOT)
     assert code == 0, output
-    assert output.splitlines()[-1] == "layout-check: PASS, 13 cells"
+    assert output.splitlines()[-1] == "layout-check: PASS, 16 cells"
     assert "layout-check: mim_tile: no MOS device, nothing to check, pass" in output
 
 

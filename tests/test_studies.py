@@ -453,8 +453,8 @@ def test_header_width_set_in_the_stage_only():
 
 def test_header_netlists_written(tmp_path):
     changed = header.write_netlists(ROOT / "netlist", tmp_path, 8)
-    # osc_a_stage itself and its copies in osc_a, wake_osc and wake_osc_schmitt
-    assert changed == 4
+    # osc_a_stage itself and its copies in osc_a, wake_osc, wake_osc_schmitt, osc_latch and wake_osc_latch
+    assert changed == 6
     assert "L=0.15 W=8 nf=1" in (tmp_path / "osc_a_stage.spice").read_text()
     assert "L=0.15 W=2 nf=1" in (tmp_path / "osc_b_stage.spice").read_text()
 
