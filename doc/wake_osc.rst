@@ -710,7 +710,8 @@ OUT is high while the buffer input (node 5, ``ring``) is under the buffer
 trip. The stretch row duty asks for 40 % to 60 % at the 20 corner points,
 and the block reads 11.7 % to 39.6 % (section 4). This section sets out the
 timing of the ring from its node waveforms, the three attempts at the row
-on the schematic, and their figures.
+on the schematic, their figures, and the layout of the one that kept every
+binding row as a rival block.
 
 7.1 Timing of the ring
 ----------------------
@@ -873,15 +874,90 @@ misses the window by 0.4 points at ss, 0 C, 1.8 V. ``loads`` and ``latch``
 keep every binding row and miss the window at 1.8 V, ``loads`` at all ten
 points and ``latch`` at nine.
 
-``latch_loads`` is not laid out, so its area, its wiring and its figures on
-the extracted netlist are not known. The latch reads nodes 1 to 5 where the
-buffer reads node 5 alone, so the extracted wiring loads more nodes, and
-each ring node's 60 fF of wiring moves the falls and the gating margins.
-Its ten gates of 0.42/17.5 um take the place of the buffer's three, and
-each single long PMOS needs a dummy at each end, 24 long gates against the
-buffer's seven. At the 496 um2 that ``long_buffer`` takes for seven, the
-block would grow by about 1200 um2 to about 4900 um2, close to the 5000 um2
-of the area row. That figure is an estimate from the cell areas of section
-2, not a layout. The margins by which node 3 and node 4 read low at the
-rises of nodes 1 and 2 were not read from waveforms, and the attempts were
-not run with mismatch or from the slow supply ramps.
+These figures are on the schematic, which lacks the wiring of the ring
+nodes. ``latch_loads`` is laid out as a rival block in section 7.4, with its
+figures on the extracted netlist. The margins by which node 3 and node 4
+read low at the rises of nodes 1 and 2 were not read from waveforms, and the
+attempts were not run with mismatch or from the slow supply ramps.
+
+7.4 Latch rival
+---------------
+
+``latch_loads`` is built as the rival ``wake_osc_latch``. Like the other
+rivals, it is judged by drc, lvs, pex and the layout check on every run, and
+carries stretch rows that gate nothing: the tran bench at tt, 27 C, 1.0,
+1.2, 1.5 and 1.8 V (``latch_freq``, ``latch_power``, ``latch_duty``,
+``latch_vol``, ``latch_voh``, ``latch_startup``, ``latch_edges``) and the
+ring bench at tt, 27 C, 1.2 V (``latch_ring_*``), four tran runs and one
+ring run as for the Schmitt rival. Its cells are listed below, with the
+areas of the lvs check (signoff run of commit ccfbff9, ``--only drc,lvs,pex``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Cell
+     - Contents
+     - Area
+   * - ``rise_latch``
+     - the latch of section 7.2, with ports N1 to N5, OUT, VDD and VSS, drawn
+       dense in one NMOS and one PMOS region
+     - 1675.4 um2
+   * - ``osc_latch``
+     - the ``osc_a`` ring with the tile over stage 3 strapped to node 2, so
+       that nodes 1, 2, 2 and 4 carry tiles, and nodes 1 to 4 brought out as
+       ports
+     - 2610.1 um2
+   * - ``wake_osc_latch``
+     - ``osc_latch`` with ``rise_latch`` above it, ports VDD, VSS and OUT
+     - 4939.2 um2
+
+The latch holds 34 gates, of which 24 are 17.5 um long: the five gate PMOS
+with two dummies each, and the NMOS columns of the set and reset gates with
+a dummy at each end. The plan search over every row count takes about 20 s
+and picks six NMOS rows and eight PMOS rows, so the build draws that plan
+alone. In ``osc_latch`` the tile over stage 3 lies where it does in
+``osc_a`` and is strapped on metal4 to the stage's input column, which
+carries node 2. Each of nodes 1 to 4 runs west on metal3 in the gap above
+its stage to a metal4 riser west of the stages, node 1 innermost, and the
+risers end at the ring's north edge as ports. The block places the latch
+above the ring and joins each ring net to its latch column by a metal4 jog
+at a level of its own, node 5 (``ring``) lowest, then VDD, VSS and nodes 1
+to 4, so that no jog crosses a riser that is still rising. The ring node
+keeps its plain label ``ring`` on metal4 for the benches. The block takes
+4939 um2, 1228 um2 more than ``wake_osc``, and its wiring is 729 fF against
+504 fF (pex figure ``wiring_fF``).
+
+``make duty-rival`` runs the rival's tran and ring benches at the 20 corner
+points and at tt, 27 C, 1.2 V, one ``signoff sim`` call a point, on the
+schematic ``netlist/wake_osc_latch.spice`` and on the extracted netlist. The
+binding rows of the specification are judged on those figures as in section
+7.3, and the swing margin takes the reset gate's trip from a DC sweep of
+``netlist/rise_latch.spice``, which holds no capacitance and so serves both
+netlists.
+
+.. include:: wake_osc_duty_rival.rst
+
+On the extracted netlist the rival keeps every binding row of the
+specification at the 20 corner points, and its duty stays inside 40 % to
+60 %, at 43.1 % to 50.9 %. The schematic column equals the ``latch_loads``
+row of section 7.3 in duty and in power at tt, 27 C, 1.2 V, which shows that
+the committed schematic is the study's latch. Its power at ff, 60 C, 1.8 V
+reads 37.27 nW against 37.09 nW there, 0.5 % apart. The wiring slows the
+ring by 22 % (17.87 Hz against 23.05 Hz at tt, 27 C, 1.2 V), against 18 %
+for ``wake_osc``, because the taps, the jogs and the latch's columns add
+wiring to nodes 1 to 4. The duty falls by 1.3 to 2.4 points at each point,
+and the least moves from 45.3 % to 43.1 %, at fs, 0 C, 1.8 V in both. The
+swing margin falls from 622 mV to 563 mV. The power at ff, 60 C, 1.8 V is
+36.07 nW, 3.4 times the 10.49 nW of ``wake_osc`` (section 4) and 72 % of the
+power_ff_hot limit. Section 7.2 traces that power to the current of the long
+gates while their inputs pass slowly through the middle of the supply.
+
+The start-up figure is not a sound reading of this rival. The tran bench
+counts start-up from the end of the supply ramp to OUT's first rise through
+90 % of VDD, and the latch can set OUT within a small part of a period of
+the ramp from the state in which the ring powers up, before the ring has
+swung once (0.0017 periods extracted at ss, 0 C, 1.8 V, and 0.00018 on the
+schematic at fs, 60 C, 1.8 V). The rival was not run from the slow supply
+ramps or with mismatch, and the gating margins of section 7.2 were not read
+from the extracted waveforms.

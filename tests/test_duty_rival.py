@@ -5,6 +5,8 @@
 import json
 import pathlib
 
+import numpy as np
+
 import pytest
 
 from vernal_tick.studies import duty, duty_rival, sweep, values
@@ -14,6 +16,7 @@ from vernal_tick.studies.values import Point, StudyError
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 LIMITS  = ROOT / "signoff" / "wake_osc.limits.toml"
 FS_COLD = Point(1.8, 0, "fs")
+GATING  = ((0.412, FS_COLD), (0.388, TYPICAL))
 
 
 def clean(point):
@@ -89,8 +92,8 @@ def test_binding_rows_judged_on_the_rival():
 
 def test_table_of_both_netlists():
     rows = all_rows({FS_COLD: {"latch_duty": 45.3}, TYPICAL: {"latch_freq": 17.87}})
-    first = duty_rival.figures(summary(rows), rows)
-    second = duty_rival.figures(summary(rows), rows, (4939.2, 729.3))
+    first = duty_rival.figures(summary(rows), rows, GATING)
+    second = duty_rival.figures(summary(rows), rows, GATING, (4939.2, 729.3))
     text = duty_rival.table([("Schematic", first), ("Extracted", second)], "a run")
     assert "(a run)." in text.splitlines()[0]
     assert "     - 45.3 % (fs, 0 C, 1.8 V)" in text
@@ -99,9 +102,27 @@ def test_table_of_both_netlists():
     assert "     - none" in text
 
 
+@pytest.mark.parametrize("first, second", [(99.5, 100.0), (100.0, 99.5)])
+def test_worst_voh_in_both_orders(first, second):
+    one, other = sweep.CORNER_POINTS[0], sweep.CORNER_POINTS[-1]
+    rows = all_rows({one: {"latch_voh": first}, other: {"latch_voh": second}})
+    found = dict(duty_rival.figures(summary(rows), rows, GATING))
+    assert found["Worst VOH"] == f"99.50 % ({duty._where(one if first == 99.5 else other)})"
+    clean_rows = all_rows()
+    assert dict(duty_rival.figures(summary(clean_rows), clean_rows, GATING))["Worst VOH"] == "100.00 % at all 20 points"
+
+
+def test_edges_over_one_are_shown_with_their_point():
+    rows = all_rows({FS_COLD: {"latch_edges": (1.0, 2.0)}})
+    found = dict(duty_rival.figures(summary(rows), rows, GATING))["OUT rises per ring period"]
+    assert found.endswith("to 2 (fs, 0 C, 1.8 V)")
+    assert dict(duty_rival.figures(summary(all_rows()), all_rows(), GATING))["OUT rises per ring period"] == \
+        "1 at all 21 points"
+
+
 def test_table_with_columns_out_of_order_fails():
     rows = all_rows()
-    found = duty_rival.figures(summary(rows), rows)
+    found = duty_rival.figures(summary(rows), rows, GATING)
     with pytest.raises(StudyError, match="out of order"):
         duty_rival.table([("Schematic", found), ("Extracted", found[::-1])], "a run")
 
@@ -135,3 +156,83 @@ def test_area_without_report_fails(tmp_path):
     (tmp_path / "garbled.json").write_text("{figures")
     with pytest.raises(StudyError, match="no figures"):
         duty_rival.read_area(tmp_path / "garbled.json")
+
+
+# ------------------------------------------------------------------------------
+# Gating
+# ------------------------------------------------------------------------------
+
+def nodes_file(tmp_path, n1_rises=(0.09,), n3=0.2, n4=0.3, periods=4):
+    """OUT rising at 0.1 of each 1 s period, node 1 just before it, node 2 at 0.7, in wrdata's columns."""
+    time = np.linspace(0, periods, 4000 * periods + 1)
+    phase = time % 1.0
+    out = np.where((phase >= 0.1) & (phase < 0.6), 1.2, 0.0)
+    n1 = np.zeros_like(time)
+    for at in n1_rises:
+        n1 = np.where((phase >= at) & (phase < at + 0.05), 1.2, n1)
+    n2 = np.where((phase >= 0.7) & (phase < 0.9), 1.2, 0.0)
+    columns = [time, out]
+    for node in (n1, n2, np.full_like(time, n3), np.full_like(time, n4), np.zeros_like(time)):
+        columns += [time, node]
+    path = tmp_path / "nodes.txt"
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_gating_levels_read_at_the_rises(tmp_path):
+    found = duty_rival.gating_levels(nodes_file(tmp_path, n3=0.21, n4=0.34), 1.2)
+    assert found == pytest.approx({"gate_n3": 0.21, "gate_n4": 0.34})
+
+
+def test_node_1_rising_twice_fails(tmp_path):
+    with pytest.raises(StudyError, match="node 1 rises 2 times"):
+        duty_rival.gating_levels(nodes_file(tmp_path, n1_rises=(0.02, 0.09)), 1.2)
+
+
+def test_gating_without_waveforms_fails(tmp_path):
+    with pytest.raises(StudyError, match="no "):
+        duty_rival.gating_levels(tmp_path / "nodes.txt", 1.2)
+    (tmp_path / "short.txt").write_text("0 0 0 0\n1 1 1 1\n")
+    with pytest.raises(StudyError, match="columns"):
+        duty_rival.gating_levels(tmp_path / "short.txt", 1.2)
+    (tmp_path / "garbled.txt").write_text("0 0 x\n")
+    with pytest.raises(StudyError):
+        duty_rival.gating_levels(tmp_path / "garbled.txt", 1.2)
+
+
+def test_gating_with_too_few_periods_fails(tmp_path):
+    with pytest.raises(StudyError, match="fewer than three rises"):
+        duty_rival.gating_levels(nodes_file(tmp_path, periods=2), 1.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.10), (0.10, 0.30)])
+def test_least_gating_margin_in_both_orders(first, second):
+    one, other = duty.POINTS[0], duty.POINTS[-1]
+    rows = {point: {"gate_n3": 0.0, "gate_n4": 0.0} for point in duty.POINTS}
+    rows[one]["gate_n3"], rows[other]["gate_n3"] = first, second
+    trips = {(sense, point): 0.7 for sense in ("latch_n3", "latch_n4") for point in duty.POINTS}
+    reset, chosen = duty_rival.gating_margins(rows, trips)
+    assert reset == (pytest.approx(0.4), one if first == 0.30 else other)
+    assert chosen[0] == pytest.approx(0.7)
+
+
+def test_gating_margin_without_a_trip_fails():
+    rows = {point: {"gate_n3": 0.1, "gate_n4": 0.1} for point in duty.POINTS}
+    trips = {("latch_n3", point): 0.7 for point in duty.POINTS}
+    with pytest.raises(StudyError, match="latch_n4"):
+        duty_rival.gating_margins(rows, trips)
+
+
+def test_gating_trip_decks_hold_the_other_inputs_at_vdd():
+    assert duty.SENSE["latch_n3"] == ("xdut 0 0 in 0 vdd out vdd 0 rise_latch", "v(xdut.reset_b)")
+    assert duty.SENSE["latch_n4"] == ("xdut vdd vdd 0 in 0 out vdd 0 rise_latch", "v(xdut.set_b)")
+
+
+def test_node_bench_writes_the_rival_nodes(tmp_path):
+    folder = duty.node_bench(ROOT / "benches", tmp_path, "tran_latch", duty_rival.NODE_NETS)
+    text = (folder / "tran_latch.sp").read_text()
+    assert "  print start_periods\n  wrdata nodes.txt v(out) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) " \
+           "v(xdut.ring)\n" in text
+    assert (folder / "tran.sp").read_text() == (ROOT / "benches" / "tran.sp").read_text()
+    with pytest.raises(StudyError, match="no "):
+        duty.node_bench(ROOT / "benches", tmp_path / "other", "tran_none")

@@ -256,11 +256,15 @@ TRIP_FILE = "trip.txt"
 TRIP_STEP = 0.001
 
 # the element that reads the ring node (ring) and the net that shows its trip;
-# the reset gate is read with node 3 at VDD and the set gate off
+# the reset gate is read with node 3 at VDD and the set gate off. The gating
+# inputs are read with the other inputs of their gate at VDD (latch_n3,
+# latch_n4), where the gate trips at its lowest input.
 SENSE = {
-    "stage":  ("xdut in out vdd 0 osc_a_stage", "v(out)"),
-    "buffer": ("xdut in out vdd 0 long_buffer", "v(out)"),
-    "latch":  ("xdut 0 0 vdd 0 in out vdd 0 rise_latch", "v(xdut.reset_b)"),
+    "stage":    ("xdut in out vdd 0 osc_a_stage", "v(out)"),
+    "buffer":   ("xdut in out vdd 0 long_buffer", "v(out)"),
+    "latch":    ("xdut 0 0 vdd 0 in out vdd 0 rise_latch", "v(xdut.reset_b)"),
+    "latch_n3": ("xdut 0 0 in 0 vdd out vdd 0 rise_latch", "v(xdut.reset_b)"),
+    "latch_n4": ("xdut vdd vdd 0 in 0 out vdd 0 rise_latch", "v(xdut.set_b)"),
 }
 
 
@@ -342,17 +346,20 @@ PRINT_LAST = "  print start_periods\n"
 ANALYSIS_POINTS = (TYPICAL, FS_COLD)
 
 
-def node_bench(source, target):
+def node_bench(source, target, bench="tran", nets=NODE_NETS):
     """Copies of the bench decks whose tran deck also writes OUT and the five ring nodes after its figures."""
     source, target = pathlib.Path(source), pathlib.Path(target)
     target.mkdir(parents=True, exist_ok=True)
     for path in sorted(source.glob("*.sp")):
         (target / path.name).write_text(path.read_text())
-    text = (source / "tran.sp").read_text()
+    deck = source / f"{bench}.sp"
+    if not deck.is_file():
+        raise StudyError(f"no {deck}")
+    text = deck.read_text()
     if text.count(PRINT_LAST) != 1:
-        raise StudyError(f"{source / 'tran.sp'} holds {text.count(PRINT_LAST)} lines '{PRINT_LAST.strip()}', expected one")
-    saved = " ".join(f"v({net})" for net in ("out",) + NODE_NETS)
-    (target / "tran.sp").write_text(text.replace(PRINT_LAST, PRINT_LAST + f"  wrdata {NODES_FILE} {saved}\n"))
+        raise StudyError(f"{deck} holds {text.count(PRINT_LAST)} lines '{PRINT_LAST.strip()}', expected one")
+    saved = " ".join(f"v({net})" for net in ("out",) + tuple(nets))
+    (target / deck.name).write_text(text.replace(PRINT_LAST, PRINT_LAST + f"  wrdata {NODES_FILE} {saved}\n"))
     return target
 
 

@@ -7,10 +7,12 @@ import json
 import pathlib
 import sys
 
+import numpy as np
+
 from vernal_tick import devices
 from vernal_tick.sizing import runs
-from vernal_tick.studies import duty, sweep
-from vernal_tick.studies.duty import HOT, POINTS, TYPICAL, Attempt, label
+from vernal_tick.studies import duty, sweep, values
+from vernal_tick.studies.duty import POINTS, TYPICAL, Attempt, label
 from vernal_tick.studies.sweep import Call
 from vernal_tick.studies.values import StudyError
 
@@ -18,6 +20,10 @@ CELL    = sweep.LATCH.cell
 BENCHES = sweep.LATCH.benches
 LATCH   = pathlib.Path("netlist/rise_latch.spice")
 REPORT  = pathlib.Path("build/signoff/wake_osc/report.json")
+BENCHES_SOURCE = pathlib.Path("benches")
+
+# ring nodes as the block's nets, which the extraction keeps
+NODE_NETS = ("xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4", "xdut.ring")
 
 SCHEMATIC = Attempt(f"{CELL} schematic", "netlist/wake_osc_latch.spice")
 EXTRACTED = Attempt(f"{CELL} extracted", "netlist of signoff's extraction")
@@ -55,32 +61,102 @@ def renamed(rows):
 
 
 def run_rival(root, points=POINTS, processes=None):
-    """{(attempt name, Point): {binding row: value}} of the rival on both netlists."""
+    """{(attempt name, Point): {binding row: value}} of the rival on both netlists, with the gating levels.
+
+    The tran deck also writes the ring nodes after its figures, and each
+    point's rows gain the levels of nodes 3 and 4 at the rises of nodes 1
+    and 2 (gate_n3, gate_n4).
+    """
     root = pathlib.Path(root)
+    benches = duty.node_bench(BENCHES_SOURCE, root / "node_benches", sweep.LATCH.tran, NODE_NETS)
     every = []
     for attempt, schematic in ((SCHEMATIC, True), (EXTRACTED, False)):
         folder = root / ("schematic" if schematic else "extracted")
-        every += [(attempt, Call(BENCHES, point, folder / label(point), schematic=schematic)) for point in points]
+        every += [(attempt, Call(BENCHES, point, folder / label(point), schematic=schematic,
+                                 variables=(("benches", str(benches)),))) for point in points]
     results = sweep.run_calls([call for _, call in every], processes=processes)
-    return {(attempt.name, call.point): renamed(rows) for (attempt, call), rows in zip(every, results)}
+    found = {}
+    for (attempt, call), rows in zip(every, results):
+        log, _ = values.run_log(call.folder, sweep.LATCH.tran, call.point)
+        found[attempt.name, call.point] = renamed(rows) | gating_levels(log.parent / duty.NODES_FILE, call.point.vdd)
+    return found
 
 
-def run_trips(root, points, processes=None):
-    """{Point: trip in V} of the reset gate of the committed latch, from a DC sweep.
+def run_trips(root, points, senses=("latch", "latch_n3", "latch_n4"), processes=None):
+    """{(sense, Point): trip in V} of the latch's gate inputs, from DC sweeps of the committed cell.
 
-    The sweep holds no capacitance, so one trip serves both netlists.
+    latch is node 5 at the reset gate, latch_n3 and latch_n4 the gating inputs.
+    The sweeps hold no capacitance, so one trip serves both netlists.
     """
     if not LATCH.is_file():
         raise StudyError(f"no {LATCH}")
     library = devices.model_library()
-    jobs = [duty.cell._job(pathlib.Path(root) / "trips" / label(point),
-                           duty.trip_deck(LATCH, "latch", point, library), duty.cell.SWEEP_START_UP)
-            for point in points]
+    keys = [(sense, point) for sense in senses for point in points]
+    jobs = [duty.cell._job(pathlib.Path(root) / "trips" / sense / label(point),
+                           duty.trip_deck(LATCH, sense, point, library), duty.cell.SWEEP_START_UP)
+            for sense, point in keys]
     try:
         runs.run_all(jobs, processes)
     except runs.RunError as error:
         raise StudyError(str(error)) from None
-    return {point: duty.read_trip(job.folder / duty.TRIP_FILE, point.vdd) for point, job in zip(points, jobs)}
+    return {key: duty.read_trip(job.folder / duty.TRIP_FILE, key[1].vdd) for key, job in zip(keys, jobs)}
+
+
+# ==============================================================================
+# gating
+# ==============================================================================
+
+def gating_levels(path, vdd):
+    """{gate_n3, gate_n4}: node 3 at the rise of node 1, and node 4 at the rise of node 2, through VDD/2.
+
+    Both are read in the last whole period of OUT, where node 1 rises just
+    before OUT does, as the set gate fires.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise StudyError(f"no {path}: the node bench wrote no waveforms")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise StudyError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * (1 + len(NODE_NETS)) or not np.all(np.isfinite(data)):
+        raise StudyError(f"{path}: {data.shape[1]} columns or a value that is no number, "
+                         f"expected {2 * (1 + len(NODE_NETS))} columns")
+    time, out = data[:, 0], data[:, 1]
+    nodes = [data[:, 3 + 2 * index] for index in range(len(NODE_NETS))]
+    half = vdd / 2
+
+    rises = duty.crossings(time, out, half, True)
+    if len(rises) < 3:
+        raise StudyError(f"{path}: fewer than three rises of OUT")
+    start, end = rises[-3], rises[-2]
+
+    def rise(node, after, before):
+        found = duty.crossings(time, nodes[node], half, True)
+        found = found[(found > after) & (found <= before)]
+        if len(found) != 1:
+            raise StudyError(f"{path}: node {node + 1} rises {len(found)} times in the last whole period of OUT")
+        return float(found[0])
+
+    period = end - start
+    first = rise(0, end - period / 2, end)
+    second = rise(1, start, end)
+    level = lambda node, at: float(np.interp(at, time, nodes[node]))
+    return {"gate_n3": level(2, first), "gate_n4": level(3, second)}
+
+
+def gating_margins(rows, trips, points=POINTS):
+    """((least reset margin, its point), (least set margin, its point)): each gate's input trip less the level."""
+    found = []
+    for row, sense in (("gate_n3", "latch_n3"), ("gate_n4", "latch_n4")):
+        margins = []
+        for point in points:
+            level, trip = rows[point].get(row), trips.get((sense, point))
+            if level is None or trip is None:
+                raise StudyError(f"no {row} or {sense} trip at {point.where}")
+            margins.append((trip - level, point))
+        found.append(min(margins, key=lambda item: item[0]))
+    return tuple(found)
 
 
 def read_area(path=REPORT, cell=CELL):
@@ -121,14 +197,22 @@ def extremes(rows, row, points=sweep.CORNER_POINTS):
     return min(found, key=lambda item: item[0]), max(found, key=lambda item: item[0])
 
 
-def figures(summary, rows, area=None):
-    """[(figure, text)] of one netlist."""
+def spread(least, greatest, unit, digits, count):
+    """The least with its point, or one value at every point where the least equals the greatest."""
+    if least[0] == greatest[0]:
+        return f"{least[0]:.{digits}f}{unit} at all {count} points"
+    return f"{least[0]:.{digits}f}{unit} ({duty._where(least[1])})"
+
+
+def figures(summary, rows, gating, area=None):
+    """[(figure, text)] of one netlist; gating is the pair of least gating margins."""
     where = duty._where
     slowest, fastest = extremes(rows, "freq_range")
-    worst_voh, _ = extremes(rows, "voh")
+    voh = extremes(rows, "voh")
     _, start = extremes(rows, "startup")
     edges = extremes(rows, "edges_per_period", duty.POINTS)
     margin = summary.margin
+    corners = len(sweep.CORNER_POINTS)
     found = [
         ("Least duty", duty._duty(summary.duty_least)),
         ("Greatest duty", duty._duty(summary.duty_greatest)),
@@ -138,11 +222,14 @@ def figures(summary, rows, area=None):
         ("Fastest frequency", f"{fastest[0]:.4g} Hz ({where(fastest[1])})"),
         ("Power at tt, 27 C, 1.2 V", duty._figure(summary.power_typical, "nW")),
         ("Power at ff, 60 C, 1.8 V", duty._figure(summary.power_hot, "nW")),
-        ("Worst VOH", f"{worst_voh[0]:.2f} % ({where(worst_voh[1])})"),
+        ("Worst VOH", spread(*voh, " %", 2, corners)),
         ("Longest start-up", f"{start[0]:.3f} periods ({where(start[1])})"),
-        ("OUT rises per ring period", f"{edges[0][0]:g} to {edges[1][0]:g} at all {len(duty.POINTS)} points"),
+        ("OUT rises per ring period", spread(*edges, "", 0, len(duty.POINTS)) if edges[0][0] == edges[1][0] else
+         f"{edges[0][0]:g} ({where(edges[0][1])}) to {edges[1][0]:g} ({where(edges[1][1])})"),
         ("Worst swing margin at 1.8 V", "none" if margin is None else
          f"{1000 * margin[0]:.0f} mV ({where(margin[1])})"),
+        ("Least margin of node 3 at the rise of node 1", f"{1000 * gating[0][0]:.0f} mV ({where(gating[0][1])})"),
+        ("Least margin of node 4 at the rise of node 2", f"{1000 * gating[1][0]:.0f} mV ({where(gating[1][1])})"),
         ("Binding rows missed", duty._misses(summary)),
     ]
     found.append(("Area, wiring", "no layout" if area is None else f"{area[0]:.1f} um2, {area[1]:.0f} fF"))
@@ -180,16 +267,16 @@ def main(argv=None):
         sweep.check_designs(designs=(sweep.LATCH,))
         area = read_area()
         found = run_rival(arguments.out)
-        high = [point for point in sweep.CORNER_POINTS if point.vdd == 1.8]
-        trips = run_trips(arguments.out, high)
+        trips = run_trips(arguments.out, POINTS)
         bounds = duty.limits()
         columns = []
         for attempt in (SCHEMATIC, EXTRACTED):
-            rows = {point: values for (name, point), values in found.items() if name == attempt.name}
-            named = {(attempt.name, point): trip for point, trip in trips.items()}
+            rows = {point: found[name, point] for name, point in found if name == attempt.name}
+            named = {(attempt.name, point): trip for (sense, point), trip in trips.items() if sense == "latch"}
             summary = duty.summarize(attempt, rows, named, bounds)
             title = "Schematic" if attempt is SCHEMATIC else "Extracted"
-            columns.append((title, figures(summary, rows, area if attempt is EXTRACTED else None)))
+            columns.append((title, figures(summary, rows, gating_margins(rows, trips),
+                                           area if attempt is EXTRACTED else None)))
         text = table(columns, arguments.source)
     except StudyError as error:
         print(f"duty-rival: {error}", file=sys.stderr)

@@ -31,6 +31,8 @@ The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `
 
 `make duty` runs the duty attempts of `doc/wake_osc.rst` section 7 on the schematic. `vernal_tick/studies/duty.py` writes each attempt's netlists as changed copies of `netlist/` under `build/duty/netlists/`, runs the tran and ring benches through `signoff sim --schematic -D netlists=...` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, and reads the trip of each attempt's ring-node reader from a DC sweep at the 1.8 V points. It also runs the committed schematic's tran bench at tt, 27 C, 1.2 V and fs, 0 C, 1.8 V with the ring nodes written out, for the timing of the ring. It writes `doc/wake_osc_duty.rst` and runs outside CI (about 9 minutes with `VT_JOBS=3`, make duty of commit 2fec432). `VT_JOBS` sets how many calls run at once, and the model-range check of a new size starts no more processes than that.
 
+`make duty-rival` builds the layouts and runs `signoff run --only lvs,pex`, which replaces the report of any earlier signoff run, for the area and wiring of `wake_osc_latch`. `vernal_tick/studies/duty_rival.py` then runs the rival's tran and ring benches through `signoff sim` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, on the schematic and on the extracted netlist, reads the trip of the latch's reset gate from a DC sweep at the 1.8 V points, and judges the binding rows of the specification on the rival's figures. It writes `doc/wake_osc_duty_rival.rst` and runs outside CI (about 11 minutes with `VT_JOBS=3`, make duty-rival of commit DUTY_RIVAL_COMMIT).
+
 ## 2. Cells
 
 Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xschem/netlist.sh` into `netlist/`, and a layout drawn by the Python primitives through Magic's sky130 device generators. `make netlist` rewrites the committed netlists, and sign-off compares them with fresh ones on every run. The cells below are built now.
@@ -48,12 +50,15 @@ Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xs
 | `wake_osc_b`, `wake_osc_noheader` | the rivals of `wake_osc`: `osc_b` or `osc_noheader` with `long_buffer`, placed as in `wake_osc` |
 | `schmitt_buffer` | six-transistor Schmitt trigger: input PMOS 0.42/15 and 0.42/0.5, input NMOS 0.42/0.5 and a column of two 0.42/15, feedback PMOS a column of four and feedback NMOS a column of six 0.42/15 gated by OUT, each column with a dummy at each end (`doc/schmitt_buffer.rst`) |
 | `wake_osc_schmitt` | `osc_a` with `schmitt_buffer` above it, the rival of `wake_osc` with a Schmitt trigger as its buffer |
+| `rise_latch` | set gate, a NAND of nodes 1, 2 and 4 with three parallel PMOS 0.42/17.5 and an NMOS column of three 0.42/17.5; reset gate, a NAND of nodes 5 and 3 with two parallel PMOS 0.42/17.5 and an NMOS column of two; a NAND latch in which reset wins and an output inverter, both of 0.42/1 devices. Each long device stands in a column with a dummy at each end (`doc/wake_osc.rst` section 7) |
+| `osc_latch` | the `osc_a` ring with the tile over stage 3 strapped to node 2, its input, so that nodes 1, 2, 2 and 4 carry tiles, and nodes 1 to 4 brought out on metal4 west of the stages |
+| `wake_osc_latch` | `osc_latch` with `rise_latch` above it, the rival of `wake_osc` that holds the duty attempt `latch_loads` |
 
-The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well, in each cell. The tile has TOP and VSS on metal4. The blocks place the built cells as subcells and wire them on metal3 and metal4. `osc_a` has the ports OUT, VDD and VSS, and `wake_osc` has VDD, VSS and OUT, labelled on metal3 at its edges. `doc/wake_osc.rst` describes the block and its figures. The rivals are drawn by the same block code (`osc_a.ring_layout`, `wake_osc.block_layout`) and judged by drc, lvs and pex on every run. The specification binds `wake_osc` alone, so the rivals carry stretch rows that print their figures and gate nothing.
+The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on metal3. `rise_latch` has N1 to N5, OUT, VDD and VSS on metal3, and `osc_latch` has n1 to n4 on metal4 at its north edge beside OUT, VDD and VSS on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well, in each cell. The tile has TOP and VSS on metal4. The blocks place the built cells as subcells and wire them on metal3 and metal4. `osc_a` has the ports OUT, VDD and VSS, and `wake_osc` has VDD, VSS and OUT, labelled on metal3 at its edges. `doc/wake_osc.rst` describes the block and its figures. The rivals are drawn by the same block code (`osc_a.ring_layout`, `wake_osc.block_layout`) and judged by drc, lvs and pex on every run. The specification binds `wake_osc` alone, so the rivals carry stretch rows that print their figures and gate nothing.
 
 The Schmitt buffer is drawn dense, with its columns folded over several rows in each region. Its input gate area, W times L over the devices gated by IN, must not exceed that of `long_buffer` (19.32 um2 against 22.05 um2), so that the ring is loaded no more than with the long buffer. `wake_osc.block_layout` moves a buffer sideways from the ring's west edge where one of its columns would land too near a column of the ring to be jogged to.
 
-The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, settled levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`). `jitter` (period jitter at OUT over 100 periods, with a noise current across every stage's starved and switching NMOS sized from `.noise`) runs for `wake_osc` alone at tt, 27 C, 1.2 V. The sign-off configuration also runs the tran deck as `slow_ramp`, from supply ramps of 10 ms and 1 s at tt, 27 C, 1.2 V and at fs, 0 C, 1.0 V, where the project rows `startup_slow_ramp_tt` and `startup_slow_ramp_fs` hold start-up within 3 periods.
+The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, settled levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`, `tran_latch`, `ring_latch`). `jitter` (period jitter at OUT over 100 periods, with a noise current across every stage's starved and switching NMOS sized from `.noise`) runs for `wake_osc` alone at tt, 27 C, 1.2 V. The sign-off configuration also runs the tran deck as `slow_ramp`, from supply ramps of 10 ms and 1 s at tt, 27 C, 1.2 V and at fs, 0 C, 1.0 V, where the project rows `startup_slow_ramp_tt` and `startup_slow_ramp_fs` hold start-up within 3 periods.
 
 ## 3. Primitives
 
@@ -62,9 +67,10 @@ The primitives in `vernal_tick/primitives/` describe devices and draw them. A si
 | Module | Contents |
 |--------|----------|
 | `starved_stack.py` | a device with its gate tied off, and the always-on header |
-| `device_column.py` | a long device as a series column with a dummy at each end |
+| `device_column.py` | a long device as a series column with a dummy at each end, and a column whose devices have gates of their own (the NMOS of a NAND) |
 | `inverter_cell.py` | an inverter with optional header and a starved NMOS at the output (Osc A) or at VSS (Osc B) |
 | `schmitt_cell.py` | a six-transistor Schmitt trigger with its long devices as columns, drawn dense |
+| `latch_cell.py` | the NAND set and reset gates, NAND latch and output inverter of `rise_latch`, drawn dense |
 | `guard_rings.py` | p-tap and n-tap rings |
 | `rows.py` | a region of device rows inside its ring (one to four, or as many as the region allows), large devices split into parallel parts, routed in metal2 channels. A dense region turns each device to face a neighbour on a shared net and joins the two by a metal1 strap, lays every other row out as a snake, and lets tracks that keep apart share a slot |
 | `floorplan.py` | the NMOS and PMOS regions stacked or side by side, joined by metal3 risers, the smallest plan that routes kept. The risers of a dense cell run over its regions, each on its own x |
@@ -97,6 +103,7 @@ The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
 | `integration.py` | the review's Schmitt trigger and the tran deck without Gear integration, for the extra-edges check |
 | `header.py` | the schematic sweep of the header width |
 | `timestep.py` | the tran bench at two step caps, for `make timestep` |
+| `duty.py`, `duty_rival.py` | the duty attempts on the schematic for `make duty`, and the latch rival on its schematic and extracted netlists for `make duty-rival` |
 | `document.py`, `plot.py` | the tables and text of `doc/studies.rst`, and its plot |
 
 The jitter bench's sources and its hand estimate are in `vernal_tick/jitter/`.
