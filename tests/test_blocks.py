@@ -278,9 +278,11 @@ def test_latch_ring_taps_reach_the_north_edge(cells):
     assert max(xs) < min(i.box.x0 for i in ring.instances)
 
 
-def test_tile_strapped_off_its_stage_refused(cells):
-    with pytest.raises(ValueError, match="node 3 or 2, not n1"):
-        osc_a.ring_layout("bad", "osc_a_stage", cells, strapped=("n1", "n2", "n1", "n4"))
+@pytest.mark.parametrize("strapped, message", [(("n1", "n2", "n1", "n4"), "load n3 or n2, not n1"),
+                                               (("n0", "n2", "n2", "n4"), "load n1 or OUT, not n0")])
+def test_tile_strapped_off_its_stage_refused(cells, strapped, message):
+    with pytest.raises(ValueError, match=message):
+        osc_a.ring_layout("bad", "osc_a_stage", cells, strapped=strapped)
 
 
 def test_osc_a_keeps_its_own_loads(cells):

@@ -44,8 +44,9 @@ def ring_layout(name, stage_name, children, strapped=None, taps=False):
     """
     strapped = strapped or [node(k) for k in range(1, LOADED + 1)]
     for k, net in enumerate(strapped, start=1):
-        if net not in (node(k), node(k - 1)):
-            raise ValueError(f"{name}: the tile over stage {k} can load node {k} or {k - 1}, not {net}")
+        feeding = node(STAGES if k == 1 else k - 1)
+        if net not in (node(k), feeding):
+            raise ValueError(f"{name}: the tile over stage {k} can load {node(k)} or {feeding}, not {net}")
     stage, tile = children[stage_name], children["mim_tile"]
     ring = Layout(name)
     wires, fixed, caps = Wiring(), [], []

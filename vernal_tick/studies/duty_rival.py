@@ -18,9 +18,9 @@ from vernal_tick.studies.values import StudyError
 
 CELL    = sweep.LATCH.cell
 BENCHES = sweep.LATCH.benches
+DECKS   = pathlib.Path("benches")
 LATCH   = pathlib.Path("netlist/rise_latch.spice")
 REPORT  = pathlib.Path("build/signoff/wake_osc/report.json")
-BENCHES_SOURCE = pathlib.Path("benches")
 
 # ring nodes as the block's nets, which the extraction keeps
 NODE_NETS = ("xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4", "xdut.ring")
@@ -31,16 +31,16 @@ EXTRACTED = Attempt(f"{CELL} extracted", "netlist of signoff's extraction")
 # rival rows and the binding rows of wake_osc whose figures they carry; the
 # ring bench's frequency and power keep names of their own
 BINDING = {
-    "latch_freq":      ("freq_range", "freq_tt"),
-    "latch_power":     ("power_tt", "power_ff_hot"),
-    "latch_duty":      ("duty",),
-    "latch_vol":       ("vol",),
-    "latch_voh":       ("voh",),
-    "latch_startup":   ("startup",),
-    "latch_edges":     ("edges_per_period",),
-    "latch_ring_low":  ("osc_a_ring_low",),
-    "latch_ring_high": ("osc_a_ring_high",),
-    "latch_ring_freq": ("ring_freq",),
+    "latch_freq":       ("freq_range", "freq_tt"),
+    "latch_power":      ("power_tt", "power_ff_hot"),
+    "latch_duty":       ("duty",),
+    "latch_vol":        ("vol",),
+    "latch_voh":        ("voh",),
+    "latch_startup":    ("startup",),
+    "latch_edges":      ("edges_per_period",),
+    "latch_ring_low":   ("osc_a_ring_low",),
+    "latch_ring_high":  ("osc_a_ring_high",),
+    "latch_ring_freq":  ("ring_freq",),
     "latch_ring_power": ("ring_power",),
 }
 
@@ -68,7 +68,7 @@ def run_rival(root, points=POINTS, processes=None):
     and 2 (gate_n3, gate_n4).
     """
     root = pathlib.Path(root)
-    benches = duty.node_bench(BENCHES_SOURCE, root / "node_benches", sweep.LATCH.tran, NODE_NETS)
+    benches = duty.node_bench(DECKS, root / "node_benches", sweep.LATCH.tran, NODE_NETS)
     every = []
     for attempt, schematic in ((SCHEMATIC, True), (EXTRACTED, False)):
         folder = root / ("schematic" if schematic else "extracted")
@@ -109,8 +109,9 @@ def run_trips(root, points, senses=("latch", "latch_n3", "latch_n4"), processes=
 def gating_levels(path, vdd):
     """{gate_n3, gate_n4}: node 3 at the rise of node 1, and node 4 at the rise of node 2, through VDD/2.
 
-    Both are read in the last whole period of OUT, where node 1 rises just
-    before OUT does, as the set gate fires.
+    Both are read in the last whole period of OUT. Node 1 rises within a
+    small part of a period of OUT's rise, before it or, where the set gate
+    trips under VDD/2, after it.
     """
     path = pathlib.Path(path)
     if not path.is_file():
@@ -139,7 +140,7 @@ def gating_levels(path, vdd):
         return float(found[0])
 
     period = end - start
-    first = rise(0, end - period / 2, end)
+    first = rise(0, end - period / 2, end + period / 2)
     second = rise(1, start, end)
     level = lambda node, at: float(np.interp(at, time, nodes[node]))
     return {"gate_n3": level(2, first), "gate_n4": level(3, second)}

@@ -54,7 +54,7 @@ Each cell has an xschem schematic in `xschem/`, a netlist written from it by `xs
 | `osc_latch` | the `osc_a` ring with the tile over stage 3 strapped to node 2, its input, so that nodes 1, 2, 2 and 4 carry tiles, and nodes 1 to 4 brought out on metal4 west of the stages |
 | `wake_osc_latch` | `osc_latch` with `rise_latch` above it, the rival of `wake_osc` that holds the duty attempt `latch_loads` |
 
-The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on metal3. `rise_latch` has N1 to N5, OUT, VDD and VSS on metal3, and `osc_latch` has n1 to n4 on metal4 at its north edge beside OUT, VDD and VSS on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well, in each cell. The tile has TOP and VSS on metal4. The blocks place the built cells as subcells and wire them on metal3 and metal4. `osc_a` has the ports OUT, VDD and VSS, and `wake_osc` has VDD, VSS and OUT, labelled on metal3 at its edges. `doc/wake_osc.rst` describes the block and its figures. The rivals are drawn by the same block code (`osc_a.ring_layout`, `wake_osc.block_layout`) and judged by drc, lvs and pex on every run. The specification binds `wake_osc` alone, so the rivals carry stretch rows that print their figures and gate nothing.
+The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on metal3. `rise_latch` has N1 to N5, OUT, VDD and VSS on metal3, and `osc_latch` has n1 to n4 on metal4 at its north edge beside OUT, VDD and VSS on metal3. The NMOS devices sit inside a p-tap ring and the PMOS devices inside an n-tap ring in n-well, in each cell. The tile has TOP and VSS on metal4. The blocks place the built cells as subcells and wire them on metal3 and metal4. `osc_a` has the ports OUT, VDD and VSS, and `wake_osc` has VDD, VSS and OUT, labelled on metal3 at its edges. `doc/wake_osc.rst` describes the block and its figures. The rivals are drawn by the same block code (`osc_a.ring_layout`, `wake_osc.block_layout`), except that `wake_osc_latch` joins its five ring nodes to the latch in its own module, and are judged by drc, lvs and pex on every run. The specification binds `wake_osc` alone, so the rivals carry stretch rows that print their figures and gate nothing.
 
 The Schmitt buffer is drawn dense, with its columns folded over several rows in each region. Its input gate area, W times L over the devices gated by IN, must not exceed that of `long_buffer` (19.32 um2 against 22.05 um2), so that the ring is loaded no more than with the long buffer. `wake_osc.block_layout` moves a buffer sideways from the ring's west edge where one of its columns would land too near a column of the ring to be jogged to.
 
