@@ -875,9 +875,8 @@ keep every binding row and miss the window at 1.8 V, ``loads`` at all ten
 points and ``latch`` at nine.
 
 These figures are on the schematic, which lacks the wiring of the ring
-nodes. ``latch_loads`` is laid out as a rival block in section 7.4, with its
-figures on the extracted netlist. The margins by which node 3 and node 4
-read low at the rises of nodes 1 and 2 were not read from waveforms, and the
+nodes. ``latch_loads`` is laid out as a rival block in section 7.4, where
+its figures on the extracted netlist and its gating margins are read. The
 attempts were not run with mismatch or from the slow supply ramps.
 
 7.4 Latch rival
@@ -890,7 +889,8 @@ carries stretch rows that gate nothing: the tran bench at tt, 27 C, 1.0,
 ``latch_vol``, ``latch_voh``, ``latch_startup``, ``latch_edges``) and the
 ring bench at tt, 27 C, 1.2 V (``latch_ring_*``), four tran runs and one
 ring run as for the Schmitt rival. Its cells are listed below, with the
-areas of the lvs check (signoff run of commit ccfbff9, ``--only drc,lvs,pex``).
+areas of the lvs check (``signoff run --only lvs,pex`` in make duty-rival of
+commit b7b8bfd).
 
 .. list-table::
    :header-rows: 1
@@ -932,9 +932,16 @@ keeps its plain label ``ring`` on metal4 for the benches. The block takes
 points and at tt, 27 C, 1.2 V, one ``signoff sim`` call a point, on the
 schematic ``netlist/wake_osc_latch.spice`` and on the extracted netlist. The
 binding rows of the specification are judged on those figures as in section
-7.3, and the swing margin takes the reset gate's trip from a DC sweep of
-``netlist/rise_latch.spice``, which holds no capacitance and so serves both
-netlists.
+7.3. The trips come from DC sweeps of ``netlist/rise_latch.spice``, which
+holds no capacitance and so serves both netlists. The swing margin takes the
+reset gate's trip at node 5 as in section 7.3. The gating margin of node 3 is
+the trip of the reset gate at node 3, with node 5 at VDD, less the level of
+node 3 as node 1 rises through VDD/2, and that of node 4 is the trip of the
+set gate at node 4, with nodes 1 and 2 at VDD, less the level of node 4 as
+node 2 rises through VDD/2. Both are read from the ring nodes that the tran
+deck writes after its figures, in the last whole period of OUT. With the
+other inputs at VDD each gate trips at its lowest level, so a margin read
+this way is the least.
 
 .. include:: wake_osc_duty_rival.rst
 
@@ -953,11 +960,27 @@ swing margin falls from 622 mV to 563 mV. The power at ff, 60 C, 1.8 V is
 power_ff_hot limit. Section 7.2 traces that power to the current of the long
 gates while their inputs pass slowly through the middle of the supply.
 
+Read from the ring nodes of the same run, the gating margins on the
+extracted netlist are at least 231 mV at the 1.0 V and 1.2 V points. At 1.8 V the margin of node 3 is negative at tt,
+ss, ff and fs at 0 C and at fs, 60 C, down to -227 mV at fs, 0 C, 1.8 V.
+Node 3 is then still above the reset gate's trip when node 1 rises, so the
+reset gate holds OUT low until node 3 falls to its trip, and OUT rises 0.085
+of a period after node 1 at fs, 0 C, 1.8 V, the point of the least duty.
+The description of section 7.2, in which node 3 is low by the time node 1
+rises, therefore holds at 1.0 V and 1.2 V and at only half of the 1.8 V
+points. The margin of node 4 is
+negative at tt, ss and fs at 0 C and at fs, 60 C, 1.8 V, down to -199 mV at
+fs, 0 C, 1.8 V, so the set gate is on again as node 2 rises, while nodes 5
+and 3 are high and the reset gate holds OUT low. The benches count one OUT
+rise per ring period at all 21 points on both netlists, so no second rise
+followed the release of the reset gate at any point run. The times of the
+two releases were not read from the waveforms, and mismatch, which moves
+each trip, was not run.
+
 The start-up figure is not a sound reading of this rival. The tran bench
 counts start-up from the end of the supply ramp to OUT's first rise through
 90 % of VDD, and the latch can set OUT within a small part of a period of
 the ramp from the state in which the ring powers up, before the ring has
 swung once (0.0017 periods extracted at ss, 0 C, 1.8 V, and 0.00018 on the
 schematic at fs, 60 C, 1.8 V). The rival was not run from the slow supply
-ramps or with mismatch, and the gating margins of section 7.2 were not read
-from the extracted waveforms.
+ramps or with mismatch.

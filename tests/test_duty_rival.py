@@ -184,6 +184,11 @@ def test_gating_levels_read_at_the_rises(tmp_path):
     assert found == pytest.approx({"gate_n3": 0.21, "gate_n4": 0.34})
 
 
+def test_node_1_read_where_it_rises_after_out(tmp_path):
+    found = duty_rival.gating_levels(nodes_file(tmp_path, n1_rises=(0.12,), n3=0.25), 1.2)
+    assert found["gate_n3"] == pytest.approx(0.25)
+
+
 def test_node_1_rising_twice_fails(tmp_path):
     with pytest.raises(StudyError, match="node 1 rises 2 times"):
         duty_rival.gating_levels(nodes_file(tmp_path, n1_rises=(0.02, 0.09)), 1.2)

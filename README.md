@@ -31,7 +31,7 @@ The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `
 
 `make duty` runs the duty attempts of `doc/wake_osc.rst` section 7 on the schematic. `vernal_tick/studies/duty.py` writes each attempt's netlists as changed copies of `netlist/` under `build/duty/netlists/`, runs the tran and ring benches through `signoff sim --schematic -D netlists=...` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, and reads the trip of each attempt's ring-node reader from a DC sweep at the 1.8 V points. It also runs the committed schematic's tran bench at tt, 27 C, 1.2 V and fs, 0 C, 1.8 V with the ring nodes written out, for the timing of the ring. It writes `doc/wake_osc_duty.rst` and runs outside CI (about 9 minutes with `VT_JOBS=3`, make duty of commit 2fec432). `VT_JOBS` sets how many calls run at once, and the model-range check of a new size starts no more processes than that.
 
-`make duty-rival` builds the layouts and runs `signoff run --only lvs,pex`, which replaces the report of any earlier signoff run, for the area and wiring of `wake_osc_latch`. `vernal_tick/studies/duty_rival.py` then runs the rival's tran and ring benches through `signoff sim` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, on the schematic and on the extracted netlist, reads the trip of the latch's reset gate from a DC sweep at the 1.8 V points, and judges the binding rows of the specification on the rival's figures. It writes `doc/wake_osc_duty_rival.rst` and runs outside CI (about 11 minutes with `VT_JOBS=3`, make duty-rival of commit DUTY_RIVAL_COMMIT).
+`make duty-rival` builds the layouts and runs `signoff run --only lvs,pex`, which replaces the report of any earlier signoff run, for the area and wiring of `wake_osc_latch`. `vernal_tick/studies/duty_rival.py` then runs the rival's tran and ring benches through `signoff sim` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, on the schematic and on the extracted netlist, reads the trips of the latch's gate inputs from DC sweeps, reads the levels of nodes 3 and 4 at the rises of nodes 1 and 2 from the ring nodes that a copy of the tran deck writes, and judges the binding rows of the specification on the rival's figures. It writes `doc/wake_osc_duty_rival.rst` and runs outside CI (about 11 minutes with `VT_JOBS=3`, make duty-rival of commit b7b8bfd).
 
 ## 2. Cells
 
