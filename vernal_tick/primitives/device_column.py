@@ -2,10 +2,18 @@
 # device_column.py  long-channel device as a series column
 # ==============================================================================
 
+import dataclasses
+
 from vernal_tick import devices
 from vernal_tick.primitives.mos import Mos
 
 RAIL = {"n": "VSS", "p": "VDD"}
+
+
+def stack(prefix, model, w, l, gates, top, bottom, inner="mid"):
+    """A column as below with a gate of its own for each device, the first at top, as in a NAND's NMOS."""
+    first, *active, last = column(prefix, model, w, l, len(gates), top, bottom, "", inner)
+    return [first] + [dataclasses.replace(device, g=gate) for device, gate in zip(active, gates)] + [last]
 
 
 def column(prefix, model, w, l, series, top, bottom, gate, inner="mid"):
