@@ -481,8 +481,9 @@ The stretch rows are printed from the same runs. The duty cycle is 11.7 % to
 39.6 % over the 20 corner points, least at fs, 0 C, 1.8 V, and misses the
 40 % to 60 % window at every point. The buffer input takes most of each
 period to fall to the buffer trip point and rises quickly, so OUT is high
-for the shorter part. The period jitter at tt, 27 C, 1.2 V is printed from
-the jitter bench (section 3.7).
+for the shorter part. Section 7 gives the duty analysis and its attempts.
+The period jitter at tt, 27 C, 1.2 V reads 89.4 ppm over 100 periods in the
+jitter bench (section 3.7, make jitter of commit ee372d2).
 
 The frequency spread under mismatch was run at the typical point and at the
 slowest and fastest points of freq_range, each with seeds 1 to 30 in the

@@ -1,6 +1,6 @@
 .. written by python3 -m vernal_tick.jitter (make jitter); do not edit
 
-The figures below come from make jitter, the run of commit a5d1a3d-dirty, at tt, 27 C, 1.2 V.
+The figures below come from make jitter, the run of commit ee372d2, at tt, 27 C, 1.2 V.
 
 The noise densities of the two devices of a stage that conduct during a slow fall are
 read by ``.noise`` over 20 Hz to 1000 Hz, where each is flat,

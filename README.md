@@ -25,7 +25,7 @@ The package asks PyPI only for what it imports: numpy and scipy for the sizing m
 
 The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `signoff/wake_osc.toml` that signoff's faults check applies to a copy of the project. Each entry's build remakes what its patch touches (`make netlist` for a schematic, `make layouts CELLS=wake_osc` for a layout), and each must turn a passing check into a failing one: spec:freq_tt, spec:power_tt, lvs, drc, or `make layout-check` for the four layout faults of the guard rings and dummies. Their figures are in `doc/wake_osc.rst` section 6. In the clean-clone CI run of commit f1846c0, pinned to 2 cores, the faults check took 182 s of its 10-minute share, and the starving-gate fault's ngspice run, the longest, took 46 s, under the 60 s cap of a run. That whole `.ci/run` took 44.7 minutes, of which pytest took 14.1 minutes and signoff's spec check 19.9 minutes.
 
-`make jitter`, after the layouts are built, runs `.noise` of the starved and switching NMOS again and requires the amplitudes in `xschem/jitter_tb.sch` to equal those it gives, measures each ring node's capacitance on the netlist of `signoff extract`, forms the hand estimate of the period jitter from the noise of the five slow falls, and runs the jitter bench through `signoff sim` at tt, 27 C, 1.2 V beside a copy with every source at zero. It writes `doc/wake_osc_jitter.rst` and stops without writing where the bench and the hand estimate differ by more than a factor of 2 (about 4 minutes, make jitter of commit JITTER_COMMIT). `make jitter-sources` writes the amplitudes into the testbench, and `make netlist` then writes the bench deck.
+`make jitter`, after the layouts are built, runs `.noise` of the starved and switching NMOS again and requires the amplitudes in `xschem/jitter_tb.sch` to equal those it gives, measures each ring node's capacitance on the netlist of `signoff extract`, forms the hand estimate of the period jitter from the noise of the five slow falls, and runs the jitter bench through `signoff sim` at tt, 27 C, 1.2 V beside a copy with every source at zero. It writes `doc/wake_osc_jitter.rst` and stops without writing where the bench and the hand estimate differ by more than a factor of 2 (3.0 minutes, make jitter of commit ee372d2). `make jitter-sources` writes the amplitudes into the testbench, and `make netlist` then writes the bench deck.
 
 `make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V and tt, 27 C, 1.2 V, with the step capped at 1/2000 and at 1/8000 of the period. It writes `doc/wake_osc_timestep.rst` and exits 1 where a frequency or power moves by 1 % or more. It runs outside CI (about 7 minutes with the default four jobs beside one other run, run of commit 4111d7c).
 
