@@ -97,6 +97,11 @@ def test_garbled_spectrum_fails(tmp_path, text, message):
         noise.read_spectrum(path)
 
 
+def test_deck_that_ngspice_refuses_fails(tmp_path):
+    with pytest.raises(NoiseError, match="exited|error"):
+        noise.run_deck("* broken\nxm d g s b no_such_model\n.control\nop\n.endc\n.end\n", "broken", tmp_path)
+
+
 @pytest.mark.parametrize("log, message", [
     ("", "found 0"),
     ("noise_drain_current 1e-11\nnoise_drain_current 1e-11\n", "found 2"),

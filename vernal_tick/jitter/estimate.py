@@ -3,22 +3,18 @@
 # ==============================================================================
 
 import math
-import os
 import pathlib
-import re
-import subprocess
 import tempfile
 
 from vernal_tick import devices
+from vernal_tick.jitter import noise
 from vernal_tick.jitter.noise import NoiseError
 
 # ring nodes in stage order, as the extracted netlist names them
 NODES = ("xring_n1", "xring_n2", "xring_n3", "xring_n4", "ring")
 
 FREQUENCY_HZ  = 1e6
-RUN_TIMEOUT_S = 120
 MARKER        = "node_capacitance"
-VALUE_LINE    = re.compile(rf"^\s*{MARKER}\s+(\S+)\s*$")
 
 
 # ==============================================================================
@@ -56,15 +52,9 @@ def capacitance_deck(netlist, node, level, vdd, corner, temperature, library):
 
 
 def read_capacitance(log):
-    found = [match.group(1) for match in map(VALUE_LINE.match, log.splitlines()) if match]
-    if len(found) != 1:
-        raise NoiseError(f"expected one {MARKER} line, found {len(found)}")
-    try:
-        farads = float(found[0])
-    except ValueError:
-        raise NoiseError(f"unreadable capacitance {found[0]!r}") from None
-    if not (math.isfinite(farads) and farads > 0):
-        raise NoiseError(f"capacitance {found[0]} F is not positive")
+    farads = noise.read_marker(log, MARKER, "capacitance")
+    if farads <= 0:
+        raise NoiseError(f"capacitance {farads:g} F is not positive")
     return farads
 
 
@@ -73,22 +63,9 @@ def capacitance(netlist, node, level, vdd, corner, temperature):
     if not netlist.is_file():
         raise NoiseError(f"no netlist {netlist}")
     library = devices.model_library()
-    ngspice = devices.ngspice_executable()
     with tempfile.TemporaryDirectory() as scratch:
-        deck = pathlib.Path(scratch) / "capacitance.sp"
-        deck.write_text(capacitance_deck(netlist, node, level, vdd, corner, temperature, library))
-        try:
-            done = subprocess.run([ngspice, "-b", deck.name], cwd=scratch, capture_output=True, text=True,
-                                  timeout=RUN_TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except subprocess.TimeoutExpired:
-            raise NoiseError(f"{node}: ngspice ran past {RUN_TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise NoiseError(f"{node}: ngspice exited {done.returncode}: {log[-400:]}")
-    for line in log.splitlines():
-        if re.search(r"^\s*error\b|\bfatal\b|\baborted\b|no such vector", line, re.IGNORECASE):
-            raise NoiseError(f"{node}: {line.strip()}")
-    return read_capacitance(log)
+        deck = capacitance_deck(netlist, node, level, vdd, corner, temperature, library)
+        return read_capacitance(noise.run_deck(deck, node, pathlib.Path(scratch)))
 
 
 # ==============================================================================

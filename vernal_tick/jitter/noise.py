@@ -95,20 +95,23 @@ def deck(bias, corner, temperature, library, spectrum):
 # reading
 # ==============================================================================
 
-CURRENT_LINE = re.compile(rf"^\s*{CURRENT_MARKER}\s+(\S+)\s*$")
+def read_marker(log, marker, what):
+    """The one number that a deck echoes after its marker."""
+    pattern = re.compile(rf"^\s*{marker}\s+(\S+)\s*$")
+    found = [match.group(1) for match in map(pattern.match, log.splitlines()) if match]
+    if len(found) != 1:
+        raise NoiseError(f"expected one {marker} line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise NoiseError(f"unreadable {what} {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise NoiseError(f"{what} {found[0]} is not finite")
+    return value
 
 
 def read_current(log):
-    found = [match.group(1) for match in map(CURRENT_LINE.match, log.splitlines()) if match]
-    if len(found) != 1:
-        raise NoiseError(f"expected one {CURRENT_MARKER} line, found {len(found)}")
-    try:
-        current = float(found[0])
-    except ValueError:
-        raise NoiseError(f"unreadable drain current {found[0]!r}") from None
-    if not math.isfinite(current):
-        raise NoiseError(f"drain current {found[0]} is not finite")
-    return current
+    return read_marker(log, CURRENT_MARKER, "drain current")
 
 
 def read_spectrum(path):
@@ -181,26 +184,31 @@ def amplitude(density, step):
 # run
 # ==============================================================================
 
+def run_deck(text, label, scratch):
+    """ngspice's log of a deck run in scratch, with a non-zero exit, a time-out or an error line refused."""
+    ngspice = devices.ngspice_executable()
+    (scratch / "deck.sp").write_text(text)
+    try:
+        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=scratch, capture_output=True, text=True,
+                              timeout=RUN_TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise NoiseError(f"{label}: ngspice ran past {RUN_TIMEOUT_S} s") from None
+    log = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise NoiseError(f"{label}: ngspice exited {done.returncode}: {log[-400:]}")
+    for line in log.splitlines():
+        if re.search(r"^\s*error\b|\bfatal\b|\baborted\b|no such vector", line, re.IGNORECASE):
+            raise NoiseError(f"{label}: {line.strip()}")
+    return log
+
+
 def measure(bias, corner, temperature, band, folder=None):
     """Density of the device's drain current noise over the band, at its operating point."""
     library = devices.model_library()
-    ngspice = devices.ngspice_executable()
     with tempfile.TemporaryDirectory(dir=folder) as scratch:
         scratch = pathlib.Path(scratch)
         spectrum = scratch / "spectrum.txt"
-        (scratch / "noise.sp").write_text(deck(bias, corner, temperature, library, spectrum.name))
-        try:
-            done = subprocess.run([ngspice, "-b", "noise.sp"], cwd=scratch, capture_output=True,
-                                  text=True, timeout=RUN_TIMEOUT_S,
-                                  env={**os.environ, "OMP_NUM_THREADS": "1"})
-        except subprocess.TimeoutExpired:
-            raise NoiseError(f"{bias.name}: ngspice ran past {RUN_TIMEOUT_S} s") from None
-        log = done.stdout + done.stderr
-        if done.returncode != 0:
-            raise NoiseError(f"{bias.name}: ngspice exited {done.returncode}: {log[-400:]}")
-        for line in log.splitlines():
-            if re.search(r"^\s*error\b|\bfatal\b|\baborted\b", line, re.IGNORECASE):
-                raise NoiseError(f"{bias.name}: {line.strip()}")
+        log = run_deck(deck(bias, corner, temperature, library, spectrum.name), bias.name, scratch)
         current = read_current(log)
         frequency, values = read_spectrum(spectrum)
     density, spread = flat_density(frequency, values, band)
