@@ -14,14 +14,13 @@ import numpy as np
 
 from vernal_tick import devices
 
-RUN_TIMEOUT_S = 120
+RUN_TIMEOUT_S     = 120
 POINTS_PER_DECADE = 10
-SWEEP_HZ      = (1.0, 1e6)
+SWEEP_HZ          = (1.0, 1e6)
+CURRENT_MARKER    = "noise_drain_current"
 
 # densities over the band may spread by this ratio and still count as flat
-FLAT_RATIO    = 1.5
-
-CURRENT_MARKER = "noise_drain_current"
+FLAT_RATIO        = 1.5
 
 
 class NoiseError(RuntimeError):
@@ -142,7 +141,7 @@ def read_spectrum(path):
 
 
 def flat_density(frequency, spectrum, band):
-    """Mean of the squared density over the band, and the ratio of its largest to least value there."""
+    """Geometric mean of the squared density over the band, and the ratio of its largest to least value there."""
     low, high = band
     if not 0 < low < high:
         raise NoiseError(f"band {low:g} Hz to {high:g} Hz is not a band")
@@ -159,7 +158,7 @@ def flat_density(frequency, spectrum, band):
     if spread > FLAT_RATIO:
         raise NoiseError(f"density spreads {spread:.3g} times over {low:g} Hz to {high:g} Hz, "
                          f"more than {FLAT_RATIO:g}, so it is not flat there")
-    # mean over log-spaced points, each point standing for an equal share of the decades
+    # log-spaced points, each standing for an equal share of the decades
     return float(np.exp(np.mean(np.log(power)))), spread
 
 
