@@ -396,7 +396,7 @@ document is included below.
 .. include:: wake_osc_jitter.rst
 
 The bench's run took 142 s alone through ``signoff sim`` on this machine,
-and 152 s in the clean-clone CI run of commit 50e510e pinned to 2 cores. ``tests/test_jitter.py`` reads a known jitter of 1000 ppm from a
+and 124 s in the clean-clone CI run of commit 79ac821 pinned to 2 cores. ``tests/test_jitter.py`` reads a known jitter of 1000 ppm from a
 synthetic OUT, one long period first or last in the window, and no figure
 from too few periods, a still OUT or another supply. It checks the spectrum
 reading, the flatness bound just inside and just past its ratio, the
