@@ -72,10 +72,14 @@ def joined(name, ring, buffer, shift):
         wires.via3(target.xc, y, net)
         wires.vertical("metal3", target.xc, y, target.y0, net)
 
-    # pins: OUT at the north edge, the supplies at the south edge
-    top = buffer_at.box.y1 + PIN_MARGIN
+    return finish(block, wires, fixed, ring_at, buffer_at, columns["OUT"], rails, jogs["ring"])
+
+
+def finish(block, wires, fixed, ring_at, top_at, out, rails, ring_jog):
+    """OUT brought to the north edge and the supplies to the south edge, painted and labelled."""
+    top = top_at.box.y1 + PIN_MARGIN
     bottom = ring_at.box.y0 - PIN_MARGIN
-    pins = {"OUT": wires.vertical("metal3", columns["OUT"].xc, columns["OUT"].y1, top, "OUT")}
+    pins = {"OUT": wires.vertical("metal3", out.xc, out.y1, top, "OUT")}
     for net in ("VDD", "VSS"):
         pins[net] = wires.vertical("metal3", rails[net].xc, bottom, rails[net].y0, net)
 
@@ -86,5 +90,5 @@ def joined(name, ring, buffer, shift):
 
     # The benches probe the buffer input by name. A plain label keeps that name
     # in an extraction that LVS could not match to the schematic.
-    block.label("ring", "metal4", jogs["ring"], port=False)
+    block.label("ring", "metal4", ring_jog, port=False)
     return block

@@ -66,18 +66,4 @@ def joined(name, ring, latch, shift):
         wires.via3(target.xc, level, net)
         wires.vertical("metal3", target.xc, level, target.y0, net)
 
-    # pins
-    top = latch_at.box.y1 + wake_osc.PIN_MARGIN
-    bottom = ring_at.box.y0 - wake_osc.PIN_MARGIN
-    pins = {"OUT": wires.vertical("metal3", columns["OUT"].xc, columns["OUT"].y1, top, "OUT")}
-    for net in ("VDD", "VSS"):
-        pins[net] = wires.vertical("metal3", sources[net].xc, bottom, sources[net].y0, net)
-
-    wires.check(fixed)
-    wires.paint(block, fixed)
-    for net in ("VDD", "VSS", "OUT"):
-        block.label(net, "metal3", pins[net])
-
-    # The benches probe node 5 by name, as in wake_osc.
-    block.label("ring", "metal4", jogs["ring"], port=False)
-    return block
+    return wake_osc.finish(block, wires, fixed, ring_at, latch_at, columns["OUT"], sources, jogs["ring"])

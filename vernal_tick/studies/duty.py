@@ -296,15 +296,20 @@ def trip_deck(netlist, sense, point, library):
     ])
 
 
-def read_trip(path, vdd):
-    """Input at which the reader's output first falls through VDD/2 on the up sweep."""
+def load_table(path, missing):
+    """The rows of a numeric table that a bench wrote; a missing or unreadable file is an error."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise StudyError(f"no {path}: the trip sweep left no output")
+        raise StudyError(f"no {path}: {missing}")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise StudyError(f"{path}: {error}") from None
+
+
+def read_trip(path, vdd):
+    """Input at which the reader's output first falls through VDD/2 on the up sweep."""
+    data = load_table(path, "the trip sweep left no output")
     if data.shape[1] < 2 or len(data) < 3 or not np.all(np.isfinite(data[:, :2])):
         raise StudyError(f"{path}: no sweep of two columns")
     swept, out = data[:, 0], data[:, 1]
@@ -389,13 +394,7 @@ class Timing:
 
 def read_timing(path, vdd, stage, buffer):
     """Timing of the ring from a nodes file, with the stage trip and the buffer trip in V."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise StudyError(f"no {path}: the node bench wrote no waveforms")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StudyError(f"{path}: {error}") from None
+    data = load_table(path, "the node bench wrote no waveforms")
     if data.shape[1] != 2 * (1 + len(NODE_NETS)):
         raise StudyError(f"{path}: {data.shape[1]} columns, expected {2 * (1 + len(NODE_NETS))}")
     time, out = data[:, 0], data[:, 1]

@@ -113,13 +113,7 @@ def gating_levels(path, vdd):
     small part of a period of OUT's rise, before it or, where the set gate
     trips under VDD/2, after it.
     """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise StudyError(f"no {path}: the node bench wrote no waveforms")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StudyError(f"{path}: {error}") from None
+    data = duty.load_table(path, "the node bench wrote no waveforms")
     if data.shape[1] != 2 * (1 + len(NODE_NETS)) or not np.all(np.isfinite(data)):
         raise StudyError(f"{path}: {data.shape[1]} columns or a value that is no number, "
                          f"expected {2 * (1 + len(NODE_NETS))} columns")
