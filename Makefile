@@ -10,7 +10,7 @@ CELLS  := osc_a_stage osc_b_stage noheader_stage long_buffer schmitt_buffer rise
           wake_osc_latch
 
 .PHONY: all layouts layout-check netlists netlist datasheet jitter jitter-sources sizing sizing-candidates sizing-extracted sizing-leakage sizing-trade sizing-wiring \
-	study timestep duty duty-rival signoff test venv clean
+	study timestep duty duty-rival crossings signoff test venv clean
 
 all: layouts netlists layout-check signoff
 
@@ -109,6 +109,12 @@ duty-rival: layouts venv
 	signoff run signoff/wake_osc.toml --only lvs,pex
 	$(PY) -m vernal_tick.studies.duty_rival --out build/duty_rival --doc doc/wake_osc_duty_rival.rst \
 		--source "make duty-rival, signoff sim, $(RUN_OF)"
+
+# wake_osc and its rivals where the kit's capacitor and resistor corners cross
+# the transistor corners, with the keys bench and the buffer trip, outside CI
+crossings: layouts venv
+	$(PY) -m vernal_tick.studies.crossings --out build/crossings --doc doc/wake_osc_crossings.rst \
+		--source "make crossings, $(RUN_OF)"
 
 # ------------------------------------------------------------------------------
 # Jitter

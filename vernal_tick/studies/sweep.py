@@ -112,6 +112,7 @@ class Call:
     folder: pathlib.Path
     schematic: bool = False
     variables: tuple = ()
+    at: tuple = ()
 
     @property
     def netlist(self):
@@ -129,6 +130,8 @@ def command(call, config=CONFIG):
              "--at", f"temp={call.point.temp:g}",
              "--at", f"vdd={call.point.vdd:g}",
              "--samples", "0", "-j", "1", "--out", str(call.folder)]
+    for name, value in call.at:
+        words += ["--at", f"{name}={value}"]
     if call.schematic:
         words.append("--schematic")
     for name, value in call.variables:
@@ -136,8 +139,8 @@ def command(call, config=CONFIG):
     return words
 
 
-def run_call(call, config=CONFIG):
-    """{row: value} at the call's point, after every bench's log was read."""
+def run_signoff(call, config=CONFIG):
+    """Run one signoff sim call; StudyError where it broke or did not close."""
     folder = pathlib.Path(call.folder)
     folder.parent.mkdir(parents=True, exist_ok=True)
     try:
@@ -151,7 +154,12 @@ def run_call(call, config=CONFIG):
     closed = done.stdout.strip().splitlines()[-1:] and done.stdout.strip().splitlines()[-1].startswith(CLOSING)
     if not closed or done.returncode not in (0, 1) or (done.returncode == 1 and not MISSED_ROW.search(done.stdout)):
         raise StudyError(f"{folder}: signoff sim exited {done.returncode}: {(done.stdout + done.stderr).strip()[-500:]}")
-    return values.read_values(folder / "spec" / "values.csv", [call.point], call.netlist,
+
+
+def run_call(call, config=CONFIG):
+    """{row: value} at the call's point, after every bench's log was read."""
+    run_signoff(call, config)
+    return values.read_values(pathlib.Path(call.folder) / "spec" / "values.csv", [call.point], call.netlist,
                               ranges=RANGE_ROWS)[call.point]
 
 

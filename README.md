@@ -104,6 +104,7 @@ The studies are in `vernal_tick/studies/`, described in `doc/studies.rst`.
 | `header.py` | the schematic sweep of the header width |
 | `timestep.py` | the tran bench at two step caps, for `make timestep` |
 | `duty.py`, `duty_rival.py` | the duty attempts on the schematic for `make duty`, and the latch rival on its schematic and extracted netlists for `make duty-rival` |
+| `crossings.py` | the blocks at the crossings of `signoff/crossings.toml`, the keys bench, the buffer trip and the margins of the binding rows, for `make crossings` |
 | `document.py`, `plot.py` | the tables and text of `doc/studies.rst`, and its plot |
 
 The jitter bench's sources and its hand estimate are in `vernal_tick/jitter/`.
