@@ -309,3 +309,10 @@ def test_run_without_out_figures_is_named_as_in_the_studies():
 def test_unfinished_run_fails_on_reread(tmp_path):
     with pytest.raises(StudyError):
         crossings.read_results(tmp_path, twins())
+
+
+def test_ramp_call_pins_its_ramp_beside_the_point(tmp_path):
+    words = sweep.command(crossings.ramp_call(tmp_path, HERE), crossings.CONFIG)
+    for pair in (["--corner", "fs_cap_high"], ["--at", "temp=0"], ["--at", "vdd=1"], ["--at", "ramp=1"]):
+        assert any(words[index:index + 2] == pair for index in range(len(words)))
+    assert words[3] == "slow_ramp"
