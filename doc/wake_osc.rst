@@ -985,3 +985,43 @@ the ramp from the state in which the ring powers up, before the ring has
 swung once (0.0017 periods extracted at ss, 0 C, 1.8 V, and 0.00018 on the
 schematic at fs, 60 C, 1.8 V). The rival was not run from the slow supply
 ramps or with mismatch.
+
+8. Crossings
+============
+
+Every figure of sections 3 to 7 uses the kit's typical passives. The
+specification also asks that each range's crossings run once before the
+corners count as closed, passives against transistors among them.
+``make crossings`` runs the tran and ring benches of ``wake_osc`` and of its
+four rivals through ``signoff sim`` on their extracted netlists with
+``signoff/crossings.toml``. That configuration includes ``wake_osc.toml``
+and adds seven corners in which the kit's ``res`` and ``cap`` keys are both
+high or both low beside a transistor corner. The run is made outside CI.
+
+8.1 What the keys move
+----------------------
+
+signoff takes its models from the kit's combined set. There the cap key
+sets the MIM area density (``sw_cap_mim_ca``) to 2.23 and 1.78 fF/um2
+against 2.00 fF/um2, and the plate's edge term (``sw_cap_mim_dw``), which
+is added to each side of the drawn plate, to 0.245 um and 0.055 um against
+0.15 um. The edge term is the perimeter term of these models, which carry no
+separate perimeter capacitance. The ``cpmimc`` of the kit's older ngspice
+library (0.03 to 0.35 fF/um) is not read by signoff. Together the two terms
+move a 9.1 um tile to 194.7 fF and 149.2 fF against 171.1 fF, 13.8 % up and
+12.8 % down.
+
+The same keys move the scale factors of the kit's parasitic capacitor models
+and the sheet, contact and via resistances and width offsets of its
+resistors, none of which the blocks use. No parameter of the res or cap files
+is read by ``nfet_01v8`` or ``pfet_01v8``. The keys bench reads the MIM tile
+and the currents of one Osc A stage, and each crossing's currents equal
+those of its twin with typical passives to every printed digit. Magic writes
+the extracted wiring (about 60 fF on each ring node) as fixed capacitors,
+so no key moves it. A crossing therefore moves the four MIM loads alone, and
+node 5, which carries no MIM, keeps its capacitance.
+
+8.2 Figures
+-----------
+
+.. include:: wake_osc_crossings.rst
