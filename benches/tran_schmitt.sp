@@ -1,8 +1,10 @@
-** tran bench of wake_osc_schmitt, written by xschem from xschem/tran_tb.sch via xschem/bench.sh, block under test swapped
+** tran bench of wake_osc_schmitt, written by xschem from xschem/tran_tb.sch via xschem/bench.sh, block under test swapped, breakpoints added at the edges of OUT
 **.subckt tran_tb
 Vsupply VDD 0 pwl(0 0 {ramp} {vdd})
 xdut VDD 0 OUT wake_osc_schmitt
 cload OUT 0 10f m=1
+* source of the breakpoints at the edges of OUT, on a node of its own
+Vbreaks breaks 0 pwl(0 0 1k 0)
 **** begin user architecture code
 
 
@@ -33,6 +35,15 @@ let probe_span   = 9.6m
 let probe_growth = 4
 let probe_tries  = 7
 let extend_tries = 6
+
+* breakpoints at the edges of OUT
+* The second counted run places a breakpoint every 1/edge_split of the step
+* cap from edge_reach of a period before each edge of OUT in the window to
+* edge_reach after it. The first run can place an edge up to two steps from
+* where the second finds it, and the snap takes a small part of a period.
+let edge_reach   = 0.002
+let edge_split   = 16
+let refined      = 0
 
 * A ring that runs while OUT stays put gives no figures. Probing stops once
 * the buffer input (ring) has risen through its own mid-level ring_enough
@@ -158,6 +169,59 @@ while (const.estimate gt 0) and (const.done eq 0) and (const.extensions le exten
 
   if (found gt 0) and (rises ge wanted) and (drops ge wanted) and (starts gt 0)
     let const.done = 1
+    if const.refined eq 0
+      * edges of OUT in the window
+      let edges = vector(2 * periods + 1)
+      let j = 0
+      let k = first_rise
+      while k le wanted
+        meas tran edge_at when v(out)=$&half rise=$&k td=$&low_from > /dev/null
+        let edges[j] = edge_at
+        let j = j + 1
+        if k lt wanted
+          meas tran edge_at when v(out)=$&half fall=$&k td=$&low_from > /dev/null
+          let edges[j] = edge_at
+          let j = j + 1
+        end
+        let k = k + 1
+      end
+
+      * breakpoints around each edge
+      * Windows that overlap give each time once, because pwl times must rise.
+      let grain = step_cap / edge_split
+      let reach = edge_reach * estimate
+      let marks = floor(2 * reach / grain + 0.5) + 1
+      let corners = vector(2 * marks * length(edges))
+      let count = 0
+      let last = 0
+      let j = 0
+      while j lt length(edges)
+        let m = 0
+        while m lt marks
+          let at = edges[j] - reach + m * grain
+          if at gt last
+            let corners[2 * count] = at
+            let corners[2 * count + 1] = 0
+            let last = at
+            let count = count + 1
+          end
+          let m = m + 1
+        end
+        let j = j + 1
+      end
+      let breaks = corners[0, 2 * count - 1]
+      alter @vbreaks[pwl] = breaks
+      echo tran bench: counted run made again with $&count breakpoints at the edges of OUT
+
+      * second counted run
+      let const.refined = 1
+      let const.done = 0
+      let stop_at = time[n - 1]
+      delete all
+      stop when time > $&stop_at
+      destroy all
+      tran $&step_cap $&limit 0 $&step_cap uic
+    end
   else
     let const.extensions = const.extensions + 1
     if time[n - 1] ge 0.999 * limit

@@ -12,7 +12,7 @@ import pytest
 
 ROOT        = pathlib.Path(__file__).resolve().parents[1]
 BENCHES     = ROOT / "benches"
-DUT_LINE    = re.compile(r"(?m)^xdut VDD 0 OUT wake_osc[ \t]*\n")
+DUT_LINE    = re.compile(r"(?m)^xdut VDD 0 OUT wake_osc\w*[ \t]*\n")
 END_LINE    = re.compile(r"(?m)^\.end[ \t]*\n?\Z")
 # the lines that signoff reads as figures
 VALUE_LINE  = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)")

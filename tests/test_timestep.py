@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import tomllib
 
 import pytest
 
@@ -54,8 +55,35 @@ def test_deck_refused(tmp_path, text):
         timestep.write_bench(deck, tmp_path / "out", FINE)
 
 
-def test_missing_deck_fails(tmp_path):
+@pytest.mark.parametrize("deck", ["tran.sp", "tran_schmitt.sp"])
+def test_missing_deck_fails(tmp_path, deck):
     with pytest.raises(FileNotFoundError):
+        timestep.write_bench(tmp_path / deck, tmp_path / "out", FINE)
+
+
+def test_committed_schmitt_deck_keeps_its_breakpoints_at_the_fine_cap(tmp_path):
+    timestep.write_bench(BENCHES / "tran_schmitt.sp", tmp_path, FINE)
+    before = (BENCHES / "tran_schmitt.sp").read_text().splitlines()
+    after = (tmp_path / "tran_schmitt.sp").read_text().splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after)
+    assert changed == [(f"let steps        = {COARSE}", f"let steps        = {FINE}")]
+    assert sum(line.strip() == "alter @vbreaks[pwl] = breaks" for line in after) == 1
+
+
+def test_schmitt_deck_without_its_breakpoints_fails(tmp_path):
+    text = (BENCHES / "tran_schmitt.sp").read_text()
+    garbled = text.replace("alter @vbreaks[pwl] = breaks", "* alter @vbreaks[pwl] = breaks")
+    assert garbled != text
+    (tmp_path / "tran_schmitt.sp").write_text(garbled)
+    with pytest.raises(StudyError, match="breakpoints"):
+        timestep.write_bench(tmp_path / "tran_schmitt.sp", tmp_path / "out", FINE)
+
+
+def test_tran_deck_with_breakpoints_fails(tmp_path):
+    text = (BENCHES / "tran.sp").read_text().replace(".endc", "alter @vbreaks[pwl] = breaks\n.endc", 1)
+    (tmp_path / "tran.sp").write_text(text)
+    with pytest.raises(StudyError, match="breakpoints"):
         timestep.write_bench(tmp_path / "tran.sp", tmp_path / "out", FINE)
 
 
@@ -83,6 +111,23 @@ def test_move_by_hand():
 @pytest.mark.parametrize(("pct", "flagged"), [(1.001, True), (-1.001, True), (0.999, False), (-0.999, False)])
 def test_limit(pct, flagged):
     assert timestep.over([move(pct)]) == ([move(pct)] if flagged else [])
+
+
+# the Schmitt rival's power at tt, 27 C, 1.2 V, just past 1 % and just inside it
+@pytest.mark.parametrize(("power", "flagged"), [(1.01001, True), (0.98999, True), (1.00999, False),
+                                                (0.99001, False)])
+def test_schmitt_limit(power, flagged):
+    found = timestep.moves(readings({(sweep.SCHMITT.cell, TT, FINE): {"freq": 10.0, "power": power}}))
+    assert [(move.design, move.point, move.figure) for move in timestep.over(found)] == \
+        ([(sweep.SCHMITT.cell, TT, "power")] if flagged else [])
+
+
+def test_every_schmitt_stretch_supply_is_checked():
+    config = tomllib.loads((BENCHES.parent / "signoff" / "wake_osc.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["name"] == sweep.SCHMITT.rows["power"])
+    supplies = sorted(point.vdd for design, point in timestep.CASES if design is sweep.SCHMITT and point.corner == "tt")
+    assert supplies == sorted(row["at"]["vdd"]) and row["corners"] == ["tt"] and row["at"]["temp"] == 27
+    assert FINE == 4 * COARSE
 
 
 @pytest.mark.parametrize("order", [(0.5, -0.8), (-0.8, 0.5)])

@@ -29,6 +29,107 @@ mkdir -p "$HOME/.xschem" "$folder" "$templates"
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
+# ------------------------------------------------------------------------------
+# Breakpoints at the edges of OUT, Schmitt rival's tran deck alone
+# ------------------------------------------------------------------------------
+# The Schmitt trigger snaps within one step of the capped counted run, and
+# the crowbar charge that it draws before the snap then depends on where the
+# steps fall. Its deck makes the counted run a second time, with breakpoints
+# close around every edge of OUT that the first run found. The blocks go in
+# after three lines of the tran deck, each of which must appear once.
+
+IFS= read -r -d '' break_source <<'EOF' || true
+* source of the breakpoints at the edges of OUT, on a node of its own
+Vbreaks breaks 0 pwl(0 0 1k 0)
+EOF
+
+IFS= read -r -d '' break_constants <<'EOF' || true
+
+* breakpoints at the edges of OUT
+* The second counted run places a breakpoint every 1/edge_split of the step
+* cap from edge_reach of a period before each edge of OUT in the window to
+* edge_reach after it. The first run can place an edge up to two steps from
+* where the second finds it, and the snap takes a small part of a period.
+let edge_reach   = 0.002
+let edge_split   = 16
+let refined      = 0
+EOF
+
+IFS= read -r -d '' break_run <<'EOF' || true
+    if const.refined eq 0
+      * edges of OUT in the window
+      let edges = vector(2 * periods + 1)
+      let j = 0
+      let k = first_rise
+      while k le wanted
+        meas tran edge_at when v(out)=$&half rise=$&k td=$&low_from > /dev/null
+        let edges[j] = edge_at
+        let j = j + 1
+        if k lt wanted
+          meas tran edge_at when v(out)=$&half fall=$&k td=$&low_from > /dev/null
+          let edges[j] = edge_at
+          let j = j + 1
+        end
+        let k = k + 1
+      end
+
+      * breakpoints around each edge
+      * Windows that overlap give each time once, because pwl times must rise.
+      let grain = step_cap / edge_split
+      let reach = edge_reach * estimate
+      let marks = floor(2 * reach / grain + 0.5) + 1
+      let corners = vector(2 * marks * length(edges))
+      let count = 0
+      let last = 0
+      let j = 0
+      while j lt length(edges)
+        let m = 0
+        while m lt marks
+          let at = edges[j] - reach + m * grain
+          if at gt last
+            let corners[2 * count] = at
+            let corners[2 * count + 1] = 0
+            let last = at
+            let count = count + 1
+          end
+          let m = m + 1
+        end
+        let j = j + 1
+      end
+      let breaks = corners[0, 2 * count - 1]
+      alter @vbreaks[pwl] = breaks
+      echo tran bench: counted run made again with $&count breakpoints at the edges of OUT
+
+      * second counted run
+      let const.refined = 1
+      let const.done = 0
+      let stop_at = time[n - 1]
+      delete all
+      stop when time > $&stop_at
+      destroy all
+      tran $&step_cap $&limit 0 $&step_cap uic
+    end
+EOF
+
+add_edge_breaks() {
+    local deck=$1
+    SOURCE=${break_source%$'\n'} CONSTANTS=${break_constants%$'\n'} RUN=${break_run%$'\n'} awk '
+        NR == 1                     { print $0 ", breakpoints added at the edges of OUT"; next }
+                                    { print }
+        /^cload OUT 0 10f m=1$/     { print ENVIRON["SOURCE"]; sourced++ }
+        /^let extend_tries +=/      { print ENVIRON["CONSTANTS"]; set++ }
+        /^    let const\.done = 1$/ { print ENVIRON["RUN"]; hooked++ }
+        END {
+            if (sourced != 1 || set != 1 || hooked != 1) {
+                printf "bench.sh: %s holds %d load lines, %d extend_tries lines and %d done lines, expected one each\n", \
+                    FILENAME, sourced, set, hooked > "/dev/stderr"
+                exit 1
+            }
+        }
+    ' "$deck" > "$scratch/breaks.sp"
+    mv "$scratch/breaks.sp" "$deck"
+}
+
 for bench in "${benches[@]}"; do
     schematic="xschem/${bench}_tb.sch"
     written="$scratch/$bench.spice"
@@ -88,6 +189,9 @@ for bench in "${benches[@]}"; do
         if [[ $(grep -Ec "^xdut VDD 0 OUT $rival\$" "$swapped") != 1 ]]; then
             echo "bench.sh: $swapped lacks the one line 'xdut VDD 0 OUT $rival'" >&2
             exit 1
+        fi
+        if [[ $bench == tran && $suffix == schmitt ]]; then
+            add_edge_breaks "$swapped"
         fi
         echo "bench.sh: wrote $swapped"
     done

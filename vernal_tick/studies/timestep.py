@@ -14,18 +14,27 @@ from vernal_tick.studies.sweep import Call
 from vernal_tick.studies.values import Point, StudyError
 
 STEPS_LINE = re.compile(r"^let steps(\s+)=\s*(\S+)[ \t]*$", re.MULTILINE)
+BREAKS     = re.compile(r"^[ \t]*alter @vbreaks\[pwl\] = breaks[ \t]*$", re.MULTILINE)
 COARSE     = 2000
-FINE       = 8000
+FINE       = 4 * COARSE
 LIMIT_PCT  = 1.0
 FIGURES    = ("freq", "power")
 
-# designs and points of the check, the last at the buffer study's typical point
+# The Schmitt rival's deck makes its counted run again with breakpoints at
+# the edges of OUT, spaced at a fixed share of the cap, so that they tighten
+# with it. The deck of wake_osc must hold none.
+REFINED = (sweep.SCHMITT.tran,)
+
+# designs and points of the check, the Schmitt rival's at its stretch rows
 CASES = (
     (sweep.OSC_A, Point(1.2, 27, "tt")),
     (sweep.OSC_A, Point(1.8, 60, "ff")),
     (sweep.OSC_A, Point(1.8, 0, "fs")),
     (sweep.SCHMITT, Point(1.8, 60, "ff")),
+    (sweep.SCHMITT, Point(1.0, 27, "tt")),
     (sweep.SCHMITT, Point(1.2, 27, "tt")),
+    (sweep.SCHMITT, Point(1.5, 27, "tt")),
+    (sweep.SCHMITT, Point(1.8, 27, "tt")),
 )
 
 
@@ -33,7 +42,8 @@ def write_bench(source, target, steps):
     """A tran deck with its step cap set to 1/steps of the period.
 
     The deck must hold one 'let steps' line, at the committed 2000, so that
-    the coarse run is the deck that signoff runs.
+    the coarse run is the deck that signoff runs, and the breakpoints at the
+    edges of OUT where its name is in REFINED and nowhere else.
     """
     source = pathlib.Path(source)
     text = source.read_text()
@@ -42,6 +52,10 @@ def write_bench(source, target, steps):
         raise StudyError(f"{source} holds {len(found)} 'let steps' lines, expected one")
     if found[0][1] != str(COARSE):
         raise StudyError(f"{source} caps its step at 1/{found[0][1]} of the period, expected 1/{COARSE}")
+    wanted = 1 if source.stem in REFINED else 0
+    breaks = len(BREAKS.findall(text))
+    if breaks != wanted:
+        raise StudyError(f"{source} sets the breakpoints at the edges of OUT {breaks} times, expected {wanted}")
     text = STEPS_LINE.sub(lambda match: f"let steps{match[1]}= {steps}", text)
     target = pathlib.Path(target)
     target.mkdir(parents=True, exist_ok=True)
@@ -127,7 +141,8 @@ def table(found, source):
     """The reStructuredText of the check, for inclusion in doc/wake_osc.rst."""
     lines = [".. written by python3 -m vernal_tick.studies.timestep (make timestep); do not edit", "",
              f"The tran bench was run through signoff sim on the extracted netlists with its step capped at "
-             f"1/{COARSE} and at 1/{FINE} of the period ({source}). It gave the figures below.", "",
+             f"1/{COARSE} and at 1/{FINE} of the period ({source}). The Schmitt rival's deck placed its "
+             f"breakpoints at the edges of OUT at the same share of each cap. The runs gave the figures below.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 20 20 12 16 16 16", "",
              "   * - Block", "     - Point", "     - Figure",
              f"     - 1/{COARSE}", f"     - 1/{FINE}", "     - Move"]
