@@ -1,6 +1,6 @@
 .. written by python3 -m vernal_tick.studies.timestep (make timestep); do not edit
 
-The tran bench was run through signoff sim on the extracted netlists with its step capped at 1/2000 and at 1/8000 of the period (make timestep, the run of commit 4111d7c). It gave the figures below.
+The tran bench was run through signoff sim on the extracted netlists with its step capped at 1/2000 and at 1/8000 of the period (make timestep, the run of commit b67e926). The Schmitt rival's deck placed its breakpoints at the edges of OUT at the same share of each cap. The runs gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -51,27 +51,63 @@ The tran bench was run through signoff sim on the extracted netlists with its st
    * - ``wake_osc_schmitt``
      - ff, 60 C, 1.8 V
      - freq
-     - 266.22 Hz
+     - 266.21 Hz
      - 266.24 Hz
-     - +0.009 %
+     - +0.011 %
    * - ``wake_osc_schmitt``
      - ff, 60 C, 1.8 V
      - power
-     - 14.034 nW
-     - 14.081 nW
-     - +0.335 %
+     - 14.094 nW
+     - 14.1 nW
+     - +0.044 %
+   * - ``wake_osc_schmitt``
+     - tt, 27 C, 1 V
+     - freq
+     - 20.595 Hz
+     - 20.596 Hz
+     - +0.005 %
+   * - ``wake_osc_schmitt``
+     - tt, 27 C, 1 V
+     - power
+     - 0.062386 nW
+     - 0.062393 nW
+     - +0.012 %
    * - ``wake_osc_schmitt``
      - tt, 27 C, 1.2 V
      - freq
      - 21.105 Hz
-     - 21.105 Hz
-     - +0.001 %
+     - 21.106 Hz
+     - +0.006 %
    * - ``wake_osc_schmitt``
      - tt, 27 C, 1.2 V
      - power
-     - 0.15261 nW
-     - 0.15401 nW
-     - +0.919 %
+     - 0.15615 nW
+     - 0.15625 nW
+     - +0.068 %
+   * - ``wake_osc_schmitt``
+     - tt, 27 C, 1.5 V
+     - freq
+     - 22.139 Hz
+     - 22.142 Hz
+     - +0.015 %
+   * - ``wake_osc_schmitt``
+     - tt, 27 C, 1.5 V
+     - power
+     - 1.0615 nW
+     - 1.0618 nW
+     - +0.036 %
+   * - ``wake_osc_schmitt``
+     - tt, 27 C, 1.8 V
+     - freq
+     - 23.584 Hz
+     - 23.587 Hz
+     - +0.016 %
+   * - ``wake_osc_schmitt``
+     - tt, 27 C, 1.8 V
+     - power
+     - 8.1212 nW
+     - 8.1237 nW
+     - +0.031 %
 
-The largest moves are +0.009 % in frequency (wake_osc_schmitt, ff temp=60 vdd=1.8) and +0.919 % in power (wake_osc_schmitt, tt temp=27 vdd=1.2).
+The largest moves are +0.016 % in frequency (wake_osc_schmitt, tt temp=27 vdd=1.8) and +0.068 % in power (wake_osc_schmitt, tt temp=27 vdd=1.2).
 Every figure moved by less than 1 %, so the cap of 1/2000 stands.
