@@ -266,22 +266,100 @@ a 1/8000 run takes two to three minutes.
 
 .. include:: wake_osc_timestep.rst
 
-The Schmitt rival's power at tt, 27 C, 1.2 V is the figure least settled by
-the step. A run of the same deck at 1/4000 read 0.1504 nW, against 0.1526 nW
-at 1/2000 and 0.1540 nW at 1/8000, so the figure does not close in on one
-value as the cap tightens. In one run, the charge that each of the eight
-periods drew from VDD scattered from 5.69 pC to 6.08 pC at 1/2000, and from
-6.07 pC to 6.13 pC at 1/8000. Nearly all of the scatter lay in the high
-phases of OUT. These readings come from the decks of ``make timestep`` at
-1/2000 and 1/8000 and a copy at 1/4000, run through ``signoff sim`` on
-commit 80a6375, and the charge from ``meas`` lines added to copies of the
-2000 and 8000 decks outside signoff. The deck of commit 49a57ff, whose
-probes ended at other times and so set a slightly different cap, read
-0.1459 nW at 1/2000 in its signoff run, 4.4 % under this deck's reading.
-The ``wake_osc`` figures, and the Schmitt rival's at ff, 60 C, 1.8 V, moved
-by under 0.4 %. The cap stays at 1/2000, and the Schmitt rival's power at
-tt, 27 C, 1.2 V carries an uncertainty of a few percent
-(``signoff/pending``).
+The Schmitt rival's power did not settle with the cap alone. Copies of its
+deck of commit 2d94b25 at tt, 27 C, 1.2 V, run with ``ngspice -b``, read
+0.1526 nW at 1/2000 of the period, 0.1540 nW at 1/8000, 0.1561 nW at
+1/32000, 0.1562 nW at 1/64000 and 0.1562 nW at 1/128000. The charge of
+single periods scattered from 5.84 pC to 6.12 pC at 1/2000 and from 6.07 pC
+to 6.09 pC at 1/8000, and lay between 6.165 pC and 6.166 pC at 1/32000.
+Nearly all of the difference lay in the 70 us around each fall of OUT,
+which drew 0.27 pC to 0.56 pC at 1/2000, 0.47 pC to 0.49 pC at 1/8000 and
+0.58 pC at 1/32000.
+
+OUT falls when the buffer input rises slowly through the upper trip of the
+Schmitt trigger. Before the snap, the outer input NMOS column conducts more
+and more as the input rises, while the feedback NMOS column and the input
+PMOS pair still hold ``nmid`` and OUT up (as read from the node voltages),
+so current flows from VDD to VSS through the trigger. It grows by about 1.3
+times every 20 us, to about 20 nA, and the snap ends it within about 20 us.
+With a cap of 23.7 us the solver crossed the snap in a single step of about
+14 us in some periods, in which OUT fell from 1.03 V to 0.18 V and the
+supply current from 17.8 nA to 6.9 nA. The snap then came with the buffer
+input at about 0.63 V, against 0.64 V at 1/32000, so the crowbar was cut
+short. In other periods the solver cut its step to about 3 us and kept the
+peak. Which of the two happens depends on where the steps fall against the
+snap, so it changes from period to period and with the cap. Tighter solver
+tolerances do not help, because the step across the snap passes the
+truncation-error check. With ``reltol=1e-4`` the power read 0.1476 nW, and
+some periods drew only 0.08 pC around the fall.
+
+The Schmitt rival's deck therefore makes its counted run a second time and
+reads its figures from that run. The second run places a breakpoint every
+1/16 of the step cap from 0.2 % of a period before to 0.2 % of a period
+after each of the 17 edges of OUT from rise 2 to rise 10 that the first run
+found. The first run placed these edges up to 40 us (about two steps) from
+where the second found them, at tt, 27 C, 1.5 V. ``xschem/bench.sh`` adds
+the second run to ``benches/tran_schmitt.sp`` alone, so ``benches/tran.sp``
+and the figures of ``wake_osc`` are unchanged. In the table above the
+rival's power moves by at most 0.068 % and its frequency by at most
+0.016 % from 1/2000 to 1/8000.
+
+The table below compares the new deck at 1/2000 (make timestep of commit
+b67e926) with the deck of commit 2d94b25 at 1/2000 and with that deck at
+1/64000, where the cap alone has settled. The 1/64000 runs are copies run
+with ``ngspice -b`` (11 to 13 minutes each). The run times are those of
+``signoff sim`` for one point of each deck on commit b67e926, the two decks
+run side by side with a third simulation beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Point
+     - Deck of 2d94b25
+     - Deck of 2d94b25 at 1/64000
+     - New deck against 1/64000
+     - Run time, deck of 2d94b25
+     - Run time, new deck
+   * - tt, 27 C, 1.0 V
+     - 0.06138 nW
+     - 0.06244 nW
+     - -0.090 %
+     - 29.6 s
+     - 61.0 s
+   * - tt, 27 C, 1.2 V
+     - 0.1526 nW
+     - 0.1562 nW
+     - -0.055 %
+     - 31.3 s
+     - 62.9 s
+   * - tt, 27 C, 1.5 V
+     - 0.9931 nW
+     - 1.0614 nW
+     - +0.002 %
+     - 31.8 s
+     - 59.8 s
+   * - tt, 27 C, 1.8 V
+     - 7.990 nW
+     - 8.122 nW
+     - -0.015 %
+     - 34.7 s
+     - 65.9 s
+   * - ff, 60 C, 1.8 V
+     - 14.03 nW
+     - 14.10 nW
+     - -0.040 %
+     - not timed
+     - not timed
+
+The new deck's frequency lies within 0.012 % of the 1/64000 runs at every
+point, and its power within 0.059 % of the 1/128000 run at tt, 27 C, 1.2 V.
+It reads the rival's power 0.4 % (ff, 60 C, 1.8 V) to 6.9 % (tt, 27 C,
+1.5 V) above the deck of commit 2d94b25, and it takes about twice as long.
+The buffer study of ``doc/studies.rst`` (make study of commit 21ab4af) read
+0.1459 nW at tt, 27 C, 1.2 V, 6.6 % under the new deck. The rival's ring
+bench has no second run, and its power at tt, 27 C, 1.2 V read 0.1469 nW at
+1/2000 and 0.1545 nW at 1/8000 on commit b67e926.
 
 3.5 Run times and tests
 -----------------------
