@@ -1103,3 +1103,35 @@ node 5, which carries no MIM, keeps its capacitance.
 -----------
 
 .. include:: wake_osc_crossings.rst
+
+8.3 Reading
+-----------
+
+``wake_osc`` meets every binding row at all ten crossings, and its project
+rows as well (one OUT rise per ring period, and start-up within 0.26 periods
+of the 1 s ramp at the slowest crossing). The high cap key slows the ring by
+about 4.5 % and the low key speeds it by about the same, so the slowest
+point moves from 1.293 Hz to 1.235 Hz at fs, 0 C, 1.0 V, still 2.5 times the
+0.5 Hz floor of freq_range. The lower VOH and the thinner swing margin both
+come at fs, cap low, 0 C, 1.8 V. There the four MIM loads lose 12.8 % while
+node 5 keeps its capacitance, so the ring's slow falls end sooner and node 5
+falls less far (lowest level 0.644 V, against 0.604 V with typical passives).
+The long buffer, whose trip lies at 0.743 V, then conducts for more of the
+period, and the settled VOH falls from 97.61 % to 96.86 %, 6.9 points over
+the row. Power at ff, cap low, 60 C, 1.8 V is 10.92 nW against the 50 nW of
+power_ff_hot.
+
+The swing margin at fs, 0 C, 1.8 V is 139 mV on the extracted netlist with
+typical passives and 99 mV with cap low, under the 150 mV of the sizing
+model's swing rule, which the model met there at 175 mV on the schematic
+sizes (``doc/sizing_grid.rst``). The extracted wiring on node 5 takes the
+difference. No binding row reads the margin, and OUT keeps its full swing at
+every crossing, so the design is not changed here. The margin is the first
+thing that a wider spread of passives or mismatch at that point would use up.
+
+The rivals' figures at the crossings are results of the studies. Osc A
+without its header follows ``wake_osc`` to within 0.2 % everywhere. The
+Schmitt trigger and the latch rival keep every binding row at every crossing.
+Osc B gives full swing only at 1.0 V, and there only at some transistor
+corners. Its cap high gives it full swing at fs and ss, 0 C, 1.0 V, where
+with typical passives it gives none at fs and a VOH of 81.85 % at ss.

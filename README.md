@@ -27,11 +27,13 @@ The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `
 
 `make jitter`, after the layouts are built, runs `.noise` of the starved and switching NMOS again and requires the amplitudes in `xschem/jitter_tb.sch` to equal those it gives, measures each ring node's capacitance on the netlist of `signoff extract`, forms the hand estimate of the period jitter from the noise of the five slow falls, and runs the jitter bench through `signoff sim` at tt, 27 C, 1.2 V beside a copy with every source at zero. It writes `doc/wake_osc_jitter.rst` and stops without writing where the bench and the hand estimate differ by more than a factor of 2 (3.0 minutes, make jitter of commit ee372d2). `make jitter-sources` writes the amplitudes into the testbench, and `make netlist` then writes the bench deck.
 
-`make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V and tt, 27 C, 1.2 V, with the step capped at 1/2000 and at 1/8000 of the period. It writes `doc/wake_osc_timestep.rst` and exits 1 where a frequency or power moves by 1 % or more. It runs outside CI (about 7 minutes with the default four jobs beside one other run, run of commit 4111d7c).
+`make timestep`, after the layouts are built, runs the tran bench through `signoff sim` on the extracted `wake_osc` at tt, 27 C, 1.2 V, ff, 60 C, 1.8 V and fs, 0 C, 1.8 V, and on `wake_osc_schmitt` at ff, 60 C, 1.8 V and at tt, 27 C, 1.0, 1.2, 1.5 and 1.8 V, with the step capped at 1/2000 and at 1/8000 of the period. The Schmitt rival's tran deck makes its counted run a second time with breakpoints around each edge of OUT, which tighten with the cap, so it takes about twice as long as `tran` (60 s to 66 s a point). `make timestep` writes `doc/wake_osc_timestep.rst`, exits 1 where a frequency or power moves by 1 % or more, and refuses a Schmitt deck without its breakpoints or a `wake_osc` deck with them. It runs outside CI (about 30 minutes with `VT_JOBS=1` beside other simulations, make timestep of commit b67e926).
 
 `make duty` runs the duty attempts of `doc/wake_osc.rst` section 7 on the schematic. `vernal_tick/studies/duty.py` writes each attempt's netlists as changed copies of `netlist/` under `build/duty/netlists/`, runs the tran and ring benches through `signoff sim --schematic -D netlists=...` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, and reads the trip of each attempt's ring-node reader from a DC sweep at the 1.8 V points. It also runs the committed schematic's tran bench at tt, 27 C, 1.2 V and fs, 0 C, 1.8 V with the ring nodes written out, for the timing of the ring. It writes `doc/wake_osc_duty.rst` and runs outside CI (about 9 minutes with `VT_JOBS=3`, make duty of commit 2fec432). `VT_JOBS` sets how many calls run at once, and the model-range check of a new size starts no more processes than that.
 
 `make duty-rival` builds the layouts and runs `signoff run --only lvs,pex`, which replaces the report of any earlier signoff run, for the area and wiring of `wake_osc_latch`. `vernal_tick/studies/duty_rival.py` then runs the rival's tran and ring benches through `signoff sim` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, on the schematic and on the extracted netlist, reads the trips of the latch's gate inputs from DC sweeps, reads the levels of nodes 3 and 4 at the rises of nodes 1 and 2 from the ring nodes that a copy of the tran deck writes, and judges the binding rows of the specification on the rival's figures. It writes `doc/wake_osc_duty_rival.rst` and runs outside CI (about 11 minutes with `VT_JOBS=3`, make duty-rival of commit b7b8bfd).
+
+`make crossings`, after the layouts are built, runs `vernal_tick/studies/crossings.py` on `signoff/crossings.toml`, which includes `signoff/wake_osc.toml` and adds seven corners with the kit's `res` and `cap` keys both high or both low beside a transistor corner. It runs the tran and ring benches of `wake_osc` and its four rivals through `signoff sim` on their extracted netlists at the ten crossings of `doc/wake_osc.rst` section 8 and at the same transistor corners with typical passives, and `wake_osc` also at the 20 corner points and the typical point. At each of those points it runs the long buffer's trip (`benches/crossings/buffer_trip.sp`), at each crossing and its twin the keys bench on the schematic (`benches/crossings/keys.sp`, the MIM tile and one stage's currents), and then the 1 s ramp at the slowest crossing. It writes `doc/wake_osc_crossings.rst`, and stops without writing where a run is undecided, the MIM tile differs from the kit's own formula by more than 0.5 %, or a stage current moves with the keys. It runs outside CI (CROSSINGS_TIME). `--reread` writes the document again from the folders of a finished run.
 
 ## 2. Cells
 
