@@ -1,8 +1,10 @@
-** ring bench of wake_osc_schmitt, written by xschem from xschem/ring_tb.sch via xschem/bench.sh, block under test swapped
+** ring bench of wake_osc_schmitt, written by xschem from xschem/ring_tb.sch via xschem/bench.sh, block under test swapped, breakpoints added at the edges of OUT
 **.subckt ring_tb
 Vsupply VDD 0 pwl(0 0 {ramp} {vdd})
 xdut VDD 0 OUT wake_osc_schmitt
 cload OUT 0 10f m=1
+* source of the breakpoints at the edges of OUT, on a node of its own
+Vbreaks breaks 0 pwl(0 0 1k 0)
 **** begin user architecture code
 
 
@@ -25,6 +27,15 @@ let probe_span   = 9.6m
 let probe_growth = 4
 let probe_tries  = 7
 let extend_tries = 6
+
+* breakpoints at the edges of OUT
+* The second counted run places a breakpoint every 1/edge_split of the step
+* cap from edge_reach of a period before each edge of OUT in the window to
+* edge_reach after it. The first run can place an edge up to two steps from
+* where the second finds it, and the snap takes a small part of a period.
+let edge_reach   = 0.002
+let edge_split   = 16
+let refined      = 0
 
 * A node that swings less than this share of VDD is taken as stopped, so
 * that solver noise about a DC point is never counted as periods.
@@ -192,6 +203,92 @@ while (const.estimate gt 0) and (const.done eq 0) and (const.extensions le exten
 
   if armed ge wanted
     let const.done = 1
+    * edges of OUT near the window
+    * Edges up to edge_reach of a period outside the window are taken too,
+    * because OUT falls just after each rise of the node and the window opens
+    * and closes at such rises.
+    let near_from = rise_first - edge_reach * estimate
+    if near_from lt from
+      let near_from = from
+    end
+    let near_to = bound + edge_reach * estimate
+    let out_falls = (out_earlier gt half) and (out_later le half)
+    let rises_skipped = floor(mean(out_rises and (since ge from) and (since lt near_from)) * (n - 1) + 0.5)
+    let rises_near = floor(mean(out_rises and (since ge near_from) and (since lt near_to)) * (n - 1) + 0.5)
+    let falls_skipped = floor(mean(out_falls and (since ge from) and (since lt near_from)) * (n - 1) + 0.5)
+    let falls_near = floor(mean(out_falls and (since ge near_from) and (since lt near_to)) * (n - 1) + 0.5)
+    if (const.refined eq 0) and ((rises_near + falls_near) gt 0)
+      * Each list ends in a time past every edge, so that the merge below
+      * never reads past the end of a list.
+      let rise_times = unitvec(rises_near + 1) * (near_to + estimate)
+      let j = 0
+      while j lt rises_near
+        let k = rises_skipped + j + 1
+        meas tran edge_at when v(out)=$&half rise=$&k td=$&from > /dev/null
+        let rise_times[j] = edge_at
+        let j = j + 1
+      end
+      let fall_times = unitvec(falls_near + 1) * (near_to + estimate)
+      let j = 0
+      while j lt falls_near
+        let k = falls_skipped + j + 1
+        meas tran edge_at when v(out)=$&half fall=$&k td=$&from > /dev/null
+        let fall_times[j] = edge_at
+        let j = j + 1
+      end
+
+      * rises and falls in time order
+      let edges = vector(rises_near + falls_near)
+      let next_rise = 0
+      let next_fall = 0
+      let j = 0
+      while j lt length(edges)
+        if rise_times[next_rise] lt fall_times[next_fall]
+          let edges[j] = rise_times[next_rise]
+          let next_rise = next_rise + 1
+        else
+          let edges[j] = fall_times[next_fall]
+          let next_fall = next_fall + 1
+        end
+        let j = j + 1
+      end
+
+      * breakpoints around each edge
+      * Windows that overlap give each time once, because pwl times must rise.
+      let grain = step_cap / edge_split
+      let reach = edge_reach * estimate
+      let marks = floor(2 * reach / grain + 0.5) + 1
+      let corners = vector(2 * marks * length(edges))
+      let count = 0
+      let last = 0
+      let j = 0
+      while j lt length(edges)
+        let m = 0
+        while m lt marks
+          let at = edges[j] - reach + m * grain
+          if at gt last
+            let corners[2 * count] = at
+            let corners[2 * count + 1] = 0
+            let last = at
+            let count = count + 1
+          end
+          let m = m + 1
+        end
+        let j = j + 1
+      end
+      let breaks = corners[0, 2 * count - 1]
+      alter @vbreaks[pwl] = breaks
+      echo ring bench: counted run made again with $&count breakpoints at the edges of OUT
+
+      * second counted run
+      let const.refined = 1
+      let const.done = 0
+      let stop_at = time[n - 1]
+      delete all
+      stop when time > $&stop_at
+      destroy all
+      tran $&step_cap $&limit 0 $&step_cap uic
+    end
   else
     let const.extensions = const.extensions + 1
     if time[n - 1] ge 0.999 * limit

@@ -2,6 +2,7 @@
 # synthetic.py  committed bench decks run on synthetic waveforms
 # ==============================================================================
 
+import math
 import os
 import pathlib
 import re
@@ -206,3 +207,55 @@ def assert_no_figures(tmp_path, deck, names, line, points, ring=None, ramp=None)
     assert not set(values) & set(names), f"printed {sorted(values)}"
     assert line in output
     return output
+
+
+# ------------------------------------------------------------------------------
+# Breakpoints at the edges of OUT, Schmitt rival's decks alone
+# ------------------------------------------------------------------------------
+
+BREAK_DECKS     = {"tran": "tran_schmitt.sp", "ring": "ring_schmitt.sp"}
+BREAK_TITLE     = ", breakpoints added at the edges of OUT"
+BREAK_SOURCE    = ["* source of the breakpoints at the edges of OUT, on a node of its own",
+                   "Vbreaks breaks 0 pwl(0 0 1k 0)"]
+BREAK_CONSTANTS = ("edge_reach", "edge_split", "refined")
+LOAD_LINE       = "cload OUT 0 10f m=1"
+EXTEND_LINE     = "let extend_tries = 6"
+DONE_LINE       = "    let const.done = 1"
+
+
+def again(bench):
+    """The line that a deck prints when it makes its counted run again, with the count of breakpoints."""
+    return re.compile(rf"^{bench} bench: counted run made again with (\d+) breakpoints at the edges of OUT$",
+                      re.MULTILINE)
+
+
+def break_blocks(lines):
+    """The three blocks that bench.sh adds to a Schmitt rival's deck, each with the line it follows.
+
+    The run block ends before the next line of the deck's own, which is the
+    else of the branch that it is placed in, indented by two spaces.
+    """
+    anchors = {line: number for number, line in enumerate(lines) if line in (LOAD_LINE, EXTEND_LINE, DONE_LINE)}
+    assert len(anchors) == 3, f"anchors found: {sorted(anchors)}"
+    source = anchors[LOAD_LINE] + 1
+    constants = anchors[EXTEND_LINE] + 1
+    constants_end = next(number for number in range(constants + 1, len(lines)) if lines[number] == "")
+    run = anchors[DONE_LINE] + 1
+    run_end = next(number for number in range(run, len(lines)) if lines[number] and not lines[number].startswith("    "))
+    return [(source - 1, lines[source:source + len(BREAK_SOURCE)]), (constants - 1, lines[constants:constants_end]),
+            (run - 1, lines[run:run_end])]
+
+
+def without_breaks(lines):
+    kept = list(lines)
+    for after, block in reversed(break_blocks(lines)):
+        del kept[after + 1:after + 1 + len(block)]
+    assert kept[0].endswith(BREAK_TITLE)
+    return [kept[0][:-len(BREAK_TITLE)], *kept[1:]]
+
+
+def break_marks(deck):
+    """Breakpoints around one edge, with the step cap at 1/steps of the period."""
+    text = (BENCHES / deck).read_text()
+    found = {name: float(value) for name, value in re.findall(r"(?m)^let (\w+)\s+=\s*([0-9.]+)\s*$", text)}
+    return math.floor(2 * found["edge_reach"] * found["steps"] * found["edge_split"] + 0.5) + 1

@@ -2,7 +2,6 @@
 # test_tran_bench.py  tran bench measurement on synthetic OUT waveforms
 # ==============================================================================
 
-import math
 import os
 import re
 import shutil
@@ -316,8 +315,8 @@ def test_decks_match_schematics(tmp_path):
 def test_rival_deck_differs_only_in_block(bench, suffix):
     own = (synthetic.BENCHES / f"{bench}.sp").read_text().splitlines()
     rival = (synthetic.BENCHES / f"{bench}_{suffix}.sp").read_text().splitlines()
-    if (bench, suffix) == ("tran", "schmitt"):
-        rival = without_breaks(rival)
+    if suffix == "schmitt":
+        rival = synthetic.without_breaks(rival)
     assert len(own) == len(rival)
     changed = [(mine, theirs) for mine, theirs in zip(own[1:], rival[1:]) if mine != theirs]
     assert changed == [("xdut VDD 0 OUT wake_osc", f"xdut VDD 0 OUT {RIVALS[suffix]}")]
@@ -328,46 +327,19 @@ def test_rival_deck_differs_only_in_block(bench, suffix):
 # Breakpoints at the edges of OUT, Schmitt rival alone
 # ------------------------------------------------------------------------------
 
-SCHMITT_DECK      = "tran_schmitt.sp"
-BREAK_TITLE = ", breakpoints added at the edges of OUT"
-SOURCE      = ["* source of the breakpoints at the edges of OUT, on a node of its own",
-               "Vbreaks breaks 0 pwl(0 0 1k 0)"]
-CONSTANTS   = ("edge_reach", "edge_split", "refined")
-AGAIN       = re.compile(r"^tran bench: counted run made again with (\d+) breakpoints at the edges of OUT$",
-                         re.MULTILINE)
-
-
-def break_blocks(lines):
-    """The three blocks that bench.sh adds to the Schmitt rival's tran deck, each with the line it follows."""
-    anchors = {line: number for number, line in enumerate(lines)
-               if line in ("cload OUT 0 10f m=1", "let extend_tries = 6", "    let const.done = 1")}
-    assert len(anchors) == 3, f"anchors found: {sorted(anchors)}"
-    source = anchors["cload OUT 0 10f m=1"] + 1
-    constants = anchors["let extend_tries = 6"] + 1
-    constants_end = next(number for number in range(constants + 1, len(lines)) if lines[number] == "")
-    run = anchors["    let const.done = 1"] + 1
-    run_end = next(number for number in range(run, len(lines)) if lines[number] == "    end") + 1
-    return [(source - 1, lines[source:source + len(SOURCE)]), (constants - 1, lines[constants:constants_end]),
-            (run - 1, lines[run:run_end])]
-
-
-def without_breaks(lines):
-    kept = list(lines)
-    for after, block in reversed(break_blocks(lines)):
-        del kept[after + 1:after + 1 + len(block)]
-    assert kept[0].endswith(BREAK_TITLE)
-    return [kept[0][:-len(BREAK_TITLE)], *kept[1:]]
+SCHMITT_DECK = synthetic.BREAK_DECKS["tran"]
+AGAIN        = synthetic.again("tran")
 
 
 def test_schmitt_deck_adds_exactly_the_breakpoint_blocks():
     lines = (synthetic.BENCHES / SCHMITT_DECK).read_text().splitlines()
-    (_, source), (_, constants), (_, run) = break_blocks(lines)
-    assert source == SOURCE
+    (_, source), (_, constants), (_, run) = synthetic.break_blocks(lines)
+    assert source == synthetic.BREAK_SOURCE
 
     # constants, each set once, and no other line of code
     assert constants[0] == "" and constants[1] == "* breakpoints at the edges of OUT"
     code = [line for line in constants if line and not line.startswith("*")]
-    assert [line.split()[1] for line in code] == list(CONSTANTS)
+    assert [line.split()[1] for line in code] == list(synthetic.BREAK_CONSTANTS)
     assert all(re.fullmatch(r"let \w+ += [0-9.]+", line) for line in code)
 
     # the second counted run, inside the branch where the first found every edge
@@ -383,16 +355,14 @@ def test_schmitt_deck_adds_exactly_the_breakpoint_blocks():
 
 def test_other_decks_hold_no_breakpoints():
     for deck in synthetic.BENCHES.glob("*.sp"):
-        if deck.name != SCHMITT_DECK:
+        if deck.name not in synthetic.BREAK_DECKS.values():
             assert "vbreaks" not in deck.read_text().lower(), deck.name
 
 
 def full_count():
-    """Breakpoints in the 17 windows of the counted run when no two overlap and the cap is 1/steps of the period."""
-    text = (synthetic.BENCHES / SCHMITT_DECK).read_text()
-    found = {name: float(value) for name, value in re.findall(r"(?m)^let (\w+)\s+=\s*([0-9.]+)\s*$", text)}
-    marks = math.floor(2 * found["edge_reach"] * found["steps"] * found["edge_split"] + 0.5) + 1
-    return (2 * found["periods"] + 1) * marks
+    """Breakpoints in the 17 windows of the counted run when no two overlap."""
+    periods = int(re.search(r"(?m)^let periods\s+=\s*(\d+)\s*$", (synthetic.BENCHES / SCHMITT_DECK).read_text())[1])
+    return (2 * periods + 1) * synthetic.break_marks(SCHMITT_DECK)
 
 
 def test_schmitt_deck_gives_the_figures_of_the_tran_deck(tmp_path):

@@ -30,13 +30,14 @@ scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
 # ------------------------------------------------------------------------------
-# Breakpoints at the edges of OUT, Schmitt rival's tran deck alone
+# Breakpoints at the edges of OUT, Schmitt rival's tran and ring decks alone
 # ------------------------------------------------------------------------------
 # The Schmitt trigger snaps within one step of the capped counted run, and
 # the crowbar charge that it draws before the snap then depends on where the
-# steps fall. Its deck makes the counted run a second time, with breakpoints
+# steps fall. Both decks make the counted run a second time, with breakpoints
 # close around every edge of OUT that the first run found. The blocks go in
-# after three lines of the tran deck, each of which must appear once.
+# after three lines that each deck must hold once. Each deck gathers its own
+# edges, and the breakpoints and the second run are shared.
 
 IFS= read -r -d '' break_source <<'EOF' || true
 * source of the breakpoints at the edges of OUT, on a node of its own
@@ -55,7 +56,7 @@ let edge_split   = 16
 let refined      = 0
 EOF
 
-IFS= read -r -d '' break_run <<'EOF' || true
+IFS= read -r -d '' tran_edges <<'EOF' || true
     if const.refined eq 0
       * edges of OUT in the window
       let edges = vector(2 * periods + 1)
@@ -73,6 +74,62 @@ IFS= read -r -d '' break_run <<'EOF' || true
         let k = k + 1
       end
 
+EOF
+
+IFS= read -r -d '' ring_edges <<'EOF' || true
+    * edges of OUT near the window
+    * Edges up to edge_reach of a period outside the window are taken too,
+    * because OUT falls just after each rise of the node and the window opens
+    * and closes at such rises.
+    let near_from = rise_first - edge_reach * estimate
+    if near_from lt from
+      let near_from = from
+    end
+    let near_to = bound + edge_reach * estimate
+    let out_falls = (out_earlier gt half) and (out_later le half)
+    let rises_skipped = floor(mean(out_rises and (since ge from) and (since lt near_from)) * (n - 1) + 0.5)
+    let rises_near = floor(mean(out_rises and (since ge near_from) and (since lt near_to)) * (n - 1) + 0.5)
+    let falls_skipped = floor(mean(out_falls and (since ge from) and (since lt near_from)) * (n - 1) + 0.5)
+    let falls_near = floor(mean(out_falls and (since ge near_from) and (since lt near_to)) * (n - 1) + 0.5)
+    if (const.refined eq 0) and ((rises_near + falls_near) gt 0)
+      * Each list ends in a time past every edge, so that the merge below
+      * never reads past the end of a list.
+      let rise_times = unitvec(rises_near + 1) * (near_to + estimate)
+      let j = 0
+      while j lt rises_near
+        let k = rises_skipped + j + 1
+        meas tran edge_at when v(out)=$&half rise=$&k td=$&from > /dev/null
+        let rise_times[j] = edge_at
+        let j = j + 1
+      end
+      let fall_times = unitvec(falls_near + 1) * (near_to + estimate)
+      let j = 0
+      while j lt falls_near
+        let k = falls_skipped + j + 1
+        meas tran edge_at when v(out)=$&half fall=$&k td=$&from > /dev/null
+        let fall_times[j] = edge_at
+        let j = j + 1
+      end
+
+      * rises and falls in time order
+      let edges = vector(rises_near + falls_near)
+      let next_rise = 0
+      let next_fall = 0
+      let j = 0
+      while j lt length(edges)
+        if rise_times[next_rise] lt fall_times[next_fall]
+          let edges[j] = rise_times[next_rise]
+          let next_rise = next_rise + 1
+        else
+          let edges[j] = fall_times[next_fall]
+          let next_fall = next_fall + 1
+        end
+        let j = j + 1
+      end
+
+EOF
+
+IFS= read -r -d '' break_run <<'EOF' || true
       * breakpoints around each edge
       * Windows that overlap give each time once, because pwl times must rise.
       let grain = step_cap / edge_split
@@ -98,7 +155,7 @@ IFS= read -r -d '' break_run <<'EOF' || true
       end
       let breaks = corners[0, 2 * count - 1]
       alter @vbreaks[pwl] = breaks
-      echo tran bench: counted run made again with $&count breakpoints at the edges of OUT
+      echo BENCH bench: counted run made again with $&count breakpoints at the edges of OUT
 
       * second counted run
       let const.refined = 1
@@ -112,8 +169,14 @@ IFS= read -r -d '' break_run <<'EOF' || true
 EOF
 
 add_edge_breaks() {
-    local deck=$1
-    SOURCE=${break_source%$'\n'} CONSTANTS=${break_constants%$'\n'} RUN=${break_run%$'\n'} awk '
+    local deck=$1 bench=$2 edges
+    case $bench in
+        tran) edges=$tran_edges ;;
+        ring) edges=$ring_edges ;;
+        *)    echo "bench.sh: no edges of OUT are gathered in the $bench bench" >&2; exit 1 ;;
+    esac
+    local run=$edges${break_run//BENCH bench:/$bench bench:}
+    SOURCE=${break_source%$'\n'} CONSTANTS=${break_constants%$'\n'} RUN=${run%$'\n'} awk '
         NR == 1                     { print $0 ", breakpoints added at the edges of OUT"; next }
                                     { print }
         /^cload OUT 0 10f m=1$/     { print ENVIRON["SOURCE"]; sourced++ }
@@ -190,8 +253,8 @@ for bench in "${benches[@]}"; do
             echo "bench.sh: $swapped lacks the one line 'xdut VDD 0 OUT $rival'" >&2
             exit 1
         fi
-        if [[ $bench == tran && $suffix == schmitt ]]; then
-            add_edge_breaks "$swapped"
+        if [[ $suffix == schmitt ]]; then
+            add_edge_breaks "$swapped" "$bench"
         fi
         echo "bench.sh: wrote $swapped"
     done
