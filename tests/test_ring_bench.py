@@ -142,3 +142,99 @@ def test_no_figures_when_the_node_swings_under_five_percent(tmp_path):
 
 def test_no_figures_when_the_ring_stops(tmp_path):
     assert_no_figures(tmp_path, shape(5))
+
+
+# ------------------------------------------------------------------------------
+# Breakpoints at the edges of OUT, Schmitt rival alone
+# ------------------------------------------------------------------------------
+
+SCHMITT_DECK = synthetic.BREAK_DECKS["ring"]
+AGAIN        = synthetic.again("ring")
+SHARED_FROM  = "      * breakpoints around each edge"
+
+# OUT swings from 5 % to 95 % of VDD, so that no figure reads zero
+LOW          = 0.05
+HIGH         = 0.95
+
+
+def schmitt_blocks(deck):
+    return synthetic.break_blocks((synthetic.BENCHES / deck).read_text().splitlines())
+
+
+def test_schmitt_deck_adds_exactly_the_breakpoint_blocks():
+    (_, source), (_, constants), (_, run) = schmitt_blocks(SCHMITT_DECK)
+    (_, _), (_, tran_constants), (_, tran_run) = schmitt_blocks(synthetic.BREAK_DECKS["tran"])
+    assert source == synthetic.BREAK_SOURCE
+    assert constants == tran_constants
+
+    # breakpoints and second run as in the tran deck, less the bench's name
+    shared = tran_run[tran_run.index(SHARED_FROM):]
+    assert run[-len(shared):] == [line.replace("tran bench:", "ring bench:") for line in shared]
+
+    # edges of OUT measured from the start of the count, in the first run alone
+    gathered = run[:-len(shared)]
+    assert all(line.startswith("    ") or not line for line in gathered)
+    body = [line.strip() for line in gathered]
+    assert body.count("if (const.refined eq 0) and ((rises_near + falls_near) gt 0)") == 1
+    meas = [line for line in body if line.startswith("meas")]
+    assert len(meas) == 2
+    assert all(line.startswith("meas tran edge_at when v(out)=$&half ") and "td=$&from " in line for line in meas)
+    assert not [line for line in body if line.startswith(("print", "tran ", "alter"))]
+
+
+def out_and_ring(ring_delay):
+    """OUT, and the node that rises ring_delay after each fall of OUT, or one less OUT where ring_delay is None."""
+    out = shape(60, low=LOW, high=HIGH)
+    if ring_delay is None:
+        return out, None
+    return out, shape(60, start=LOW, low=LOW, high=HIGH, delay=ring_delay)
+
+
+# The window opens and closes at rises of the node, and reaches 2 us (0.2 %
+# of a period) further for edges of OUT. Where the node rises at, 1 us after
+# or 3 us after each fall of OUT, the window holds eight rises and nine, nine
+# or eight falls. Where it rises a quarter period after the fall, OUT rises
+# first and the window holds eight of each. Every window is full only where
+# the edges are in time order.
+@pytest.mark.parametrize(("ring_delay", "edges"),
+                         [(None, 17), (1e-6, 17), (3e-6, 16), (PERIOD_S / 4, 16)],
+                         ids=["fall_at_rise", "fall_within_reach", "fall_past_reach", "rise_first"])
+def test_schmitt_deck_gives_the_figures_of_the_ring_deck(tmp_path, ring_delay, edges):
+    out, ring = out_and_ring(ring_delay)
+    for name in ("own", "schmitt"):
+        (tmp_path / name).mkdir()
+    own = figures(tmp_path / "own", out, ring=ring)
+    output = synthetic.run(tmp_path / "schmitt", SCHMITT_DECK, out, ring=ring)
+    schmitt = synthetic.read_figures(output, FIGURES, PAIRS)
+    for name in FIGURES:
+        assert schmitt[name] == pytest.approx(own[name], rel=1e-6, abs=0), name
+    assert own["ring_freq_hz"] == pytest.approx(1 / PERIOD_S, rel=0.005)
+    assert schmitt["edges_per_period"] == own["edges_per_period"] == (1, 1)
+
+    # one second run, with every window full
+    assert [int(count) for count in AGAIN.findall(output)] == [edges * synthetic.break_marks(SCHMITT_DECK)]
+
+
+def test_overlapping_windows_give_rising_breakpoints(tmp_path):
+    # The window opens 10.5 periods after the ramp. A 2 us dip 2 us after
+    # OUT's rise 14 puts three edges inside 4 us, and each window spans 4 us.
+    clean = shape(60)
+    dipped = synthetic.pulse(clean, RAMP_S + 14 * PERIOD_S + 2e-6, 0.0, 2e-6)
+    ring = [(time, 1 - level) for time, level in clean]
+    output = synthetic.run(tmp_path, SCHMITT_DECK, dipped, ring=ring)
+    measured = synthetic.read_figures(output, FIGURES, PAIRS)
+    assert measured["edges_per_period"] == (1, 2)
+    marks = synthetic.break_marks(SCHMITT_DECK)
+    assert 17 * marks < int(AGAIN.search(output)[1]) < 19 * marks
+
+
+@pytest.mark.parametrize("start", [0.0, 1.0], ids=["low", "high"])
+def test_schmitt_deck_runs_once_where_out_never_crosses(tmp_path, start):
+    output = synthetic.run(tmp_path, SCHMITT_DECK, shape(0, start=start), ring=shape(60, start=0.0))
+    assert synthetic.read_figures(output, FIGURES, PAIRS)["edges_per_period"] == (0, 0)
+    assert not AGAIN.search(output)
+
+
+def test_schmitt_deck_without_a_ring_gives_no_figures(tmp_path):
+    output = synthetic.assert_no_figures(tmp_path, SCHMITT_DECK, FIGURES + PAIRS, NO_FIGURES, shape(5))
+    assert not AGAIN.search(output)

@@ -293,14 +293,19 @@ def test_later_vdd_param_wins(tmp_path):
 # Committed deck
 # ------------------------------------------------------------------------------
 
-def test_decks_match_schematics(tmp_path):
+def write_decks(xschem, folder):
+    """bench.sh of the xschem folder given, run on its own schematics into folder."""
     for tool in ("xschem", "bash"):
         if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so the benches cannot be compared with their schematics")
+            pytest.fail(f"{tool} is not on PATH, so the benches cannot be written from their schematics")
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set, so xschem cannot write the decks")
-    done = subprocess.run(["bash", str(ROOT / "xschem" / "bench.sh"), str(tmp_path)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    return subprocess.run(["bash", str(xschem / "bench.sh"), str(folder)],
+                          cwd=xschem.parent, capture_output=True, text=True, timeout=300)
+
+
+def test_decks_match_schematics(tmp_path):
+    done = write_decks(ROOT / "xschem", tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     written = sorted(path.name for path in tmp_path.glob("*.sp"))
     committed = sorted(path.name for path in synthetic.BENCHES.glob("*.sp"))
@@ -363,6 +368,23 @@ def full_count():
     """Breakpoints in the 17 windows of the counted run when no two overlap."""
     periods = int(re.search(r"(?m)^let periods\s+=\s*(\d+)\s*$", (synthetic.BENCHES / SCHMITT_DECK).read_text())[1])
     return (2 * periods + 1) * synthetic.break_marks(SCHMITT_DECK)
+
+
+@pytest.mark.parametrize("bench", synthetic.BREAK_DECKS)
+@pytest.mark.parametrize("copies", [0, 2], ids=["dropped", "doubled"])
+def test_generator_refuses_a_schmitt_deck_without_one_done_line(tmp_path, bench, copies):
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    schematic = tmp_path / "xschem" / f"{bench}_tb.sch"
+    hook = f"\n{synthetic.DONE_LINE}\n"
+    text = schematic.read_text()
+    assert text.count(hook) == 1
+    schematic.write_text(text.replace(hook, "\n" + f"{synthetic.DONE_LINE}\n" * copies))
+    done = write_decks(tmp_path / "xschem", tmp_path / "benches")
+    assert done.returncode != 0
+    deck = tmp_path / "benches" / synthetic.BREAK_DECKS[bench]
+    assert f"bench.sh: {deck} holds 1 load lines, 1 extend_tries lines and {copies} done lines, expected one each" \
+        in done.stderr
+    assert not deck.exists()
 
 
 def test_schmitt_deck_gives_the_figures_of_the_tran_deck(tmp_path):

@@ -176,7 +176,9 @@ add_edge_breaks() {
         *)    echo "bench.sh: no edges of OUT are gathered in the $bench bench" >&2; exit 1 ;;
     esac
     local run=$edges${break_run//BENCH bench:/$bench bench:}
-    SOURCE=${break_source%$'\n'} CONSTANTS=${break_constants%$'\n'} RUN=${run%$'\n'} awk '
+
+    # A refused deck is removed, so that no deck without its second run is left.
+    if ! SOURCE=${break_source%$'\n'} CONSTANTS=${break_constants%$'\n'} RUN=${run%$'\n'} awk '
         NR == 1                     { print $0 ", breakpoints added at the edges of OUT"; next }
                                     { print }
         /^cload OUT 0 10f m=1$/     { print ENVIRON["SOURCE"]; sourced++ }
@@ -189,7 +191,10 @@ add_edge_breaks() {
                 exit 1
             }
         }
-    ' "$deck" > "$scratch/breaks.sp"
+    ' "$deck" > "$scratch/breaks.sp"; then
+        rm -f "$deck"
+        exit 1
+    fi
     mv "$scratch/breaks.sp" "$deck"
 }
 
