@@ -262,7 +262,11 @@ power read 0.015 % and 0.07 % above those from the 100 us ramp.
 Each figure of the bench must move by under 1 % when the step cap is
 tightened from 1/2000 to 1/8000 of the period. ``make timestep`` runs the
 check outside CI, with the kit's ngspice set-up as signoff uses it, because
-a 1/8000 run takes two to three minutes.
+the 1/8000 runs are slow. In make timestep of commit b67e926, with four runs
+side by side, a 1/8000 run took 85 s to 92 s for ``wake_osc`` and 200 s to
+219 s for the Schmitt rival, whose deck makes its counted run twice as
+described below. These times run from the writing of each run's deck to the
+last line of its log.
 
 .. include:: wake_osc_timestep.rst
 
@@ -357,9 +361,88 @@ point, and its power within 0.059 % of the 1/128000 run at tt, 27 C, 1.2 V.
 It reads the rival's power 0.4 % (ff, 60 C, 1.8 V) to 6.9 % (tt, 27 C,
 1.5 V) above the deck of commit 2d94b25, and it takes about twice as long.
 The buffer study of ``doc/studies.rst`` (make study of commit 21ab4af) read
-0.1459 nW at tt, 27 C, 1.2 V, 6.6 % under the new deck. The rival's ring
-bench has no second run, and its power at tt, 27 C, 1.2 V read 0.1469 nW at
-1/2000 and 0.1545 nW at 1/8000 on commit b67e926.
+0.1459 nW at tt, 27 C, 1.2 V, 6.6 % under the new deck.
+
+The rival's ring deck (``benches/ring_schmitt.sp``, section 3.6) makes the
+same second counted run, because its power at tt, 27 C, 1.2 V read
+0.1469 nW at 1/2000 and 0.1545 nW at 1/8000 on commit b67e926. Its
+breakpoints are placed around every edge of OUT from 0.2 % of a period
+before the first counted rise of the buffer input to 0.2 % of a period after
+the last, with rises and falls taken in time order. The edges just outside
+the window are taken because OUT falls 39 us to 58 us after each rise of
+that node (a copy of the run deck of commit a5f853a at 1/2000, tt, 27 C,
+1.2 V, run with ``ngspice -b``), and the window opens and closes at such
+rises. A window in which OUT does not cross is run once.
+``benches/ring.sp`` and every other deck are unchanged.
+
+The table below gives the ring deck of commit f8c23cb at 1/2000 and 1/8000
+of the period and that of commit a5f853a at 1/2000, each run through
+``signoff sim`` on the extracted netlist. The moves are those of the new
+deck from 1/2000 to 1/8000. The run times are the wall times of
+``signoff sim`` at 1/2000, with two runs side by side and other simulations
+on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 12 12 14 14
+
+   * - Point
+     - Deck of a5f853a
+     - New deck
+     - New deck at 1/8000
+     - Power move
+     - Frequency move
+     - Run time, deck of a5f853a
+     - Run time, new deck
+   * - tt, 27 C, 1.0 V
+     - 0.06126 nW
+     - 0.06240 nW
+     - 0.06237 nW
+     - -0.059 %
+     - +0.003 %
+     - 50.8 s
+     - 96.7 s
+   * - tt, 27 C, 1.2 V
+     - 0.1469 nW
+     - 0.1562 nW
+     - 0.1562 nW
+     - +0.016 %
+     - -0.004 %
+     - 58.0 s
+     - 98.4 s
+   * - tt, 27 C, 1.5 V
+     - 1.023 nW
+     - 1.062 nW
+     - 1.061 nW
+     - -0.052 %
+     - +0.017 %
+     - 63.4 s
+     - 106.2 s
+   * - tt, 27 C, 1.8 V
+     - 7.984 nW
+     - 8.121 nW
+     - 8.124 nW
+     - +0.035 %
+     - +0.017 %
+     - 64.0 s
+     - 116.3 s
+   * - ff, 60 C, 1.8 V
+     - 14.04 nW
+     - 14.09 nW
+     - 14.10 nW
+     - +0.042 %
+     - +0.010 %
+     - 47.0 s
+     - 94.8 s
+
+At tt, 27 C, 1.2 V a copy of the run deck of commit a5f853a with its cap at
+1/64000, run with ``ngspice -b`` in 22 minutes, read 21.1062 Hz and
+0.15614 nW. The new deck at 1/2000 lies 0.001 % above it in frequency and
+0.014 % above it in power, and the deck of commit a5f853a 5.9 % under it in
+power. The new deck's 1/8000 runs took 315 s to 425 s. ``make timestep``
+does not run the ring bench, because its ten runs at the five points would
+take about 2400 s, against about 1650 s for the 16 runs of make timestep of
+commit b67e926.
 
 3.5 Run times and tests
 -----------------------
