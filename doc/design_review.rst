@@ -439,8 +439,11 @@ with them (T2) is in section 4.
        in the Schmitt rival's tran bench on the schematic, also gives one
        rise per period at the four points of the finding with Gear
        integration, and at the three points that print with the
-       trapezoidal rule. That rule moves its power by up to 2.44 times at
-       the bench's step cap and prints no figures at fs, 0 C, 1.8 V, so the
+       trapezoidal rule. That rule moved its power by up to 2.44 times at
+       the bench's step cap (make study of commit 21ab4af), and by up to
+       1.25 times once the Schmitt rival's deck placed breakpoints at the
+       edges of OUT (make study of commit 74fede1). It prints no figures
+       at fs, 0 C, 1.8 V, so the
        review's count is not reproduced here, and its deck's integration
        and way of counting are not known. The kick itself is real: it takes
        the ring node back across its mid-level at 1.3 V to 1.6 V, which the
@@ -450,7 +453,7 @@ with them (T2) is in section 4.
        ``tests/test_tran_bench.py`` and ``tests/test_ring_bench.py`` (a
        clean OUT, a glitch 2 ms after a rise, a ring period split in two, a
        kick across the mid-level, and a node that never crosses, which
-       prints no figure). ``make study`` of commit 21ab4af:
+       prints no figure). ``make study`` of commit 74fede1:
        ``doc/studies.rst`` sections 3.2, 3.4 and 3.5.
 
 The reading's other cases held on the extracted blocks. The header-less
@@ -624,3 +627,65 @@ shaped it, with the figure of the clean-clone CI run of commit f1846c0.
      - plan section 7
      - every built cell, in every CI run ahead of ``signoff run``
      - 13 of 13 cells pass, and the four layout faults fail
+
+8. Crossings and the studies on today's deck
+============================================
+
+The crossings of the transistor corners with the kit's capacitor and resistor
+corners (``doc/wake_osc.rst`` section 8) and the Schmitt rival's step-cap
+question raised the cases below, entered in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - On the extracted netlist the buffer input's swing margin at fs,
+       0 C, 1.8 V is 139 mV with typical passives and 99 mV with the cap
+       key low, under the 150 mV of the sizing model's swing rule. The
+       model read 175 mV there on the schematic sizes, and the cause of
+       the difference was not traced.
+     - low
+     - None. No binding row reads the margin, and OUT keeps its full
+       swing at every crossing (least VOH 96.86 %). A change of the
+       loads would move every signed-off figure.
+     - ``make crossings`` prints the trip, both levels and the margin at
+       every point of ``wake_osc``.
+   * - W2
+     - The Schmitt rival's power at tt, 27 C, 1.2 V read 0.1526, 0.1504
+       and 0.1540 nW at step caps of 1/2000, 1/4000 and 1/8000 of the
+       period. The solver crossed the trigger's snap in one step in some
+       periods and cut the crowbar charge before it short, so the charge of
+       single periods scattered by up to 6.6 %.
+     - medium
+     - The rival's tran and ring decks make their counted run a second
+       time with breakpoints around every edge of OUT
+       (``doc/wake_osc.rst`` section 3.4). Both now move by under 0.07 %
+       from 1/2000 to 1/8000 and lie within 0.09 % of the cap alone at
+       1/64000.
+     - ``make timestep`` of commit b67e926 (tran deck), the ring deck's
+       runs of commit f8c23cb, and ``tests/test_tran_bench.py``.
+   * - W3
+     - ``doc/studies.rst`` carried the figures of ``make study`` of commit
+       21ab4af, before the tran bench's probes changed and before W2.
+     - low
+     - ``make study`` of commit 74fede1 rewrote it. The ``wake_osc``,
+       Osc B and header-less figures moved by at most 0.07 %. The Schmitt
+       rival's power rose by 1.2 % (1.8 V) to 10.1 % (1.3 V), so the long
+       buffer's saving at tt, 27 C rose from 33.9 % to 36.7 % on average
+       (15.3 % at 1.0 V to 48.3 % at 1.4 V), against the Letter's 49 %.
+       With the breakpoints the trapezoidal rule's power on the review's
+       Schmitt trigger lies within 1.25 times of Gear's, against 2.44
+       times before. The Schmitt rival's start-up at tt and ff, 0 C, 1.0 V
+       fell from 1.053 and 1.032 periods to 0.887 and 0.874. The decks of
+       commits 21ab4af and 2d94b25, rerun through ``signoff sim`` at tt,
+       0 C, 1.0 V, both read 1.053, so the deck with the breakpoints moves
+       that reading, although the first rise lies outside the breakpoints.
+       The cause was not traced, and the rival's start-up figure carries
+       that uncertainty.
+     - ``make study`` of commit 74fede1.

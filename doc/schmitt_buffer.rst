@@ -142,7 +142,7 @@ rise per ring period (``doc/studies.rst`` sections 3.2 and 3.4).
 ``wake_osc_schmitt`` starts after about one period, gives full swing and one
 OUT rise per ring period at every point run, at tt, 27 C from 1.0 V to 1.8 V
 and at the 20 corner points of the specification. At tt, 27 C it draws more
-than ``wake_osc``, from 16 % more at 1.0 V to 84 % more at 1.4 V, because the
+than ``wake_osc``, from 18 % more at 1.0 V to 94 % more at 1.4 V, because the
 hysteresis holds OUT low while IN falls past an inverter's switching point
 and MP1 conducts more. Its figures and the comparison with the Letter are in
 ``doc/studies.rst`` section 3.

@@ -360,8 +360,8 @@ The new deck's frequency lies within 0.012 % of the 1/64000 runs at every
 point, and its power within 0.059 % of the 1/128000 run at tt, 27 C, 1.2 V.
 It reads the rival's power 0.4 % (ff, 60 C, 1.8 V) to 6.9 % (tt, 27 C,
 1.5 V) above the deck of commit 2d94b25, and it takes about twice as long.
-The buffer study of ``doc/studies.rst`` (make study of commit 21ab4af) read
-0.1459 nW at tt, 27 C, 1.2 V, 6.6 % under the new deck.
+The buffer study of ``doc/studies.rst`` runs on this deck and reads
+0.1561 nW at tt, 27 C, 1.2 V (make study of commit 74fede1).
 
 The rival's ring deck (``benches/ring_schmitt.sp``, section 3.6) makes the
 same second counted run, because its power at tt, 27 C, 1.2 V read
@@ -1157,7 +1157,16 @@ corners count as closed, passives against transistors among them.
 four rivals through ``signoff sim`` on their extracted netlists with
 ``signoff/crossings.toml``. That configuration includes ``wake_osc.toml``
 and adds seven corners in which the kit's ``res`` and ``cap`` keys are both
-high or both low beside a transistor corner. The run is made outside CI.
+high or both low beside a transistor corner. The run is made outside CI and
+took 57.7 minutes (make crossings of commit 74fede1, three calls at once
+beside ``make study``).
+
+The crossings are those that the specification's ranges allow, with the
+passives against the transistors. The cap key is high where the MIM loads
+slow the ring further (fs and ss at 0 C, 1.0 V), low where they speed it
+further or raise the hot power (sf and ff at 60 C, 1.8 V and at 60 C,
+1.0 V), and both high and low at fs, 0 C, 1.8 V, the least settled VOH, and
+at the typical point.
 
 8.1 What the keys move
 ----------------------
@@ -1193,28 +1202,30 @@ node 5, which carries no MIM, keeps its capacitance.
 ``wake_osc`` meets every binding row at all ten crossings, and its project
 rows as well (one OUT rise per ring period, and start-up within 0.26 periods
 of the 1 s ramp at the slowest crossing). The high cap key slows the ring by
-about 4.5 % and the low key speeds it by about the same, so the slowest
+4.5 % to 4.8 % and the low key speeds it by 4.8 % to 5.2 %, so the slowest
 point moves from 1.293 Hz to 1.235 Hz at fs, 0 C, 1.0 V, still 2.5 times the
-0.5 Hz floor of freq_range. The lower VOH and the thinner swing margin both
+0.5 Hz floor of freq_range. The least VOH and the least swing margin both
 come at fs, cap low, 0 C, 1.8 V. There the four MIM loads lose 12.8 % while
-node 5 keeps its capacitance, so the ring's slow falls end sooner and node 5
-falls less far (lowest level 0.644 V, against 0.604 V with typical passives).
-The long buffer, whose trip lies at 0.743 V, then conducts for more of the
-period, and the settled VOH falls from 97.61 % to 96.86 %, 6.9 points over
-the row. Power at ff, cap low, 60 C, 1.8 V is 10.92 nW against the 50 nW of
-power_ff_hot.
+node 5 keeps its capacitance, so the stages before it hand on sooner, node 5
+falls for less time at its own rate and stops higher (lowest level 0.644 V,
+against 0.604 V with typical passives). The buffer's NMOS column is then
+less far off while OUT is high, and the settled VOH falls from 97.61 % to
+96.86 %, 6.9 points over the row. Power at ff, cap low, 60 C, 1.8 V is
+10.92 nW against the 50 nW of power_ff_hot.
 
 The swing margin at fs, 0 C, 1.8 V is 139 mV on the extracted netlist with
 typical passives and 99 mV with cap low, under the 150 mV of the sizing
 model's swing rule, which the model met there at 175 mV on the schematic
-sizes (``doc/sizing_grid.rst``). The extracted wiring on node 5 takes the
-difference. No binding row reads the margin, and OUT keeps its full swing at
+sizes (``doc/sizing_grid.rst``). The cause of the 36 mV between the model
+and the extracted netlist was not traced. No binding row reads the margin, and OUT keeps its full swing at
 every crossing, so the design is not changed here. The margin is the first
 thing that a wider spread of passives or mismatch at that point would use up.
 
 The rivals' figures at the crossings are results of the studies. Osc A
-without its header follows ``wake_osc`` to within 0.2 % everywhere. The
-Schmitt trigger and the latch rival keep every binding row at every crossing.
-Osc B gives full swing only at 1.0 V, and there only at some transistor
-corners. Its cap high gives it full swing at fs and ss, 0 C, 1.0 V, where
-with typical passives it gives none at fs and a VOH of 81.85 % at ss.
+without its header follows ``wake_osc`` within 0.21 % in frequency and
+power at every point, and its start-up within 0.14 periods. The Schmitt
+trigger and the latch rival keep every binding row at every crossing. Osc B
+gives full swing only at 1.0 V, and there only at some points. The high cap
+key gives it full swing at fs and ss, 0 C, 1.0 V, where with typical
+passives it gives none at fs and a VOH of 81.85 % at ss. The low cap key
+takes its full swing away at ff, 60 C, 1.0 V.

@@ -17,7 +17,7 @@ The package asks PyPI only for what it imports: numpy and scipy for the sizing m
 
 `make sizing` runs the sizing model over the grid of corners, supplies and temperatures, sets it beside schematic transients at six points, prints the cost of a model point against one transient, and writes the tables of `doc/sizing.rst`. `make sizing-wiring`, after `make`, sums the parasitic capacitance on each ring node of the extracted `wake_osc` netlist into `vernal_tick/sizing/wiring.txt`, the wiring that the model reads. `make sizing-candidates` runs the other candidate sizes of that document through the same grid (about 7 minutes with `VT_JOBS=8`). `make sizing-extracted`, after `make`, runs the model at the binding points of the tran bench and sets it beside the extracted figures of that signoff run. `make sizing-leakage` prints the starved NMOS's off-current per um against its length at every corner and at 0, 27 and 60 C, and `make sizing-trade` prints the trade of frequency, power at ff, 60 C, 1.8 V, swing margin and area over starved fingers and buffer length (about 11 minutes with `VT_JOBS=4` beside another run). `VT_JOBS` sets how many ngspice processes the sizing runs start at once, 4 unless set, and never more than the cores.
 
-`make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b`, `wake_osc_noheader` and `wake_osc_schmitt` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. For the buffer study it also runs `wake_osc` and `wake_osc_schmitt` at the 20 corner points of the specification, reads the trip points and input capacitance of the two buffers on the netlists of `signoff extract`, and runs the review's Schmitt trigger on the schematic with Gear and with trapezoidal integration (`-D netlists=... -D benches=...`). `VT_JOBS` sets how many calls run at once (about 15 minutes with `VT_JOBS=8` on this machine, run of commit 21ab4af).
+`make study`, after `make` on the same commit, runs `signoff sim` on the extracted `wake_osc`, `wake_osc_b`, `wake_osc_noheader` and `wake_osc_schmitt` at tt, 27 C, from 1.0 V to 1.8 V in 0.1 V steps, one call a supply with the temperature, corner and sample count pinned, and writes `doc/studies.rst` with its plot `doc/studies_supply.png`. It stops without writing when a run is undecided or when its `wake_osc` figures at 1.2 V lie more than 2 % from that signoff run's freq_tt and power_tt. Where the header-less rival differs from `wake_osc` by less than 2 %, it adds a schematic sweep of the header width through `signoff sim -D netlists=...`. For the buffer study it also runs `wake_osc` and `wake_osc_schmitt` at the 20 corner points of the specification, reads the trip points and input capacitance of the two buffers on the netlists of `signoff extract`, and runs the review's Schmitt trigger on the schematic with Gear and with trapezoidal integration (`-D netlists=... -D benches=...`). `VT_JOBS` sets how many calls run at once (30.3 minutes with `VT_JOBS=4` beside `make crossings` with `VT_JOBS=3` on this machine, make study of commit 74fede1).
 
 `make datasheet` runs the CACE datasheet `cace/wake_osc.yaml` on the netlist that `signoff extract` writes for `wake_osc`. The Makefile copies that netlist after the layout build into `build/cace/netlist`, where CACE takes it as newer than the GDS, so CACE never extracts the layout with its own script, and the run checks that every CACE run included signoff's netlist byte for byte. CACE runs with HOME and MPLCONFIGDIR under `build/cace`, `VT_JOBS` job slots and one ngspice thread a run. Its exit status is not trusted alone, because CACE exits 0 on a datasheet that did not load: the results of every parameter are counted against its conditions, and a missing run folder, result file, value, raw file or summary row fails the run. Every run's raw vectors are then read again by `vernal_tick.datasheet.reading` (the second reading), which must agree with CACE's frequency and power within 1 % at every condition and, at tt, 27 C, 1.2 V, with a `signoff sim` call of the tran bench within 2 %. The mismatch samples run at tt, 27 C, 1.2 V, at fs, 0 C, 1.0 V and at sf, 60 C, 1.8 V with the same 30 seeds. A sample that gives no frequency (the tran bench found too few edges on OUT) is printed with its seed, the spread at its point is stated over the samples that gave one, and the run exits 1 after writing the document. It writes `doc/cace/wake_osc.rst`, its plot `doc/cace/wake_osc_supply.png` and CACE's own `doc/cace/summary.md`. The 127 runs took 15.6 minutes of CACE time with `VT_JOBS=3` on this machine beside other runs, and the whole `make datasheet` 16.3 minutes (make datasheet of commit 650f4e2). In CI, two conditions of the datasheet (tt, 27 C, 1.2 V and 1.8 V) run through CACE and the second reading in `tests/test_datasheet.py`, on a netlist that the test takes from `signoff extract` after the layout build.
 
@@ -33,7 +33,7 @@ The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `
 
 `make duty-rival` builds the layouts and runs `signoff run --only lvs,pex`, which replaces the report of any earlier signoff run, for the area and wiring of `wake_osc_latch`. `vernal_tick/studies/duty_rival.py` then runs the rival's tran and ring benches through `signoff sim` at the 20 corner points and at tt, 27 C, 1.2 V, one call a point, on the schematic and on the extracted netlist, reads the trips of the latch's gate inputs from DC sweeps, reads the levels of nodes 3 and 4 at the rises of nodes 1 and 2 from the ring nodes that a copy of the tran deck writes, and judges the binding rows of the specification on the rival's figures. It writes `doc/wake_osc_duty_rival.rst` and runs outside CI (about 11 minutes with `VT_JOBS=3`, make duty-rival of commit b7b8bfd).
 
-`make crossings`, after the layouts are built, runs `vernal_tick/studies/crossings.py` on `signoff/crossings.toml`, which includes `signoff/wake_osc.toml` and adds seven corners with the kit's `res` and `cap` keys both high or both low beside a transistor corner. It runs the tran and ring benches of `wake_osc` and its four rivals through `signoff sim` on their extracted netlists at the ten crossings of `doc/wake_osc.rst` section 8 and at the same transistor corners with typical passives, and `wake_osc` also at the 20 corner points and the typical point. At each of those points it runs the long buffer's trip (`benches/crossings/buffer_trip.sp`), at each crossing and its twin the keys bench on the schematic (`benches/crossings/keys.sp`, the MIM tile and one stage's currents), and then the 1 s ramp at the slowest crossing. It writes `doc/wake_osc_crossings.rst`, and stops without writing where a run is undecided, the MIM tile differs from the kit's own formula by more than 0.5 %, or a stage current moves with the keys. It runs outside CI (CROSSINGS_TIME). `--reread` writes the document again from the folders of a finished run.
+`make crossings`, after the layouts are built, runs `vernal_tick/studies/crossings.py` on `signoff/crossings.toml`, which includes `signoff/wake_osc.toml` and adds seven corners with the kit's `res` and `cap` keys both high or both low beside a transistor corner. It runs the tran and ring benches of `wake_osc` and its four rivals through `signoff sim` on their extracted netlists at the ten crossings of `doc/wake_osc.rst` section 8 and at the same transistor corners with typical passives, and `wake_osc` also at the 20 corner points and the typical point. At each of those points it runs the long buffer's trip (`benches/crossings/buffer_trip.sp`), at each crossing and its twin the keys bench on the schematic (`benches/crossings/keys.sp`, the MIM tile and one stage's currents), and then the 1 s ramp at the slowest crossing. It writes `doc/wake_osc_crossings.rst`, and stops without writing where a run is undecided, the MIM tile differs from the kit's own formula by more than 0.5 %, or a stage current moves with the keys. It runs outside CI (57.7 minutes for its 153 `signoff sim` calls with `VT_JOBS=3` beside `make study`, make crossings of commit 74fede1). `--reread` writes the document again from the folders of a finished run.
 
 ## 2. Cells
 
