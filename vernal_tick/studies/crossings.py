@@ -11,7 +11,6 @@ import pathlib
 import re
 import sys
 import time
-import tomllib
 
 from vernal_tick.sizing import runs
 from vernal_tick.sizing.grid import rst_table
@@ -84,33 +83,13 @@ PLAN = (
 )
 
 
-def config_corners(path):
-    """{name: corner table} of a signoff configuration and the files it includes."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise StudyError(f"no {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
-    found = {}
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        found.update(config_corners(name))
-    for corner in data.get("corner", []):
-        if corner["name"] in found:
-            raise StudyError(f"{path}: corner {corner['name']} given twice")
-        found[corner["name"]] = corner
-    return found
-
-
 def crossings(config=CONFIG, plan=PLAN):
     """The plan's crossings, each with the transistor corner and cap key that the configuration gives it.
 
     A corner missing from the configuration, one whose res and cap keys
     differ, or one of typical passives is an error.
     """
-    corners = config_corners(config)
+    corners = values.config_entries(config, "corner")
     found = []
     for name, temp, vdd, why in plan:
         corner = corners.get(name)
@@ -167,18 +146,27 @@ def single(found, names, log):
     return picked
 
 
-def tran_figures(folder, bench, point):
-    """OUT figures of a tran bench, with edges as (least, greatest) or None; None where it printed none."""
+def bench_figures(folder, bench, point, kind):
+    """(log, {name: [values]}, log text) of a tran or ring bench, or None where it said it printed none."""
     log = bench_log(folder, bench, point)
     found = log_figures(log)
     text = log.read_text(errors="replace")
-    said_none = values.NO_FIGURES["tran"] in text
+    said_none = values.NO_FIGURES[kind] in text
     if not found:
         if not said_none:
             raise StudyError(f"{log}: neither figures nor the bench's no-figures line; the run is undecided")
         return None
     if said_none:
         raise StudyError(f"{log}: figures and the no-figures line both printed")
+    return log, found, text
+
+
+def tran_figures(folder, bench, point):
+    """OUT figures of a tran bench, with edges as (least, greatest) or None; None where it printed none."""
+    printed = bench_figures(folder, bench, point, "tran")
+    if printed is None:
+        return None
+    log, found, text = printed
     out = single(found, TRAN_FIGURES, log)
     edges = found.get(EDGES, [])
     if edges:
@@ -196,16 +184,8 @@ def tran_figures(folder, bench, point):
 
 def ring_figures(folder, bench, point):
     """Ring figures of a ring bench, None where it said the node did not oscillate."""
-    log = bench_log(folder, bench, point)
-    found = log_figures(log)
-    said_none = values.NO_FIGURES["ring"] in log.read_text(errors="replace")
-    if not found:
-        if not said_none:
-            raise StudyError(f"{log}: neither figures nor the bench's no-figures line; the run is undecided")
-        return None
-    if said_none:
-        raise StudyError(f"{log}: figures and the no-figures line both printed")
-    return single(found, RING_FIGURES, log)
+    printed = bench_figures(folder, bench, point, "ring")
+    return None if printed is None else single(printed[1], RING_FIGURES, printed[0])
 
 
 def plain_figures(folder, bench, point, names):
@@ -331,15 +311,12 @@ def rows_at(process, temp, vdd):
 
 def ramp_limit(path=PROJECT, row=RAMP_ROW):
     """Greatest start-up of the slow-ramp row at the slowest point, in periods."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise StudyError(f"no {path}")
-    for entry in tomllib.loads(path.read_text()).get("spec", []):
-        if entry.get("name") == row:
-            if entry.get("figure") != "slow_ramp.start_periods" or "max" not in entry:
-                raise StudyError(f"{path}: row {row} is no greatest start-up of the slow_ramp bench")
-            return float(entry["max"])
-    raise StudyError(f"{path} has no row {row}")
+    entry = values.config_entries(path, "spec").get(row)
+    if entry is None:
+        raise StudyError(f"{path} has no row {row}")
+    if entry.get("figure") != "slow_ramp.start_periods" or "max" not in entry:
+        raise StudyError(f"{path}: row {row} is no greatest start-up of the slow_ramp bench")
+    return float(entry["max"])
 
 
 def margin(value, bounds):

@@ -158,8 +158,8 @@ def check_edges(folder, bench, point, found):
 # Rows of the configuration
 # ------------------------------------------------------------------------------
 
-def config_rows(path):
-    """{row: figure} of a signoff configuration and the files it includes."""
+def config_entries(path, table):
+    """{name: entry} of one array of tables ([[spec]], [[corner]]) of a signoff configuration and its includes."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise StudyError(f"no {path}")
@@ -167,12 +167,17 @@ def config_rows(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise StudyError(f"{path}: {error}") from None
-    rows = {}
+    found = {}
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        rows.update(config_rows(name))
-    for entry in data.get("spec", []):
-        if entry["name"] in rows:
-            raise StudyError(f"{path}: row {entry['name']} given twice")
-        rows[entry["name"]] = entry["figure"]
-    return rows
+        found.update(config_entries(name, table))
+    for entry in data.get(table, []):
+        if entry["name"] in found:
+            raise StudyError(f"{path}: {table} {entry['name']} given twice")
+        found[entry["name"]] = entry
+    return found
+
+
+def config_rows(path):
+    """{row: figure} of a signoff configuration and the files it includes."""
+    return {name: entry["figure"] for name, entry in config_entries(path, "spec").items()}
