@@ -207,10 +207,6 @@ class Results:
     calls: int
 
 
-def label(point):
-    return duty.label(point)
-
-
 def run_all(calls, config, processes):
     with concurrent.futures.ThreadPoolExecutor(processes) as pool:
         list(pool.map(lambda call: sweep.run_signoff(call, config), calls))
@@ -232,15 +228,15 @@ def plan_calls(root, found, designs=DESIGNS):
     root = pathlib.Path(root)
     points = block_points(found)
     osc_points = points + [point for point in duty.POINTS if point not in points]
-    blocks = {(design.cell, point): Call(design.benches, point, root / design.cell / label(point))
+    blocks = {(design.cell, point): Call(design.benches, point, root / design.cell / duty.label(point))
               for design in designs for point in (osc_points if design is sweep.OSC_A else points)}
-    trips = {point: Call(("buffer_trip",), point, root / "buffer_trip" / label(point)) for point in osc_points}
-    keys = {point: Call(("keys",), point, root / "keys" / label(point), schematic=True) for point in points}
+    trips = {point: Call(("buffer_trip",), point, root / "buffer_trip" / duty.label(point)) for point in osc_points}
+    keys = {point: Call(("keys",), point, root / "keys" / duty.label(point), schematic=True) for point in points}
     return blocks, trips, keys
 
 
 def ramp_call(root, point):
-    return Call(("slow_ramp",), point, pathlib.Path(root) / "slow_ramp" / label(point), at=(("ramp", RAMP_S),))
+    return Call(("slow_ramp",), point, pathlib.Path(root) / "slow_ramp" / duty.label(point), at=(("ramp", RAMP_S),))
 
 
 def read_results(root, found, designs=DESIGNS, seconds=None):
@@ -271,10 +267,12 @@ def run(root, config=CONFIG, processes=None, plan=PLAN, designs=DESIGNS):
     found = crossings(config, plan)
     processes = processes or runs.default_processes()
     started = time.monotonic()
+    (root / TIMING_FILE).unlink(missing_ok=True)
     block_calls, trip_calls, key_calls = plan_calls(root, found, designs)
     run_all(list(block_calls.values()) + list(trip_calls.values()) + list(key_calls.values()), config, processes)
-    blocks = {(cell, point): {"tran": tran_figures(call.folder, design.tran, point)}
-              for design in designs for (cell, point), call in block_calls.items() if cell == design.cell}
+    osc = sweep.OSC_A
+    blocks = {(cell, point): {"tran": tran_figures(call.folder, osc.tran, point)}
+              for (cell, point), call in block_calls.items() if cell == osc.cell}
     run_all([ramp_call(root, slowest_crossing(found, blocks))], config, 1)
     seconds = time.monotonic() - started
     (root / TIMING_FILE).write_text(f"{seconds:.1f}\n")
