@@ -23,7 +23,7 @@ The package asks PyPI only for what it imports: numpy and scipy for the sizing m
 
 `make layout-check` reads the built GDS of every cell of the sign-off library with KLayout's Python module (the interpreter named by `$PYTHON_EXE`, because the venv has no KLayout) and checks that every NMOS lies inside a closed p-tap ring, every PMOS inside a closed n-tap ring in n-well, and every column of gates 2 um or longer has a dummy at each end. It learns the devices and their nets from the layout alone, prints a line for each cell and device where something is missing, and exits 1 (`doc/wake_osc.rst` section 5). `make` runs it after the layouts and before `signoff run`.
 
-The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `signoff/wake_osc.toml` that signoff's faults check applies to a copy of the project. Each entry's build remakes what its patch touches (`make netlist` for a schematic, `make layouts CELLS=wake_osc` for a layout), and each must turn a passing check into a failing one: spec:freq_tt, spec:power_tt, lvs, drc, or `make layout-check` for the four layout faults of the guard rings and dummies. Their figures are in `doc/wake_osc.rst` section 6. In the clean-clone CI run of commit 79ac821, pinned to 2 cores with an empty HOME, the faults check took 116 s of its 10-minute share, and the starving-gate fault's ngspice run took 22 s, under the 60 s cap of a run (46 s in the run of commit f1846c0). That whole `.ci/run` took 26.9 minutes, of which pytest took 8.3 minutes and signoff's spec check 11.7 minutes, with the jitter bench's run at 124 s of it.
+The planted faults are patches in `tests/faults/`, each a `[[fault]]` entry of `signoff/wake_osc.toml` that signoff's faults check applies to a copy of the project. Each entry's build remakes what its patch touches (`make netlist` for a schematic, `make layouts CELLS=wake_osc` for a layout), and each must turn a passing check into a failing one: spec:freq_tt, spec:power_tt, lvs, drc, or `make layout-check` for the four layout faults of the guard rings and dummies. Their figures are in `doc/wake_osc.rst` section 6. In the clean-clone CI run of commit c5360f6, pinned to 2 cores with an empty HOME, the faults check took 162 s of its 10-minute share, and the starving-gate fault's ngspice run took about 34 s, under the 60 s cap of a run. That whole `.ci/run` took 42.0 minutes, of which pytest took 13.0 minutes and signoff's spec check 17.5 minutes. The rivals' stretch rows took about 5.2 minutes of it, read from the times of their run folders, over their 5-minute share, because the Schmitt rival's two decks make their counted run twice.
 
 `make jitter`, after the layouts are built, runs `.noise` of the starved and switching NMOS again and requires the amplitudes in `xschem/jitter_tb.sch` to equal those it gives, measures each ring node's capacitance on the netlist of `signoff extract`, forms the hand estimate of the period jitter from the noise of the five slow falls, and runs the jitter bench through `signoff sim` at tt, 27 C, 1.2 V beside a copy with every source at zero. It writes `doc/wake_osc_jitter.rst` and stops without writing where the bench and the hand estimate differ by more than a factor of 2 (3.0 minutes, make jitter of commit ee372d2). `make jitter-sources` writes the amplitudes into the testbench, and `make netlist` then writes the bench deck.
 
@@ -60,7 +60,7 @@ The stage and buffer cells have the ports IN, OUT, VDD and VSS, labelled on meta
 
 The Schmitt buffer is drawn dense, with its columns folded over several rows in each region. Its input gate area, W times L over the devices gated by IN, must not exceed that of `long_buffer` (19.32 um2 against 22.05 um2), so that the ring is loaded no more than with the long buffer. `wake_osc.block_layout` moves a buffer sideways from the ring's west edge where one of its columns would land too near a column of the ring to be jogged to.
 
-The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, settled levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`, `tran_latch`, `ring_latch`). `jitter` (period jitter at OUT over 100 periods, with a noise current across every stage's starved and switching NMOS sized from `.noise`) runs for `wake_osc` alone at tt, 27 C, 1.2 V. The sign-off configuration also runs the tran deck as `slow_ramp`, from supply ramps of 10 ms and 1 s at tt, 27 C, 1.2 V and at fs, 0 C, 1.0 V, where the project rows `startup_slow_ramp_tt` and `startup_slow_ramp_fs` hold start-up within 3 periods.
+The benches are written from xschem testbenches by `xschem/bench.sh`: `tran` (OUT's frequency, power, settled levels, duty and start-up) and `ring` (the buffer input node's frequency at its own mid-level, its lowest and highest levels, and the power over its periods), each for `wake_osc` and, with the block under test swapped, for each rival (`tran_b`, `ring_b`, `tran_noheader`, `ring_noheader`, `tran_schmitt`, `ring_schmitt`, `tran_latch`, `ring_latch`). The Schmitt rival's two decks make their counted run a second time with breakpoints around each edge of OUT, because the trigger's snap is otherwise crossed in one step (`doc/wake_osc.rst` section 3.4). `jitter` (period jitter at OUT over 100 periods, with a noise current across every stage's starved and switching NMOS sized from `.noise`) runs for `wake_osc` alone at tt, 27 C, 1.2 V. The sign-off configuration also runs the tran deck as `slow_ramp`, from supply ramps of 10 ms and 1 s at tt, 27 C, 1.2 V and at fs, 0 C, 1.0 V, where the project rows `startup_slow_ramp_tt` and `startup_slow_ramp_fs` hold start-up within 3 periods.
 
 ## 3. Primitives
 
