@@ -32,7 +32,7 @@ pins:
     type: ground
     direction: inout
   OUT:
-    description: buffered clock, full swing
+    description: buffered oscillator output, full swing, slow edges
     type: signal
     direction: output
 

@@ -237,7 +237,7 @@ The outcome of each case is given below.
        OUT and its first flop, with current-limited input and feedback
        paths. Its bench clocks a real ``sky130_fd_sc_hd`` toggle flop
        through that stage with a 10 mV step on VDD at the crossing, and
-       must see one count per period and an edge under 10 us at every
+       must see one count per period and an edge under 50 ns at every
        corner, fs, 0 C, 1.0 V included. The case stands on the pending row
        of the timer tile (S4 in section 3).
    * - 2
@@ -334,7 +334,7 @@ The table below lists each finding in the same form as section 1.
      - Not built. The case stands on the ``vernal_tick:release:timer_tile``
        row of ``signoff/pending``: a real toggle flop clocked through the
        stage with a 10 mV step on VDD at the crossing, one count per period
-       and an edge under 10 us at every corner.
+       and an edge under 50 ns at every corner.
 
 4. Findings on the model repair
 ===============================

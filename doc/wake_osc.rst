@@ -35,7 +35,8 @@ The block has the ports below, labelled on metal3 at its edges.
      - ground and substrate, south edge
    * - OUT
      - output
-     - buffered clock, full swing, north edge
+     - buffered oscillator output, full swing with slow edges, north edge.
+       Not to clock a standard-cell flop directly (section 3).
 
 2. Layout
 =========
@@ -92,12 +93,21 @@ U1).
 ``benches/tran.sp`` is written from the testbench ``xschem/tran_tb.sch`` by
 ``xschem/bench.sh``. VDD ramps from 0 V to its corner value in 100 us, every
 node starts at 0 V (``uic``) and no source kicks the ring. OUT drives a
-10 fF load that stands for a counter's clock pin. ngspice runs one thread
-with ``gmin=1e-18`` and integrates with Gear's method. With the trapezoidal
-rule and a step of 1/2000 of the period, OUT rang from step to step on its
-first rise at ff, 0 C, 1.8 V, where the buffer's gain is about 780, and the
-ringing crossed VDD/2 twice more. Eight periods were then counted where
-seven had passed (``doc/sizing.rst`` section 7).
+10 fF load. ngspice runs one thread with ``gmin=1e-18`` and integrates with
+Gear's method. With the trapezoidal rule and a step of 1/2000 of the period,
+OUT rang from step to step on its first rise at ff, 0 C, 1.8 V, where the
+buffer's gain is about 780, and the ringing crossed VDD/2 twice more. Eight
+periods were then counted where seven had passed (``doc/sizing.rst``
+section 7).
+
+OUT's edges are slow, because the buffer follows the slow fall of its input,
+and on the exploratory schematic deck OUT rose in 0.22 ms at tt, 27 C, 1.2 V
+(``doc/design_review.rst`` section 2, case 1). A ``sky130_fd_sc_hd`` toggle
+flop clocked by OUT directly fails to count once per period, because it can
+toggle on a falling edge of OUT or twice on a rising one (a ``dfrtp_1``
+toggle flop counted twice on a 0.22 ms clock ramp, review finding S4), so a
+counter needs the edge-restoring stage of the timer tile, which is not built
+(the ``vernal_tick:release:timer_tile`` row of ``signoff/pending``).
 
 3.1 Probes and the counted run
 ------------------------------
